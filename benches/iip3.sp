@@ -3,6 +3,9 @@
 * side, antiphase), from t = 0 with the circuit enabled and biased; the last 50 ns (coherent for
 * both tones and their 40 MHz spacing) go to meas/twotone.py, which prints iip3_dbm and im3_dbc.
 .include harness.sp
+* Tight tolerance: the IM3 products lie some 60 dB below the tones; at the default reltol 1e-3 a
+* known cubic read 0.05 dB off in tests/cases/cubic_twotone.cir, at 1e-4 0.002 dB.
+.option reltol=1e-4
 
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k

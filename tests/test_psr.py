@@ -1,0 +1,69 @@
+"""meas/psr.py on synthetic .ac data of known answer, the worst point first and last.
+
+DM run: EMFs +-1 V (e_d = 2 V, so a script that assumed 1 V would be 6 dB off), |Sdd21| = G(f)
+least at one end of the band; the pins see 0.3 + 0.1j of each EMF. VDD run: v(vdd) = 0.5 V (not 1),
+|v_od| / |v(vdd)| greatest at one end of the sweep, a common mode that differs from the DM.
+"""
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import write_wrdata
+import psr
+
+F_DM = np.linspace(2.40e9, 2.48e9, 17)
+F_VDD = np.logspace(6, math.log10(3e9), 71)
+
+
+def write_case(run, dm_worst_first, vdd_worst_first):
+    """Write psr_dm.txt and psr_vdd.txt; return the expected figures."""
+    n = len(F_DM)
+    g = np.linspace(6.0, 8.0, n)
+    g[n // 2] = 9.0                                     # not monotonic
+    g[0 if dm_worst_first else -1] = 4.0               # the least |Sdd21|, at one end
+    e_p, e_n = np.full(n, 1.0 + 0j), np.full(n, -1.0 + 0j)
+    # Sdd21 = 2 v_od / e_d sqrt(100/1000)  ->  v_od = Sdd21 e_d / 2 / sqrt(0.1), phase -100 deg
+    v_od = g * np.exp(-1j * np.radians(100)) * (e_p - e_n) / 2 / math.sqrt(0.1)
+    pin = (0.3 + 0.1j) * e_p
+    write_wrdata(run / psr.DM_FILE, "frequency", F_DM,
+                 [("v(rfout_p)", 0.5 * v_od + 0.01), ("v(rfout_n)", -0.5 * v_od + 0.01),
+                  ("v(rfin_p)", pin), ("v(rfin_n)", -pin), ("v(emf_p)", e_p), ("v(emf_n)", e_n)])
+    m = len(F_VDD)
+    ratio = np.geomspace(1e-3, 1e-2, m)
+    ratio = ratio[::-1] if vdd_worst_first else ratio          # greatest |v_od| / |v(vdd)| at an end
+    vdd = np.full(m, 0.5 * np.exp(1j * 0.2))
+    v_od = ratio * vdd * 1j
+    v_oc = 0.3 * vdd * np.linspace(1, 2, m)                    # CM: greatest 0.6 at the end
+    write_wrdata(run / psr.VDD_FILE, "frequency", F_VDD,
+                 [("v(rfout_p)", v_oc + 0.5 * v_od), ("v(rfout_n)", v_oc - 0.5 * v_od),
+                  ("v(vdd)", vdd)])
+    # at the least point |v_od| = 4 |e_d| / 2 / sqrt(0.1) with |e_d| = 2, and |v_id| = 2 |0.3 + 0.1j|
+    adm, adm_pin = 4.0, 4.0 / math.sqrt(0.1) / (2 * abs(0.3 + 0.1j))
+    return {"adm_db": 20 * math.log10(adm), "aps_dm_max_db": -40.0,
+            "psr_db": 20 * math.log10(adm) + 40.0, "aps_cm_max_db": 20 * math.log10(0.6),
+            "f_worst_hz": 1e6 if vdd_worst_first else 3e9,
+            "psr_pin_db": 20 * math.log10(adm_pin) + 40.0}
+
+
+@pytest.mark.parametrize("dm_first, vdd_first", [(True, True), (False, False), (True, False)])
+def test_known_answer(dm_first, vdd_first, tmp_path, main_runner):
+    expected = write_case(tmp_path, dm_first, vdd_first)
+    code, lines, fig = main_runner(psr, [tmp_path])
+    assert code == 0, lines
+    for name, value in expected.items():
+        if name == "f_worst_hz":
+            assert fig[name] == pytest.approx(value, rel=1e-6)
+        else:
+            assert fig[name] == pytest.approx(value, abs=0.01), name
+
+
+def test_no_vdd_drive_fails(tmp_path, main_runner):
+    write_case(tmp_path, True, True)
+    f, vec = psr.read_table(tmp_path / psr.VDD_FILE, "frequency", psr.VDD_VECTORS, True)
+    write_wrdata(tmp_path / psr.VDD_FILE, "frequency", f,
+                 [("v(rfout_p)", vec["v(rfout_p)"]), ("v(rfout_n)", vec["v(rfout_n)"]),
+                  ("v(vdd)", 0 * vec["v(vdd)"])])
+    code, lines, _ = main_runner(psr, [tmp_path])
+    assert code == 1 and lines[-1].startswith("Error:") and "v(vdd)" in lines[-1]
