@@ -3,13 +3,13 @@
 * What: two diode-connected nfet_01v8_lvt in series take the 40 uA that bias_gm's MP4 sources into
 * ib and set vcas for the cascode gates M2a/M2b; a res_high_po feed to each gate (cg_p, cg_n) and
 * each gate's own MIM to vss, its RF ground. The gates draw no DC current: vcas reaches them as is.
-* Supply: none of its own (fed from ib, 40 uA at tt; 28 to 55 uA over the corners, as bias_gm's
-* constant-gm current). vcas 1.06 V at tt; 0.96 V (ff, 85 C) to 1.19 V (ss, -40 C).
-* Headroom: at ss, -40 C, 1.62 V the stack is 1.19 V and MP4 needs Vdsat 0.10 V: 1.29 V <= 1.45 V
-* (MP4 then has Vsd 0.43 V).
+* Supply: none of its own (fed from ib, 41 uA at tt; 30 to 57 uA over the corners, as bias_gm's
+* constant-gm current). vcas 1.07 V at tt; 0.97 V (ff, 85 C) to 1.20 V (ss, -40 C) (hsa mode).
+* Headroom: at ss, -40 C, 1.62 V the stack is 1.20 V and MP4 needs Vdsat 0.10 V: 1.30 V <= 1.62 V
+* (MP4 then has Vsd 0.42 V, startup bench pmos_vds_v).
 * Quirks:
 * - The diodes are wide (0.4 uA/um, weak inversion) so that the stack stays low at ss cold. The
-*   top diode sees body effect (body at vss): mid is 0.49 V, vcas - mid 0.57 V at tt.
+*   top diode sees body effect (body at vss): mid is 0.50 V, vcas - mid 0.57 V at tt.
 * - Each gate's RC (~10 kohm x 2.3 pF = 23 ns) filters the stack's noise and isolates the halves.
 *
 * Layout intent: MC1 and MC2 (20 fingers each, 5 um x 0.35 um) interdigitated in one row with
@@ -17,7 +17,7 @@
 * Junction areas: nf fingers of width wf, diffusion strips 0.29 um long; drain strips ceil(nf/2),
 * source strips floor(nf/2) + 1; each strip area wf x 0.29 um^2, perimeter 2 (wf + 0.29) um.
 *
-* Nodes (tt, 1.8 V, 27 C): ib = vcas 1.06 V, mid 0.49 V; cg_p = cg_n = vcas (no DC current).
+* Nodes (tt, 1.8 V, 27 C): ib = vcas 1.07 V, mid 0.50 V; cg_p = cg_n = vcas (no DC current).
 * With bias_gm's EN low, ib is pulled to vss there and every node here follows to vss.
 
 .subckt vcas_bias ib vss cg_p cg_n
