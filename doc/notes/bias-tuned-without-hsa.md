@@ -1,0 +1,16 @@
+# Bias tuned outside signoff's simulator settings: supply current 25 % low
+
+Seen: the first bias (beta multiplier R = res_high_po 1.41 x 7.9 um) was sized with plain ngspice
+runs and gave the planned 4.7 mA there. Under `signoff sim` the same netlist drew 3.55 mA at tt and
+2.61 mA at ss_cold; in the 20-sample psr run at ss_cold, 10 samples fell below half the planned
+current and voided themselves with an 'Error:' line (R6's guard did its job).
+
+Cause: signoff runs ngspice in its hsa compatibility mode (its run.log says "Compatibility modes
+selected: hs a"), where the kit's binned MOS models are chosen per finger width (w/nf). The sizing
+runs had no such mode, so devices with several fingers were modelled with a whole-width bin. The
+gm-setting pair and the mirrors moved differently, and the reference current with them.
+
+Fix: size only under the simulator settings that judge the rows. R retuned under `signoff sim` (with
+the matching change of MN1/MN2, see bias-mismatch.md): l 7.9 -> 5.0 um, 4.79 mA at tt, 3.50 mA at
+ss_cold (signoff sim sp and startup at the five corners, 2026-12-24). A scratch deck for operating
+points now carries `set ngbehavior=hsa` in its .spiceinit.
