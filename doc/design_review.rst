@@ -39,5 +39,7 @@ with no VDD drive that must fail; tests/test_malformed.py gives it truncated, Na
 and empty files. tests/test_settle.py and tests/test_tgain.py do the same for the startup and tran
 measurements (a bias that never started prints 100; twice the EMF gives 6.02 dB less gain).
 tests/test_crosscheck.py runs the sp and psr benches at tt and holds adm_db to the least in-band
-Sdd21 within 0.2 dB. The known-answer data are synthetic wrdata files, not a simulated resistive
-network.
+Sdd21 within 0.2 dB. Besides the synthetic files, tests/test_psr.py runs a small network in ngspice
+(tests/cases/psr_net*.cir: resistive dividers, controlled sources of known signal and supply gain, an
+RC that places the least gain and the greatest leakage first or last) and holds every printed figure
+to its hand-computed value within 0.01 dB; an EMF normalised as one side only fails it.

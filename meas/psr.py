@@ -24,7 +24,7 @@ Control lines of the bench (source names as in the bench: Vemfp, Vemfn the EMFs,
     alter @vemfp[acmag] = 0
     alter @vemfn[acmag] = 0
     alter @vdd[acmag] = 1
-    ac dec 20 1meg 3g
+    ac dec 100 1meg 3g
     wrdata psr_vdd.txt v(rfout_p) v(rfout_n) v(vdd)
     .endc
 

@@ -1,4 +1,5 @@
-"""meas/psr.py on synthetic .ac data of known answer, the worst point first and last.
+"""meas/psr.py on .ac data of known answer, the worst point first and last: synthetic files, then
+ngspice's output of a small network (tests/cases/psr_net*.cir).
 
 DM run: EMFs +-1 V (e_d = 2 V, so a script that assumed 1 V would be 6 dB off), |Sdd21| = G(f)
 least at one end of the band; the pins see 0.3 + 0.1j of each EMF. VDD run: v(vdd) = 0.5 V (not 1),
@@ -67,3 +68,39 @@ def test_no_vdd_drive_fails(tmp_path, main_runner):
                   ("v(vdd)", 0 * vec["v(vdd)"])])
     code, lines, _ = main_runner(psr, [tmp_path])
     assert code == 1 and lines[-1].startswith("Error:") and "v(vdd)" in lines[-1]
+
+
+# --- the same calculation on ngspice's own output of a small network (tests/cases/psr_net.sp) -----
+GD, KP, KN, R_F, C_F = 20.0, 0.03, 0.005, 100.0, 0.65e-12  # as in tests/cases/psr_net.sp
+
+
+def rc(f, kind):
+    """The output RC of psr_net: 1 / (1 + jwRC) (low-pass) or jwRC / (1 + jwRC) (high-pass)."""
+    jwrc = 2j * math.pi * np.asarray(f) * R_F * C_F
+    return 1 / (1 + jwrc) if kind == "lp" else jwrc / (1 + jwrc)
+
+
+@pytest.mark.parametrize("kind", ["lp", "hp"])
+def test_network_known_answer(kind, tmp_path, main_runner):
+    """Low-pass: least in-band gain at 2.48 GHz, greatest leakage at 1 MHz; high-pass: the reverse.
+
+    EMFs 0.5 V and -0.5 V (e_d = 1 V), each pin half its EMF, so Sdd21 = GD H sqrt(0.1) and the
+    pin-referred gain GD H; VDD leaks as (KP - KN) H differentially, (KP + KN) / 2 H in common mode.
+    """
+    from conftest import run_ngspice
+    run_ngspice(f"psr_net_{kind}.cir", tmp_path)
+    h_band = np.abs(rc(F_DM, kind))
+    h_vdd = np.abs(rc([1e6, 3e9], kind))
+    least, greatest = h_band.min(), h_vdd.max()
+    assert (np.argmin(h_band) == len(F_DM) - 1) == (kind == "lp")
+    adm = GD * least * math.sqrt(0.1)
+    expected = {"adm_db": 20 * math.log10(adm),
+                "aps_dm_max_db": 20 * math.log10((KP - KN) * greatest),
+                "aps_cm_max_db": 20 * math.log10((KP + KN) / 2 * greatest),
+                "psr_db": 20 * math.log10(adm / ((KP - KN) * greatest)),
+                "psr_pin_db": 20 * math.log10(GD * least / ((KP - KN) * greatest))}
+    code, lines, fig = main_runner(psr, [tmp_path])
+    assert code == 0, lines
+    for name, value in expected.items():
+        assert fig[name] == pytest.approx(value, abs=0.01), name
+    assert fig["f_worst_hz"] == pytest.approx(1e6 if kind == "lp" else 3e9, rel=1e-6)
