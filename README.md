@@ -52,7 +52,12 @@ ff_cold (1.98 V, -40 C), ff_hot (1.98 V, 85 C). Verdict: SIGNOFF OPEN, the model
 | PSR (stretch) | >= 40 dB | 48.75 dB | 47.31 dB (ss_hot sample 14) | met, schematic |
 
 Supply current 4.79 mA at tt (3.50 mA ss_cold to 7.08 mA ff_hot); peak gain at 2.405 GHz at tt.
+The plots are from the same run, schematic, at tt: the S-parameters (written by meas/sparams.py from
+the sp run) and the supply-to-output gain of the 20 mismatch samples (meas/plot_psr.py from the psr
+runs). The coils' assumed 0.5 % mismatch sets the worst sample (doc/runs/r2-psr-coil-mismatch.md).
+
 ![S-parameters at tt](doc/sparams_tt.png)
+![Supply rejection at tt](doc/psr_tt.png)
 
 What is not built yet (the drawn core and its extracted rows, the model and its bench, two of the three
 planted faults, the crossings run, the datasheet) is listed in `signoff/pending`, which CI prints.
