@@ -1,38 +1,40 @@
 * bias_gm: constant-gm reference of verlna
 *
-* What: a K = 4 beta multiplier whose gm-setting pair MN1/MN2 is nfet_01v8 L 0.15, like the LNA's
-* input devices M1, so that gm(MN1) = c / R (c ~ 1, moderate inversion and MN2's body effect) holds
-* over process and temperature to the spread of the res_high_po R, and M1, mirrored from it, keeps
-* its gm to about that spread. MN1 runs at 4.1 uA/um, about half of M1's 7.3 uA/um: twice the
-* area that M1's density would give, for matching (see Quirks). PMOS mirrors copy the reference
-* current out: ib_core sources 220 uA into the core's mirror diode Mb (30 um, 1:10 to each M1),
-* ib_cas sources 40 uA into the cascode-gate stack (vcas_bias).
+* What: a K = 8 beta multiplier whose gm-setting pair MN1/MN2 is nfet_01v8 L 0.15, like the LNA's
+* input devices M1, so that gm(MN1) = c / R (c ~ 2 (1 - 1/sqrt K) by the square law, less in
+* moderate inversion and with MN2's body effect) holds over process and temperature to the spread of
+* the res_high_po R, and M1, mirrored from it, keeps its gm to about that spread. MN1 runs at
+* 4.1 uA/um, about half of M1's 7.3 uA/um, and K is 8 rather than 4: both for matching (see Quirks).
+* PMOS mirrors copy the reference current out: ib_core sources 220 uA into the core's mirror diode
+* Mb (30 um, 1:10 to each M1), ib_cas sources 40 uA into the cascode-gate stack (vcas_bias).
 * Supply 1.62 to 1.98 V. Whole-macro supply current that this sets (signoff startup bench,
-* ngspice in hsa mode): 4.79 mA at tt, 3.50 mA (ss, -40 C, 1.62 V) to 7.08 mA (ff, 85 C, 1.98 V).
-* What stays nearer constant is gm: gm(MN1) 0.68 mS at tt, 0.58 (ss, -40 C) to 0.80 mS (ff, 85 C);
-* ib_core 224 uA at tt, 164 to 312 uA over those corners.
-* EN low: < 0.04 uA (leakage only).
+* ngspice in hsa mode): 4.77 mA at tt, 3.52 mA (ss, -40 C, 1.62 V) to 7.00 mA (ff, 85 C, 1.98 V).
+* What stays nearer constant is gm: gm(MN1) 0.68 mS at tt, 0.59 (ss, -40 C) to 0.79 mS (ff, 85 C);
+* ib_core 223 uA at tt, 165 to 308 uA over those corners.
+* EN low: whole-macro supply current 0.4 nA at tt, 41 nA at ff, 85 C, 1.98 V (leakage only).
 * Quirks:
 * - Zero-current state: the start-up MSU1..3 acts at DC. With vn low, MSU3 pulls xsu to vdd and
 *   MSU1 sinks current out of vp, so zero current is no DC solution while EN is high. Once vn is
-*   up, MSU2 holds xsu at ~20 mV and MSU1 leaks < 10 pA. MSU3 costs 0.6 to 1.9 uA.
-* - MN1/MN2 are L 0.15 (tracking) and their DIBL is as large as the loop's IR drop (50 to 100 mV),
+*   up, MSU2 holds xsu at 12 to 40 mV and MSU1 is off. MSU3 costs 0.6 to 1.9 uA.
+* - MN1/MN2 are L 0.15 (tracking) and their DIBL is as large as the loop's IR drop (70 to 100 mV),
 *   so their drains must not follow vdd. The lvt cascodes MNC1/MNC2 (gates at vn) hold both drains
-*   at x ~ 0.17 to 0.19 V at every corner; MNC1 is the diode of the left branch (composite diode with MN1).
-*   Without them gm(Mb) spread 1.95 to 4.48 mS. MN1 runs at Vds 0.18 V, Mb at 0.77 V: a fixed
-*   offset between the two, the same at every corner.
-* - Mismatch: with MN1 4.9 um (M1's density) the 20-sample idd spread at ss, -40 C was 14 % sigma,
-*   most of it from MN1/MN2's Vt offset over the loop's small IR drop (50 to 70 mV); MN1 9.8 um,
-*   MN2 39.2 um brought it to 11 % (doc/notes/bias-mismatch.md).
-* - Supply: ib_core +7.7 % from 1.62 to 1.98 V at tt, as the reference itself (the PMOS mirrors
-*   at L 0.5 track it); gm(MN1) +6.2 %.
+*   at x ~ 0.17 to 0.19 V at every corner; MNC1 is the diode of the left branch (composite diode
+*   with MN1). Without them gm(Mb) spread 1.95 to 4.48 mS (first sizing, K = 4, plain ngspice).
+*   MN1 runs at Vds 0.18 V, Mb at 0.77 V: a fixed offset between the two, the same at every corner.
+* - Mismatch: the reference current moves with MN1/MN2's Vt offset over the loop's IR drop. 20-sample
+*   idd spread at ss, -40 C: 14 % sigma with K = 4 and MN1 at M1's density (4.9 um), 11 % with MN1
+*   9.8 um, 7.9 % with K = 8 (IR 71 mV there). In the 11 % case, operating points of the samples gave
+*   sigma 13 % for MN1's current, 2 % for ib_core / I(MN1), 4 % for idd / ib_core: the reference
+*   itself dominates (doc/notes/bias-mismatch.md).
+* - Supply: ib_core +6.4 % from 1.62 to 1.98 V at tt, gm(MN1) +5.2 %.
 * - Headroom (ss, -40 C, 1.62 V): Vsg(MP2) 1.18 V leaves vp 0.44 V for MNC2 (Vds 0.27, Vdsat 0.05),
-*   MN2 (Vds 0.12, Vdsat 0.05) and R (49 mV). pfet_01v8 here has |Vth| ~ 1 V: the PMOS sit at
+*   MN2 (Vds 0.10, Vdsat 0.05) and R (71 mV). pfet_01v8 here has |Vth| ~ 1 V: the PMOS sit at
 *   1 uA/um (moderate inversion) to keep Vsg low; Vdsat ~0.1 V is all the output mirrors need.
 *
 * Layout intent:
-* - MN1 (4 fingers) and MN2 (16 fingers), all 2.45 um wide: one row, common-centroid
-*   (d B B B B A B B B B A A B B B B A B B B B d), dummies d at both ends; RS beside them, away from the PMOS row.
+* - MN1 (A, 4 fingers) and MN2 (B, 32 fingers), all 2.45 um wide: one row of (4B A 4B) four
+*   times, so that A's centroid is the row's centre; dummies at both ends; RS beside them, away
+*   from the PMOS row.
 * - MNC1, MNC2 (8 fingers each, 5 um): one interdigitated row next to MN1/MN2.
 * - MP1, MP2, MP3, MP4: all fingers 10 um x 0.5 um in one interdigitated row (MP3's 22 fingers
 *   split on both sides of MP1/MP2/MP4), dummies at the row ends, one shared vdd source strap.
@@ -41,7 +43,7 @@
 *   perimeter 2 (wf + 0.29) um.
 *
 * Nodes (tt, 1.8 V, 27 C, hsa mode): vp 0.73 V (PMOS gates), vn 0.75 V (NMOS gates), x1 = x2 0.18 V,
-* rs 58 mV (41 uA x 1.43 kohm), ib_core 0.77 V (Mb diode), ib_cas 1.07 V (vcas stack),
+* rs 84 mV (41 uA x 2.07 kohm), ib_core 0.77 V (Mb diode), ib_cas 1.07 V (vcas stack),
 * xsu 25 mV, enb 0 V, en_i 1.8 V. EN low: vp = vdd; vn, x1, x2, xsu, ib_core, ib_cas = vss.
 
 .subckt bias_gm vdd vss en ib_core ib_cas
@@ -59,9 +61,9 @@ XMN1 x1 vn vss vss sky130_fd_pr__nfet_01v8 w=9.8 l=0.15 nf=4 ad=1.421 as=2.132 p
 XMNC1 vn vn x1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ holds x1 ~0.18 V; lvt, 1 uA/um: Vgs < Vth(MN1)
 * right branch: MP2 (diode) -> vp -> MNC2 -> x2 -> MN2 -> rs -> RS
 XMP2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74          $ mirror diode, = MP1
-XMN2 x2 vn rs vss sky130_fd_pr__nfet_01v8 w=39.2 l=0.15 nf=16 ad=5.684 as=6.395 pd=43.84 ps=49.32     $ K = 4 x MN1, same finger width
+XMN2 x2 vn rs vss sky130_fd_pr__nfet_01v8 w=78.4 l=0.15 nf=32 ad=11.368 as=12.079 pd=87.68 ps=93.16 $ K = 8 x MN1, same finger width
 XMNC2 vp vn x2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ = MNC1: x2 = x1, MN2's Vds off vdd
-XRS rs vss vss sky130_fd_pr__res_high_po w=1.41 l=5.0                                                $ 1.43 kohm: gm(MN1) ~ 1 / R; 41 uA at tt (hsa)
+XRS rs vss vss sky130_fd_pr__res_high_po w=1.41 l=7.75                                               $ 2.07 kohm: IR = Vgs(MN1) - Vgs(MN2) = 84 mV, 41 uA at tt (hsa)
 
 * --- outputs (PMOS mirrors off vp)
 XMP3 ib_core vp vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ 5.5 x MP2 -> 220 uA into Mb
