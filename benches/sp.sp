@@ -1,8 +1,11 @@
 * verlna sp bench: mixed-mode S-parameters, K and delta, 0.1-10 GHz and 2.40-2.48 GHz
 * Rows: sdd21 (sp.sdd21_db), sdd11 (sp.sdd11_db), k_dd, delta_dd, k_cc, delta_cc.
 * Also printed: idd_ma (the operating point's supply current; the run voids itself below half the
-* planned 4.7 mA), coil_r_ohm (Lg's series R at this corner), and from meas/sparams.py mu_dd_min,
-* sdd22_db, scc21_db, f_peak_ghz (frequency of the greatest Sdd21).
+* planned 4.7 mA), coil_r_ohm (Lg's series R at this corner and temperature), and from
+* meas/sparams.py mu_dd_min, sdd22_db, scc21_db, f_peak_ghz (frequency of the greatest Sdd21).
+* coil_r_ohm: ngspice reports a resistor's R before its tc1, so the temperature factor is measured
+* on Ld_p, the coil that carries DC (its R = drop / current at the operating point), and applied to
+* Lg_p's R at the corner: both are the same coil subcircuit with the same tc1.
 .include harness.sp
 
 Vdd vdd 0 dc {vdd}
@@ -19,7 +22,8 @@ set wr_singlescale
 set wr_vecnames
 op
 let idd_ma = -i(vdd)*1e3
-let coil_r_ohm = @r.xdut.xlg_p.rcoil[resistance]
+let ld_r_ohm = abs(v(xdut.xld_p.m) - v(xdut.d_p)) / abs(@r.xdut.xld_p.rcoil[i])
+let coil_r_ohm = @r.xdut.xlg_p.rcoil[resistance] * ld_r_ohm / @r.xdut.xld_p.rcoil[resistance]
 print idd_ma coil_r_ohm
 if idd_ma < 2.35
   echo Error: supply current below half the planned 4.7 mA, the bias has not started

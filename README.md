@@ -12,7 +12,7 @@ core. All circuits are hand-written SPICE; nothing is drawn yet.
  one half (p; the n half is its mirror image)              shared by both halves
                      VDD                                  ┌───────────────────────────┐
                       │                                   │ bias_gm   (en)            │
-                     Ld 20 nH                             │ constant-gm, K = 4,       │
+                     Ld 20 nH                             │ constant-gm, K = 8,       │
                       ├── d_p ──Cout 1.5 pF── rfout_p     │ start-up acting at DC,    │
                      M2a  (gate cg_p: vcas feed, MIM)     │ PMOS mirrors, pull-downs  │
                       │                                   └──┬──────────────────┬─────┘
@@ -32,26 +32,26 @@ locked limits and the pending list), `doc/` (review table, design notes, run rec
 ## Results
 
 From the run `signoff run signoff/verlna.toml -j 8` (signoff 1.6c) of 2026-12-24, on the circuits and
-benches of commit 18b7502. Every figure is from the **schematic** (hand-written SPICE with estimated wire
+benches of commit fa42121. Every figure is from the **schematic** (hand-written SPICE with estimated wire
 loads; no layout exists yet). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C),
 ff_cold (1.98 V, -40 C), ff_hot (1.98 V, 85 C). Verdict: SIGNOFF OPEN, the model row being pending.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | >= 10 dB | 17.31 dB | 15.42 dB (ss_hot) | met, schematic |
-| NF at 2.44 GHz (.noise) | <= 5 dB | 2.32 dB | 3.48 dB (ss_hot) | met, schematic |
-| Sdd11, 2.40 to 2.48 GHz | <= -8 dB | -21.6 dB | -14.96 dB (ff_cold) | met, schematic |
-| PSR, worst of 20 mismatch samples | >= 30 dB | 48.75 dB | 47.31 dB (ss_hot sample 14) | met, schematic |
-| K_dd / K_cc, 0.1 to 10 GHz | >= 1 | 3.08 / 3.08 | 1.84 / 1.84 (ff_cold) | met, schematic |
+| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | >= 10 dB | 17.29 dB | 15.39 dB (ss_hot) | met, schematic |
+| NF at 2.44 GHz (.noise) | <= 5 dB | 2.32 dB | 3.49 dB (ss_hot) | met, schematic |
+| Sdd11, 2.40 to 2.48 GHz | <= -8 dB | -21.56 dB | -14.96 dB (ff_cold) | met, schematic |
+| PSR, worst of 20 mismatch samples | >= 30 dB | 48.77 dB | 47.31 dB (ss_hot sample 14) | met, schematic |
+| K_dd / K_cc, 0.1 to 10 GHz | >= 1 | 3.09 / 3.09 | 1.84 / 1.84 (ff_cold) | met, schematic |
 | \|delta\|_dd / \|delta\|_cc | <= 1 | 0.970 / 0.971 | 0.980 / 0.980 (ff_cold) | met, schematic |
-| start-up settling error | <= 5 % | 3.5e-6 % | 1.3e-5 % (ff_cold) | met, schematic |
-| power (tt only) | <= 10.8 mW | 8.62 mW | | met, schematic |
-| transient gain, enabled from its pin | >= 10 dB | 17.31 dB | 15.42 dB (ss_hot) | met, schematic |
+| start-up settling error | <= 5 % | 6.6e-6 % | 2.7e-5 % (ss_cold) | met, schematic |
+| power (tt only) | <= 10.8 mW | 8.59 mW | | met, schematic |
+| transient gain, enabled from its pin | >= 10 dB | 17.29 dB | 15.39 dB (ss_hot) | met, schematic |
 | model Sdd21 error | <= 1 dB | | | pending: no model yet |
-| IIP3 (stretch) | >= -10 dBm | -0.69 dBm | -3.73 dBm (ff_hot) | met, schematic |
-| PSR (stretch) | >= 40 dB | 48.75 dB | 47.31 dB (ss_hot sample 14) | met, schematic |
+| IIP3 (stretch) | >= -10 dBm | -0.67 dBm | -3.69 dBm (ff_hot) | met, schematic |
+| PSR (stretch) | >= 40 dB | 48.77 dB | 47.31 dB (ss_hot sample 14) | met, schematic |
 
-Supply current 4.79 mA at tt (3.50 mA ss_cold to 7.08 mA ff_hot); peak gain at 2.405 GHz at tt.
+Supply current 4.77 mA at tt (3.52 mA ss_cold to 7.00 mA ff_hot); peak gain at 2.405 GHz at tt.
 The plots are from the same run, schematic, at tt: the S-parameters (written by meas/sparams.py from
 the sp run) and the supply-to-output gain of the 20 mismatch samples (meas/plot_psr.py from the psr
 runs). The coils' assumed 0.5 % mismatch sets the worst sample (doc/runs/r2-psr-coil-mismatch.md).

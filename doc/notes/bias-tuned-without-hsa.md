@@ -10,7 +10,7 @@ selected: hs a"), where the kit's binned MOS models are chosen per finger width 
 runs had no such mode, so devices with several fingers were modelled with a whole-width bin. The
 gm-setting pair and the mirrors moved differently, and the reference current with them.
 
-Fix: size only under the simulator settings that judge the rows. R retuned under `signoff sim` (with
-the matching change of MN1/MN2, see bias-mismatch.md): l 7.9 -> 5.0 um, 4.79 mA at tt, 3.50 mA at
-ss_cold (signoff sim sp and startup at the five corners, 2026-12-24). A scratch deck for operating
-points now carries `set ngbehavior=hsa` in its .spiceinit.
+Fix: size only under the simulator settings that judge the rows. R retuned under `signoff sim`
+with the matching changes of MN1/MN2 (bias-mismatch.md): K = 8, R 1.41 x 7.75 um, 4.77 mA at tt,
+3.52 mA at ss_cold (signoff run of 2026-12-24, commit fa42121). Scratch decks for operating points
+now carry `set ngbehavior=hsa` in their .spiceinit.
