@@ -9,7 +9,8 @@ Circuits of commit 18b7502, signoff 1.6c, ngspice 45 in hsa mode, fixed seeds.
 The plain tt run (mismatch switch off) printed psr_db = 291.26 and aps_dm_max_db = -273.98 dB: the
 two halves are identical and the VDD-to-differential gain is numerical residue. The 20 fixed-seed
 mismatch samples at tt (doc/runs/r2-psr-coil-mismatch.md) give a worst aps_dm_max_db of -31.25 dB.
-An h_ps taken at the plain corner would be zero; the case holds.
+The same plain run on the circuits of commit fa42121 (K = 8 reference) printed psr_db = 217.26 and
+aps_dm_max_db = -200 dB. An h_ps taken at the plain corner would be zero; the case holds.
 
 ## Case 2: the low-level cubic fit
 
