@@ -9,8 +9,9 @@ shows it (doc/runs/second-review-cases.md). Only cases that held are entered her
 
 With the mismatch switch off, the two halves and their coils are identical, so VDD ripple reaches both
 outputs alike and a VDD-to-differential gain taken at the plain corner is numerical residue (the psr
-bench at tt without samples prints 291 dB of rejection on commit 18b7502, 217 dB on fa42121). A model that took h_ps there would show near
-perfect rejection, the IP's main figure, while its only row (Sdd21) still passes.
+bench at tt without samples prints 291 dB of rejection on commit 18b7502, 217 dB on fa42121). A
+model that took h_ps there would show near perfect rejection, the IP's main figure, while its only
+row (Sdd21) still passes.
 
 Rule for the model bench: h_ps is the complex VDD-to-differential gain at 2.44 GHz from the corner's
 fixed-seed mismatch runs of the psr bench, the run of greatest magnitude; the bench fails if it is
