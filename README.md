@@ -32,7 +32,7 @@ locked limits and the pending list), `doc/` (review table, design notes, run rec
 ## Results
 
 From the run `signoff run signoff/verlna.toml -j 8` (signoff 1.6c) of 2026-12-24, on the circuits and
-benches of commit fa42121. Every figure is from the **schematic** (hand-written SPICE with estimated wire
+benches of commit 67ed391 (circuits as of fa42121). Every figure is from the **schematic** (hand-written SPICE with estimated wire
 loads; no layout exists yet). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C),
 ff_cold (1.98 V, -40 C), ff_hot (1.98 V, 85 C). Verdict: SIGNOFF OPEN, the model row being pending.
 

@@ -1,8 +1,8 @@
 # verlna: review table
 
 Each finding of the plan's design review (R1 to R13) with the test or run that shows it and its state.
-Figures are from the `signoff run signoff/verlna.toml -j 8` of 2026-12-24 (signoff 1.6c, circuits of
-commit fa42121, schematic) unless the row names another run. Cases from the second review of the plan
+Figures are from the `signoff run signoff/verlna.toml -j 8` of 2026-12-24 (signoff 1.6c, commit 67ed391,
+circuits as of fa42121, schematic) unless the row names another run. Cases from the second review of the plan
 are in design_review.rst.
 
 | # | Finding | Test or run that shows it | State |
