@@ -1,7 +1,7 @@
 """Plot of the psr bench's mismatch samples at one corner: supply-to-output gain against frequency.
 
-Reads every RUN_DIR/<corner>_sample_N/psr_vdd.txt and psr_dm.txt under a signoff run's spec/psr
-folder, as meas/psr.py reads them, and draws |v_od| / |v(vdd)| (differential) of each sample, the
+Reads every <corner>_sample_N/psr_vdd.txt and psr_dm.txt under a signoff run's spec/psr folder
+with meas/psr.py's reader, and draws |v_od| / |v(vdd)| (differential) of each sample, the
 common-mode gain of the worst sample, and the level that the least in-band Sdd21 of that sample
 less 30 dB (the psr row's limit) allows. The worst sample is the one of least psr_db.
 Command line: python meas/plot_psr.py SPEC_PSR_DIR CORNER --out FILE.png
@@ -13,15 +13,14 @@ from pathlib import Path
 import numpy as np
 
 import psr
-from wrdata import ArgParser, MeasError, db20, read_table, run_cli
+from wrdata import ArgParser, MeasError, db20, run_cli
 
 PSR_LIMIT_DB = 30.0   # the psr row of signoff/verlna.limits.toml
 
 
 def load_sample(run):
     """(f_vdd, aps_dm, aps_cm, figures) of one sample's run folder."""
-    f_dm, dm = read_table(run / psr.DM_FILE, "frequency", psr.DM_VECTORS, complex_values=True)
-    f_vdd, vdd = read_table(run / psr.VDD_FILE, "frequency", psr.VDD_VECTORS, complex_values=True)
+    f_dm, dm, f_vdd, vdd = psr.read_run(run)
     aps_dm, aps_cm = psr.supply_gains(vdd)
     return f_vdd, aps_dm, aps_cm, psr.figures(f_dm, dm, f_vdd, vdd)
 

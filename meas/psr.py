@@ -99,15 +99,19 @@ def figures(f_dm, dm, f_vdd, vdd):
     }
 
 
+def read_run(run):
+    """(f_dm, dm, f_vdd, vdd): both .ac runs of one run folder, frequencies in Hz."""
+    f_dm, dm = read_table(run / DM_FILE, "frequency", DM_VECTORS, complex_values=True)
+    f_vdd, vdd = read_table(run / VDD_FILE, "frequency", VDD_VECTORS, complex_values=True)
+    return f_dm, dm, f_vdd, vdd
+
+
 def measure(argv=None):
     """Command line: read RUN_DIR/psr_dm.txt and RUN_DIR/psr_vdd.txt and return the figures."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the psr bench's run folder")
     args = parser.parse_args(argv)
-    run = Path(args.run_dir)
-    f_dm, dm = read_table(run / DM_FILE, "frequency", DM_VECTORS, complex_values=True)
-    f_vdd, vdd = read_table(run / VDD_FILE, "frequency", VDD_VECTORS, complex_values=True)
-    return figures(f_dm, dm, f_vdd, vdd)
+    return figures(*read_run(Path(args.run_dir)))
 
 
 def main(argv=None):
