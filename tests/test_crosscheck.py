@@ -22,9 +22,9 @@ def sim(bench, out):
     """Run one bench at tt with signoff sim; the run folder, or a failed test."""
     exe = shutil.which("signoff")
     assert exe, "signoff is not on PATH: the cross-check cannot run"
-    proc = subprocess.run([exe, "sim", "signoff/verlna.toml", bench, "--corner", "tt", "--samples", "0",
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
-                          timeout=300)
+    cmd = [exe, "sim", "signoff/verlna.toml", bench, "--corner", "tt", "--samples", "0",
+           "--out", str(out)]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert proc.returncode == 0, f"signoff sim {bench} failed:\n{proc.stdout}\n{proc.stderr}"
     run = out / "spec" / bench / "tt"
     assert run.is_dir(), f"no run folder {run}:\n{proc.stdout}"
