@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wrdata import ArgParser, read_table, require_span, run_cli
+from wrdata import ArgParser, clip, read_table, require_span, run_cli, time_mean
 
 SETTLE_SPAN = (12e-6, 40e-6)     # s, where the error is judged
 FINAL_SPAN = (35e-6, 40e-6)      # s, where Ifinal and the power are averaged
@@ -42,19 +42,6 @@ def read_supply(path):
     """Time (s), |i(vdd)| (A) and v(vdd) (V)."""
     time, vec = read_table(path, "time", ["i(vdd)", "v(vdd)"], complex_values=False)
     return time, np.abs(vec["i(vdd)"]), vec["v(vdd)"]
-
-
-def clip(time, y, t0, t1):
-    """The samples of y (on time, s) within [t0, t1], with y interpolated linearly at t0 and t1."""
-    inside = (time > t0) & (time < t1)
-    t = np.concatenate([[t0], time[inside], [t1]])
-    return t, np.interp(t, time, y)
-
-
-def time_mean(time, y, t0, t1):
-    """Time-weighted (trapezoidal) mean of y over [t0, t1] (s), in y's unit."""
-    t, v = clip(time, y, t0, t1)
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t1 - t0))
 
 
 def final_current(time, idd):

@@ -19,7 +19,7 @@ Control lines of the bench:
     set num_threads=1
     set wr_singlescale
     set wr_vecnames
-    tran 5p 1.3u 0 5p
+    tran 5p 1.3u 0 10p
     wrdata tran.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n) i(vdd) v(en)
     .endc
 
@@ -33,9 +33,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline   # scipy comes with scikit-rf
 
-from wrdata import ArgParser, MeasError, read_table, require_span, run_cli
+from wrdata import ArgParser, MeasError, read_table, require_span, run_cli, time_mean, uniform_tail
 
 F_TONE = 2.44e9                  # Hz
 FOURIER_SPAN = 20e-9             # s, at the end of the run
@@ -52,17 +51,9 @@ def phasor(time, v, f, span=FOURIER_SPAN):
     cycles = int(np.floor(f * span * (1 + 1e-9)))
     if cycles < 1:
         raise MeasError(f"{span:.3g} s holds no whole cycle of {f:.6g} Hz")
-    length = cycles / f
-    t_end = time[-1]
-    if time[0] > t_end - length:
-        raise MeasError(f"{TRAN_FILE}: the run is shorter than {length:.4g} s")
-    step = np.max(np.diff(time)[time[1:] > t_end - length])
-    if step > 1.0 / (16 * f) * (1 + 1e-6):
-        raise MeasError(f"{TRAN_FILE}: a time step of {step:.3g} s in the last {length:.4g} s is "
-                        f"coarser than {1.0 / (16 * f):.3g} s (set the tran maximum step)")
     n = cycles * POINTS_PER_CYCLE
-    grid = t_end - length + np.arange(n) * (length / n)
-    return 2.0 / n * np.sum(CubicSpline(time, v)(grid) * np.exp(-2j * np.pi * f * grid))
+    grid, y = uniform_tail(time, v, cycles / f, n, 1.0 / (16 * f), TRAN_FILE)
+    return 2.0 / n * np.sum(y * np.exp(-2j * np.pi * f * grid))
 
 
 def transducer_gain_db(v_od, e_d):
@@ -82,14 +73,6 @@ def en_rise_time(time, en):
         raise MeasError(f"{TRAN_FILE}: v(en) does not rise from low to a positive final level")
     k = int(np.argmax(above))
     return float(np.interp(half, [en[k - 1], en[k]], [time[k - 1], time[k]]))
-
-
-def time_mean(time, y, t0, t1):
-    """Time-weighted (trapezoidal) mean of y over [t0, t1] (s), y interpolated at the edges."""
-    inside = (time > t0) & (time < t1)
-    t = np.concatenate([[t0], time[inside], [t1]])
-    v = np.interp(t, time, y)
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t1 - t0))
 
 
 def wake_time(time, idd, t_en):

@@ -32,9 +32,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline   # scipy comes with scikit-rf
 
-from wrdata import ArgParser, MeasError, read_table, run_cli
+from wrdata import ArgParser, MeasError, read_table, run_cli, uniform_tail
 
 WINDOW = 50e-9                  # s, the coherent FFT window at the end of the run
 SAMPLES = 10000                 # points in the window (5 ps apart)
@@ -45,22 +44,6 @@ def read_output(path):
     """Time (s) and the differential output v(rfout_p) - v(rfout_n) (V)."""
     time, vec = read_table(path, "time", ["v(rfout_p)", "v(rfout_n)"], complex_values=False)
     return time, vec["v(rfout_p)"] - vec["v(rfout_n)"]
-
-
-def uniform_window(time, v, window=WINDOW, samples=SAMPLES, max_step=None):
-    """v (V) on `samples` uniform points over the last `window` seconds, end point excluded."""
-    t_end = time[-1]
-    t_start = t_end - window
-    if time[0] > t_start + 1e-15:
-        raise MeasError(f"{TWOTONE_FILE}: the run ({time[-1] - time[0]:.4g} s) is shorter than "
-                        f"the {window:.4g} s window")
-    if max_step is not None:
-        step = np.max(np.diff(time)[time[1:] > t_start])
-        if step > max_step * (1 + 1e-6):
-            raise MeasError(f"{TWOTONE_FILE}: a time step of {step:.3g} s in the FFT window is "
-                            f"coarser than {max_step:.3g} s (set the tran maximum step)")
-    grid = t_start + np.arange(samples) * (window / samples)
-    return grid, CubicSpline(time, v)(grid)
 
 
 def tone_amplitudes(v, window, freqs):
@@ -86,7 +69,7 @@ def figures(time, vod, pin_dbm, f1, f2):
     """iip3_dbm (the worse side, dBm) and im3_dbc (that side's IM3 level, dBc)."""
     if not 0 < f1 < f2:
         raise MeasError("the tones must satisfy 0 < f1 < f2")
-    _, v = uniform_window(time, vod, max_step=1.0 / (16 * (2 * f2 - f1)))
+    _, v = uniform_tail(time, vod, WINDOW, SAMPLES, 1.0 / (16 * (2 * f2 - f1)), TWOTONE_FILE)
     a_f1, a_f2, a_low, a_high = tone_amplitudes(v, WINDOW, [f1, f2, 2 * f1 - f2, 2 * f2 - f1])
     if min(a_f1, a_f2) <= 0 or min(a_low, a_high) <= 0:
         raise MeasError("a fundamental or an IM3 product is zero: no output or no distortion")

@@ -14,7 +14,9 @@ read_table() checks what a post step must never silently accept and raises MeasE
 sentence that says what is wrong: a missing or empty file, no header (wr_vecnames not set), columns
 missing, extra or in another order than expected, a truncated or unparsable row, NaN or inf, fewer
 than two rows, a scale that does not strictly increase. run_cli() turns a MeasError (or any other
-failure) into a line 'Error: ...' and a non-zero exit code.
+failure) into a line 'Error: ...' and a non-zero exit code. For transient tables: clip() and
+time_mean() over a span of ngspice's non-uniform steps, uniform_tail() for a Fourier sum or FFT over
+the end of a run.
 """
 
 import argparse
@@ -23,6 +25,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline   # scipy comes with scikit-rf
 
 
 class MeasError(Exception):
@@ -104,6 +107,38 @@ def value_at(axis, values, x, file_name, rel=1e-9):
     if np.iscomplexobj(values):
         return complex(np.interp(x, axis, values.real) + 1j * np.interp(x, axis, values.imag))
     return float(np.interp(x, axis, values))
+
+
+def clip(time, y, t0, t1):
+    """The samples of y (on time, s) within [t0, t1], with y interpolated linearly at t0 and t1."""
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate([[t0], time[inside], [t1]])
+    return t, np.interp(t, time, y)
+
+
+def time_mean(time, y, t0, t1):
+    """Time-weighted (trapezoidal) mean of y over [t0, t1] (s), in y's unit."""
+    t, v = clip(time, y, t0, t1)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t1 - t0))
+
+
+def uniform_tail(time, v, length, samples, max_step, file_name):
+    """v on `samples` uniform points over the last `length` seconds, end point excluded.
+
+    Resampled by a cubic spline from ngspice's non-uniform steps; fails when the run is shorter than
+    length or a step within it is coarser than max_step (s). Returns (grid in s, values).
+    """
+    t_end = time[-1]
+    t_start = t_end - length
+    if time[0] > t_start + 1e-15:
+        raise MeasError(f"{file_name}: the run ({t_end - time[0]:.4g} s) is shorter than the "
+                        f"{length:.4g} s window")
+    step = np.max(np.diff(time)[time[1:] > t_start])
+    if step > max_step * (1 + 1e-6):
+        raise MeasError(f"{file_name}: a time step of {step:.3g} s in the last {length:.4g} s is "
+                        f"coarser than {max_step:.3g} s (set the tran maximum step)")
+    grid = t_start + np.arange(samples) * (length / samples)
+    return grid, CubicSpline(time, v)(grid)
 
 
 def db20(x):
