@@ -7,5 +7,5 @@ Cause: pfet_01v8 has |Vth| near 1 V at the slow, cold corner; a PMOS diode in st
 takes 1.2 V or more of a 1.62 V supply.
 
 Fix: all PMOS mirror fingers 10 um x 0.5 um at about 1 uA/um (moderate inversion), which keeps Vsg
-at 1.18 V at ss_cold and leaves vp at 0.44 V for the cascode, MN2 and R (operating point at ss_cold,
-hsa mode, in the header of circuits/bias_gm.sp).
+at 1.18 V at ss_cold and leaves vp at 0.44 V for the cascode, MN2 and R (operating point of the
+schematic at ss_cold, hsa mode, commit fa42121; also in the header of circuits/bias_gm.sp).
