@@ -24,7 +24,10 @@ op
 let idd_ma = -i(vdd)*1e3
 let ld_r_ohm = abs(v(xdut.xld_p.m) - v(xdut.d_p)) / abs(@r.xdut.xld_p.rcoil[i])
 let coil_r_ohm = @r.xdut.xlg_p.rcoil[resistance] * ld_r_ohm / @r.xdut.xld_p.rcoil[resistance]
-print idd_ma coil_r_ohm
+let srf_lg_ghz = 1e-9 / (2*pi*sqrt(@l.xdut.xlg_p.lcoil[inductance] * @c.xdut.xlg_p.cw[capacitance]))
+let srf_ld_ghz = 1e-9 / (2*pi*sqrt(@l.xdut.xld_p.lcoil[inductance] * @c.xdut.xld_p.cw[capacitance]))
+let srf_ls_ghz = 1e-9 / (2*pi*sqrt(@l.xdut.xls_p.lcoil[inductance] * @c.xdut.xls_p.cw[capacitance]))
+print idd_ma coil_r_ohm srf_lg_ghz srf_ld_ghz srf_ls_ghz
 if idd_ma < 2.35
   echo Error: supply current below half the planned 4.7 mA, the bias has not started
 end

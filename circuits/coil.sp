@@ -1,16 +1,40 @@
-* coil: lumped model of an on-chip spiral, outside the drawn core.
-*   a --- L --- R --- b
-* L is the coil's inductance (param l, henry). R sets Q = 10 at 2.44 GHz, tt, 27 C:
-*   R = 2 pi 2.44 GHz L / 10, scaled by the kit's top-metal sheet resistance at the corner
-*   (sw_sky130_fd_pr__res_generic_m5_rs against its nominal 0.0275 ohm/sq: +16 % high, -20 % low)
-*   and by tc1 = 3.5e-3 /K about 27 C (TNOM), so Q is ~7.2 at ss_hot and ~16.6 at ff_cold.
-* Mismatch (assumption, not a measured figure): L x (1 + N(0, 0.5 %)) per coil, drawn only when the
-*   kit's mismatch switch MC_MM_SWITCH is on, once per instance (agauss in the subcircuit's .param).
-* No substrate capacitance is modelled: the coils sit outside the drawn core, and their parasitic
-*   capacitance is to be absorbed in the tank they tune.
-.subckt coil a b l=1n
+* lumped spiral coil
+*
+* Outside the drawn core. The capacitances are scaled per nH from one kit spiral: ind_05_220
+* (9.92 nH) for the gate and load coils (spiral=220), ind_03_90 (1.52 nH) for the degeneration
+* coils (spiral=90). Each capacitance grows with L and its series resistance falls with L, so
+* every branch keeps the spiral's own corner frequency. They follow the mismatched L, because one
+* draw moves the winding and its capacitance together.
+
+.subckt coil a b vss l=1n spiral=220
+
+* mismatch, an assumption (0.5 % sigma, not a measured figure)
 .param lmm = {l*(1 + MC_MM_SWITCH*agauss(0, 0.005, 1))}
+
+* Q = 10 at 2.44 GHz, tt, 27 C; top metal's sheet resistance at the corner
 .param rq = {2*3.14159265*2.44e9*l/10*(sw_sky130_fd_pr__res_generic_m5_rs/0.0275)}
+
+* kit spiral of reference
+.param big = {spiral == 220}
+.param lref = {big ? 9.92e-9 : 1.521e-9}
+.param cwref = {big ? 205e-15 : 8.337e-15}
+.param rwref = {big ? 9.064 : 50.11}
+.param csref = {big ? 223.7e-15 : 53.8e-15}
+.param rsref = {big ? 5358 : 21.56}
+.param k = {lmm/lref}
+
+* winding
 Lcoil a m {lmm}
 Rcoil m b {rq} tc1=3.5e-3
+
+* capacitance across the winding
+Cw a w {cwref*k}
+Rw w b {rwref/k}
+
+* capacitance to the substrate at each end
+Csa a sa {csref*k}
+Rsa sa vss {rsref/k}
+Csb b sb {csref*k}
+Rsb sb vss {rsref/k}
+
 .ends coil

@@ -1,74 +1,75 @@
-* verlna: 2.4 GHz pseudo-differential inductively degenerated cascode LNA (top level, schematic).
-* Ports: vdd vss en rfin_p rfin_n rfout_p rfout_n.
-* Supply 1.62-1.98 V, -40 to 85 C. Current at tt ~4.8 mA (2 x 2.2 mA halves, 0.22 mA mirror,
-*   ~0.16 mA reference and cascode stack); EN low: all off.
-* Inputs: two 50 ohm ports at DC 0 V (100 ohm differential), AC coupled by Cin.
-* Outputs: AC coupled by Cout to 500 ohm ports (1000 ohm differential) at the mixer's gate bias.
-* Each half: rfin -- Cin -- Lg -- gx (Rb feed from vb, Cex to s, Rwg) -- M1 gate; s -- Ls -- vss;
-*   d -- Ld -- vdd; d -- Cout -- rfout. The halves share nothing but the bias: a ripple on vdd reaches
-*   both drains alike (common mode), and only the halves' mismatch turns it differential.
-* Match per half: (Lg + Ls) in series resonance with Cgs,t = Cgg(M1) + Cex ~ 0.42 pF (and Cin) at
-*   2.44 GHz; Re Zin = gm Ls / Cgs,t + R(Lg) + R(Ls) + Rwg = 50 ohm (coil losses ~11 ohm included).
-* Output tank: Ld against the drain node's ~0.2 pF (M2's Cdb and Cgd, wires, the mixer gate through
-*   Cout); loaded Q ~1.3 keeps the tanks' common-mode supply gain and its mismatch small.
-* The coils are the lumped model circuits/coil.sp; they sit outside the drawn core.
+* verlna top level
 .include lna_core.sp
 .include bias_gm.sp
 .include vcas_bias.sp
 .include coil.sp
 
 .subckt verlna vdd vss en rfin_p rfin_n rfout_p rfout_n
-* Bias: constant-gm reference -> ib_core (220 uA) into the mirror diode at vb; ib_cas (40 uA) into
-*   the cascode stack, whose MIMs RF-ground cg_p and cg_n.
+
+* bias
 Xbias vdd vss en vb ib_cas bias_gm
 Xcas ib_cas vss cg_p cg_n vcas_bias
 Xcore g_p g_n s_p s_n d_p d_n cg_p cg_n vb vss lna_core
 
-* Cin: DC block in the match, 3.9 pF (2 x 31 x 31 um MIM); its reactance (-17 ohm) is tuned out by Lg.
-XCin_p1 rfin_p a_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* input coupling
+XCin_p1 rfin_p a_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31     $ 3.9 pF a side: DC block, -17 ohm in the match
 XCin_p2 rfin_p a_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCin_n1 rfin_n a_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCin_n2 rfin_n a_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* Lg: 7.1 nH gate coil, with Ls resonates Cgs,t and Cin at 2.44 GHz (R ~ 10.9 ohm at tt).
-XLg_p a_p gx_p coil l=7.1n
-XLg_n a_n gx_n coil l=7.1n
-* Rb: 10 kohm gate feed from vb (res_high_po, 1.41 x 42.2 um): far above the 50 ohm match (adds
-*   < 0.1 dB NF), and Rb (Cin + Cgs,t) ~ 45 ns keeps the wake-up from EN short.
-XRb_p vb gx_p vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+
+* gate coils
+XLg_p a_p gx_p vss coil l=5.9n                                 $ with its own C, 7 nH at 2.44 GHz: resonates Cgs,t, Cin
+XLg_n a_n gx_n vss coil l=5.9n
+
+* gate feeds
+XRb_p vb gx_p vss sky130_fd_pr__res_high_po w=1.41 l=42.2      $ 10 kohm: < 0.1 dB NF; Rb (Cin + Cgs,t) 45 ns
 XRb_n vb gx_n vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-* Cex: 0.2 pF gate-source MIM (10 x 10 um) that brings Cgs,t to ~0.42 pF: input Q ~1.6, so Lg stays
-*   small (low loss, NF) and the band broad.
-XCex_p gx_p s_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* gate-source MIMs
+XCex_p gx_p s_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85       $ 0.2 pF: Cgs,t 0.42 pF, input Q 1.6
 XCex_n gx_n s_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-* Rwg: M1's gate resistance, which the kit's model (rgatemod 0) and a C-only extraction both omit:
-*   Rsh W_f / (12 L n_f) = 48 x 5 / (12 x 0.15 x 60) = 2.22 ohm, fingers contacted at both ends.
-*   An estimate, kept after the core is drawn.
+
+* gate resistance
+* The kit's MOS model (rgatemod 0) and a C-only extraction both omit M1's gate resistance, so this
+* estimate stays after the core is drawn: Rsh W_f / (12 L n_f) = 48 x 5 / (12 x 0.15 x 60), fingers
+* contacted at both ends.
 Rwg_p gx_p g_p 2.22
 Rwg_n gx_n g_n 2.22
-* Ls: 0.9 nH degeneration: gm Ls / Cgs,t ~ 37 ohm of the 50 ohm input real part.
-XLs_p s_p vss coil l=0.9n
-XLs_n s_n vss coil l=0.9n
-* Ld: 20 nH load coil, resonates the drain node at 2.44 GHz; R ~ 31 ohm (62 mV DC drop).
-XLd_p vdd d_p coil l=20n
-XLd_n vdd d_n coil l=20n
-* Cout: 1.5 pF (27.2 x 27.2 um MIM) AC coupling to the mixer's gate bias; adds ~10 fF to the tank.
-XCout_p d_p rfout_p sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+
+* degeneration coils
+XLs_p s_p vss vss coil l=0.9n spiral=90                        $ gm Ls / Cgs,t 37 ohm of the 50
+XLs_n s_n vss vss coil l=0.9n spiral=90
+
+* load coils
+XLd_p vdl d_p vss coil l=10.4n                                 $ with its own C and the drain's, peaks at 2.44 GHz
+XLd_n vdl d_n vss coil l=10.4n
+
+* supply filter of the load coils
+* The halves' signal currents cancel at vdl, so the filter leaves the differential gain alone and
+* takes 16 dB off the supply's common-mode path to the tanks (doc/runs/psr-supply-filter.md).
+XRF vdd vdl sky130_fd_pr__res_generic_po w=24 l=10             $ 20 ohm: 90 mV at tt, 0.27 mA/um
+XCF1 vdl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50              $ 4 x 5 pF: corner 0.4 GHz
+XCF2 vdl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCF3 vdl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCF4 vdl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* output coupling
+XCout_p d_p rfout_p sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2   $ 1.5 pF to the mixer's gate bias, 10 fF on the tank
 XCout_n d_n rfout_n sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-* Decap on vb: ~5 pF (2 x 35 x 35 um MIM) to vss, its reference: the gates' bias stays clean.
-XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* vb decoupling
+XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35              $ 2 x 2.5 pF
 XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* Wire loads (estimates, one per node that matters).
-* Cwin: input pad-side routing to Cin, ~100 um of top metal each.
-Cwin_p rfin_p vss 20f
+* wire loads
+Cwin_p rfin_p vss 20f     $ pad to Cin, 100 um of top metal
 Cwin_n rfin_n vss 20f
-* Cwgx: coil-to-core gate routing.
-Cwgx_p gx_p vss 15f
+Cwgx_p gx_p vss 15f       $ coil to the core's gate
 Cwgx_n gx_n vss 15f
-* Cwd: drain to Ld and Cout routing.
-Cwd_p d_p vss 15f
+Cwd_p d_p vss 15f         $ drain to Ld and Cout
 Cwd_n d_n vss 15f
-* Cwout: output routing to the mixer.
-Cwout_p rfout_p vss 20f
+Cwout_p rfout_p vss 20f   $ to the mixer
 Cwout_n rfout_n vss 20f
+Cwvdl vdl vss 20f         $ filter node to both coils
+
 .ends verlna
