@@ -45,66 +45,16 @@ export PIP_NO_INPUT := 1
 q = '$(subst ','\'',$(1))'
 
 # --- The run point: CORNER, TEMP, VDD and EXTRACTED checked against the configuration -----------------
-# Prints "ok CORNER_NAME TEMP VDD SUFFIX" or "error MESSAGE". Corners come from the limits file only.
-define RESOLVE_PY
-import math, re, sys, tomllib
-limits, config, core, corner, temp, vdd, extracted = sys.argv[1:]
-def stop(msg):
-    print("error " + msg.replace("\n", " "))
-    sys.exit(0)
-try:
-    with open(limits, "rb") as f:
-        corners = tomllib.load(f).get("corner", [])
-    with open(config, "rb") as f:
-        cfg = tomllib.load(f)
-except (OSError, tomllib.TOMLDecodeError) as e:
-    stop("cannot read the corners: " + str(e))
-first = {}
-for c in corners:
-    first.setdefault(c.get("process"), c)
-procs = " ".join(p for p in first if p)
-if not procs:
-    stop(limits + " lists no [[corner]] with a process")
-if corner not in first:
-    stop("CORNER=" + corner + " is no process corner of " + limits + "; CORNER takes one of: " + procs)
-point = first[corner]
-number = re.compile(r"^[+-]?([0-9]+([.][0-9]*)?|[.][0-9]+)([eE][+-]?[0-9]+)?$$")
-def value(name, text, default, lo, hi, accepts):
-    if text.strip() == "":
-        return float(default)
-    if not number.match(text.strip()):
-        stop(name + "=" + text + " is not a number; " + name + " takes " + accepts)
-    v = float(text)
-    if not (math.isfinite(v) and lo <= v <= hi):
-        stop(name + "=" + text + " is out of range; " + name + " takes " + accepts)
-    return v
-t = value("TEMP", temp, point["temp"], -55, 150, "degrees C from -55 to 150")
-v = value("VDD", vdd, point["vdd"], 1.0, 2.2, "volts from 1.0 to 2.2")
-if extracted not in ("0", "1"):
-    stop("EXTRACTED=" + extracted + " is not 0 or 1 (0: schematics, 1: the drawn core extracted)")
-suffix = ""
-if extracted == "1":
-    layout = cfg.get("library", {}).get("layout", "")
-    for c in cfg.get("cell", []):
-        if c.get("name") == core and "layout" in c:
-            layout = c["layout"]
-    if not layout:
-        stop("EXTRACTED=1: the core " + core + " is not drawn yet (" + config + " gives it no layout key), "
-             "so it has no extracted netlist; nothing was simulated. Use EXTRACTED=0 for its schematic")
-    suffix = "_extracted"
-print("ok %s %g %g %s" % (point["name"], t, v, suffix))
-endef
-
+# meas/runpoint.py prints "ok CORNER_NAME TEMP VDD SUFFIX" or "error MESSAGE"; corners come from the
+# limits file only. It runs on the machine's python3, so it works before the venv exists.
 ifneq ($(filter $(BENCHES),$(MAKECMDGOALS)),)
-  # The script goes by the environment: $(shell) would fold its newlines (GNU make 4.4 exports to it).
-  export RESOLVE_PY
-  RESOLVED := $(shell $(PYTHON3) -c "$$RESOLVE_PY" $(LIMITS) $(CONFIG) $(CORE) \
+  RESOLVED := $(shell $(PYTHON3) meas/runpoint.py $(LIMITS) $(CONFIG) $(CORE) \
                 $(call q,$(CORNER)) $(call q,$(TEMP)) $(call q,$(VDD)) $(call q,$(EXTRACTED)) 2>&1)
   ifneq ($(firstword $(RESOLVED)),ok)
     ifeq ($(firstword $(RESOLVED)),error)
       $(error $(wordlist 2,999,$(RESOLVED)))
     else
-      $(error cannot read the corners (needs GNU make 4.4 or later, and $(PYTHON3) 3.11 or later for tomllib): $(RESOLVED))
+      $(error cannot read the corners ($(PYTHON3) 3.11 or later is needed for tomllib): $(RESOLVED))
     endif
   endif
   RUN_CORNER := $(word 2,$(RESOLVED))

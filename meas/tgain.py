@@ -34,7 +34,8 @@ from pathlib import Path
 
 import numpy as np
 
-from wrdata import ArgParser, MeasError, read_table, require_span, run_cli, time_mean, uniform_tail
+from wrdata import (ArgParser, MeasError, crossings, read_table, require_span, run_cli,
+                    settle_time, time_mean, uniform_tail)
 
 F_TONE = 2.44e9                  # Hz
 FOURIER_SPAN = 20e-9             # s, at the end of the run
@@ -68,11 +69,10 @@ def transducer_gain_db(v_od, e_d):
 def en_rise_time(time, en):
     """Time (s) of EN's first rising crossing of half its final level."""
     half = 0.5 * en[-1]
-    above = en >= half
-    if en[-1] <= 0 or above[0] or not above.any():
+    rises, _ = crossings(time, en, half)
+    if en[-1] <= 0 or en[0] >= half or not rises:
         raise MeasError(f"{TRAN_FILE}: v(en) does not rise from low to a positive final level")
-    k = int(np.argmax(above))
-    return float(np.interp(half, [en[k - 1], en[k]], [time[k - 1], time[k]]))
+    return rises[0]
 
 
 def wake_time(time, idd, t_en):
@@ -80,17 +80,7 @@ def wake_time(time, idd, t_en):
     mean = time_mean(time, idd, *IDD_REF_SPAN)
     if mean <= 0:
         raise MeasError(f"{TRAN_FILE}: no supply current before the tone")
-    limit = IDD_BAND * mean
-    after = (time >= t_en) & (time < IDD_REF_SPAN[1])
-    t, dev = time[after], np.abs(idd[after] - mean)
-    outside = np.nonzero(dev > limit)[0]
-    if outside.size == 0:
-        return 0.0
-    k = int(outside[-1])
-    if k + 1 >= len(t):
-        raise MeasError(f"{TRAN_FILE}: |Idd| has not settled within 2 % by {IDD_REF_SPAN[1]:.3g} s")
-    t_back = np.interp(limit, [dev[k + 1], dev[k]], [t[k + 1], t[k]])
-    return float(t_back - t_en)
+    return settle_time(time, idd, mean, IDD_BAND, t_en, IDD_REF_SPAN[1], "|Idd|", TRAN_FILE) - t_en
 
 
 def figures(time, vec, f=F_TONE):

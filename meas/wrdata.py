@@ -16,7 +16,8 @@ missing, extra or in another order than expected, a truncated or unparsable row,
 than two rows, a scale that does not strictly increase. run_cli() turns a MeasError (or any other
 failure) into a line 'Error: ...' and a non-zero exit code. For transient tables: clip() and
 time_mean() over a span of ngspice's non-uniform steps, uniform_tail() for a Fourier sum or FFT over
-the end of a run.
+the end of a run, crossings() for the edges of a control pin and settle_time() for the return of a
+waveform into a band around its final value.
 """
 
 import argparse
@@ -120,6 +121,36 @@ def time_mean(time, y, t0, t1):
     """Time-weighted (trapezoidal) mean of y over [t0, t1] (s), in y's unit."""
     t, v = clip(time, y, t0, t1)
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t1 - t0))
+
+
+def crossings(time, y, level):
+    """Times (s) at which y crosses level going up and going down, as two lists.
+
+    Each crossing is interpolated linearly between the samples either side; y is above when >= level.
+    """
+    above = y >= level
+    k = np.nonzero(above[1:] != above[:-1])[0] + 1
+    t = time[k - 1] + (level - y[k - 1]) * (time[k] - time[k - 1]) / (y[k] - y[k - 1])
+    rising = above[k]
+    return [float(x) for x in t[rising]], [float(x) for x in t[~rising]]
+
+
+def settle_time(time, y, final, band, t0, t1, what, file_name):
+    """Last time (s) within [t0, t1) at which y lies more than band * final away from final.
+
+    The time is that of y's return into the band, interpolated linearly; t0 when y never leaves the
+    band. final must be positive. Fails when y is still outside the band at its last sample before t1.
+    """
+    inside = (time >= t0) & (time < t1)
+    t, deviation = time[inside], np.abs(y[inside] - final)
+    limit = band * final
+    outside = np.nonzero(deviation > limit)[0]
+    if outside.size == 0:
+        return float(t0)
+    k = int(outside[-1])
+    if k + 1 >= len(t):
+        raise MeasError(f"{file_name}: {what} has not settled within {100 * band:g} % by {t1:.3g} s")
+    return float(np.interp(limit, [deviation[k + 1], deviation[k]], [t[k + 1], t[k]]))
 
 
 def uniform_tail(time, v, length, samples, max_step, file_name):

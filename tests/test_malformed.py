@@ -14,8 +14,10 @@ import test_psr
 import test_settle
 import test_tgain
 import test_twotone
+import test_wake
 import tgain
 import twotone
+import wake
 
 
 def make_sparams(run):
@@ -34,6 +36,7 @@ SCRIPTS = {
     "psr": (psr, lambda run: test_psr.write_case(run, True, True), [psr.DM_FILE, psr.VDD_FILE]),
     "settle": (settle, test_settle.write_case, [settle.STARTUP_FILE]),
     "tgain": (tgain, test_tgain.write_case, [tgain.TRAN_FILE]),
+    "wake": (wake, test_wake.write_case, [wake.WAKE_FILE]),
 }
 
 

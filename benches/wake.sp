@@ -1,0 +1,20 @@
+* verlna wake bench: supply current as EN rises, falls for 50 ns and rises again
+.include harness.sp
+
+Vdd vdd 0 dc {vdd}
+Ven en_src 0 pwl(0 0 50n 0 51n {vdd} 1.55u {vdd} 1.551u 0 1.601u 0 1.602u {vdd} 3.1u {vdd})
+Ren en_src en 1k
+Rsp rfin_p 0 50
+Rsn rfin_n 0 50
+Vm vm 0 dc {vmix}
+Rlp rfout_p vm 500
+Rln rfout_n vm 500
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(en)
+tran 1n 3.1u 0 1n
+wrdata wake.txt i(vdd) v(en)
+.endc
+.end
