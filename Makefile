@@ -3,7 +3,7 @@
 #   make sp CORNER=ss TEMP=-40      one bench at one point -> build/sp/ss_-40_1.62/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
 #   make psr VDD=1.7 EXTRACTED=1    TEMP, VDD: default the configuration corner's; EXTRACTED: 0 or 1
-#   make test | check | venv | clean | distclean
+#   make layout | layout-plot | test | check | venv | clean | distclean
 #
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
 # file: tt, ss_cold, ff_cold), at TEMP and VDD, into a temporary folder that takes the run folder's place
@@ -65,7 +65,7 @@ ifneq ($(filter $(BENCHES),$(MAKECMDGOALS)),)
   NETLIST    := $(if $(RUN_SUFFIX),,--schematic)
 endif
 
-.PHONY: help venv $(BENCHES) test check clean distclean
+.PHONY: help venv $(BENCHES) layout layout-plot test check clean distclean
 
 help:
 	@sed -n '3,6p' Makefile | sed 's/^# \{0,1\}//'
@@ -81,7 +81,8 @@ $(STAMP): requirements.txt
 	touch $@
 
 # --- One bench at one point ------------------------------------------------------------------------------
-$(BENCHES): $(STAMP)
+# EXTRACTED=1 builds the drawn core first.
+$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),layout)
 	@mkdir -p $(MPLCONFIGDIR) build/$@
 	dir=build/$@/$(POINT)
 	tmp=$$(mktemp -d build/$@/.tmp-$(POINT).XXXXXX)
@@ -126,8 +127,23 @@ $(BENCHES): $(STAMP)
 	[ $$rc -eq 0 ] || echo "$@: a row was missed (signoff exit $$rc); the results are kept" >&2
 	exit $$rc
 
+# --- The drawn core: GDS from Magic, and its plot -------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+# Magic returns 0 even when the script stops on an error, so the GDS is removed first and checked after.
+layout:
+	@rm -f build/layout/$(CORE).gds
+	echo "layout: build/layout/$(CORE).gds from layout/$(CORE).tcl"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CORE).tcl </dev/null
+	if [ ! -s build/layout/$(CORE).gds ]; then echo "layout: Magic wrote no GDS" >&2; exit 1; fi
+
+layout-plot: layout
+	@$(PYTHON_EXE) layout/plot_layout.py build/layout/$(CORE).gds doc/$(CORE)_layout.png
+
 # --- Tests and everything CI runs ------------------------------------------------------------------------
-test: $(STAMP)
+# The cross-check simulates the drawn core, so it needs the layout.
+test: $(STAMP) layout
 	@mkdir -p $(MPLCONFIGDIR)
 	$(PYTEST)
 
@@ -154,6 +170,7 @@ check: $(STAMP)
 	  echo "open items in signoff/pending: $$(grep -c '^[^#[:space:]]' signoff/pending || true)"
 	}
 	mkdir -p $(MPLCONFIGDIR)
+	step layout $(MAKE) --no-print-directory layout
 	step test $(PYTEST)
 	shopt -s nullglob
 	configs=()
@@ -169,7 +186,7 @@ check: $(STAMP)
 	echo "check: every step passed"
 
 clean:
-	rm -rf $(addprefix build/,$(BENCHES)) build/check build/signoff build/cache/pytest
+	rm -rf $(addprefix build/,$(BENCHES)) build/check build/signoff build/layout build/cache/pytest
 
 distclean: clean
 	rm -rf $(VENV) build/cache

@@ -41,8 +41,8 @@ XLs_p s_p vss vss coil l=0.9n spiral=90                        $ gm Ls / Cgs,t 3
 XLs_n s_n vss vss coil l=0.9n spiral=90
 
 * load coils
-XLd_p vdl d_p vss coil l=10.4n                                 $ with its own C and the drain's, peaks at 2.44 GHz
-XLd_n vdl d_n vss coil l=10.4n
+XLd_p vdl d_p vss coil l=9.5n                                 $ with its own C and the drain's, peaks at 2.44 GHz
+XLd_n vdl d_n vss coil l=9.5n
 
 * supply filter of the load coils
 * The halves' signal currents cancel at vdl, so the filter leaves the differential gain alone and
