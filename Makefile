@@ -1,8 +1,9 @@
-# verlna: benches at one corner, tests, and everything CI runs.
+# verlna: benches at one corner, the drawn core, tests, and everything CI runs.
 #
 #   make sp CORNER=ss TEMP=-40      one bench at one point -> build/sp/ss_-40_1.62/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
 #   make psr VDD=1.7 EXTRACTED=1    TEMP, VDD: default the configuration corner's; EXTRACTED: 0 or 1
+#   make startup | tran | iip3 | wake | op     the other benches, with the same settings
 #   make layout | layout-plot | test | check | venv | clean | distclean
 #
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
@@ -18,7 +19,7 @@ MAKEFLAGS += --no-builtin-rules
 
 CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
-BENCHES := sp noise psr startup tran iip3
+BENCHES := sp noise psr startup tran iip3 wake op
 CORE    := lna_core
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.
@@ -68,7 +69,7 @@ endif
 .PHONY: help venv $(BENCHES) layout layout-plot test check clean distclean
 
 help:
-	@sed -n '3,6p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,7p' Makefile | sed 's/^# \{0,1\}//'
 
 # --- Python venv, made once from requirements.txt --------------------------------------------------------
 venv: $(STAMP)

@@ -1,9 +1,14 @@
 * verlna wake bench: supply current as EN rises, falls for 50 ns and rises again
 .include harness.sp
 
+* supply
 Vdd vdd 0 dc {vdd}
+
+* EN through 1 kohm, 1 ns edges: up at 50 ns, down at 1.55 us for 50 ns, up again
 Ven en_src 0 pwl(0 0 50n 0 51n {vdd} 1.55u {vdd} 1.551u 0 1.601u 0 1.602u {vdd} 3.1u {vdd})
 Ren en_src en 1k
+
+* ports, no signal
 Rsp rfin_p 0 50
 Rsn rfin_n 0 50
 Vm vm 0 dc {vmix}

@@ -1,10 +1,4 @@
 * lumped spiral coil
-*
-* Outside the drawn core. The capacitances are scaled per nH from one kit spiral: ind_05_220
-* (9.92 nH) for the gate and load coils (spiral=220), ind_03_90 (1.52 nH) for the degeneration
-* coils (spiral=90). Each capacitance grows with L and its series resistance falls with L, so
-* every branch keeps the spiral's own corner frequency. They follow the mismatched L, because one
-* draw moves the winding and its capacitance together.
 
 .subckt coil a b vss l=1n spiral=220
 
@@ -15,6 +9,10 @@
 .param rq = {2*3.14159265*2.44e9*l/10*(sw_sky130_fd_pr__res_generic_m5_rs/0.0275)}
 
 * kit spiral of reference
+* Capacitances scale per nH from the kit's ind_05_220 (9.92 nH, spiral=220: Lg, Ld) or ind_03_90
+* (1.52 nH, spiral=90: Ls), and their series resistances inversely, so each branch keeps the
+* spiral's own corner frequency. They follow the mismatched L, because one draw moves the winding
+* and its capacitance together.
 .param big = {spiral == 220}
 .param lref = {big ? 9.92e-9 : 1.521e-9}
 .param cwref = {big ? 205e-15 : 8.337e-15}

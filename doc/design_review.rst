@@ -1,46 +1,132 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each then checked by the shortest run that
-shows it (doc/runs/second-review-cases.md). Only cases that held are entered here.
+Each finding of the plan's review (R1 to R13), of the second review of the plan (S1 to S3) and of the
+review of the first landing (L1 to L5), with its failing case, severity, fix and the test or run that
+covers it. Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
+circuits of commit 724ba5a, the core extracted from its layout and the other blocks schematic, unless
+the row names another run.
 
-1. Supply ripple term of the model without mismatch
----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
-With the mismatch switch off, the two halves and their coils are identical, so VDD ripple reaches both
-outputs alike and a VDD-to-differential gain taken at the plain corner is numerical residue (the psr
-bench at tt without samples prints 291 dB of rejection on commit 18b7502, 217 dB on fa42121). A
-model that took h_ps there would show near perfect rejection, the IP's main figure, while its only
-row (Sdd21) still passes.
-
-Rule for the model bench: h_ps is the complex VDD-to-differential gain at 2.44 GHz from the corner's
-fixed-seed mismatch runs of the psr bench, the run of greatest magnitude; the bench fails if it is
-zero. State: not built yet; the rule stands in the model_bench row of signoff/pending.
-
-2. A cubic fitted at low level
-------------------------------
-
-M1 is in moderate inversion, where gm can curve upwards: at ss_cold the transistors' gain rises by
-0.002 dB from -40 to -25 dBm before it compresses (P1dB near -10 dBm). A c3 fitted 10 dB or more
-below P1dB is then zero or negative, or so small that the model's P1dB is about 11 dB too high; at tt
-it is about 2 dB too high.
-
-Rule for the model bench: c3 = 0.109 / abs(x_1dB)^2 from the transistors' 1 dB compression point in the
-same single-tone run; the bench fails if c3 is not positive or the model's P1dB differs by over 1 dB.
-State: not built yet; the rule stands in the model_bench row of signoff/pending.
-
-3. Supply-rejection measurement without a known-answer test
------------------------------------------------------------
-
-meas/psr.py picks a least in-band gain and a greatest leakage and normalises by the source EMF; a
-drive of +1 V and -1 V normalised as 1 V would read 6 dB high. State: fixed.
-tests/test_psr.py feeds it synthetic .ac data of known answer (EMFs of +1 V and -1 V, so e_d = 2 V;
-VDD drive 0.5 V), with the least gain and the greatest leakage placed first and then last, and a run
-with no VDD drive that must fail; tests/test_malformed.py gives it truncated, NaN-filled, reordered
-and empty files. tests/test_settle.py and tests/test_tgain.py do the same for the startup and tran
-measurements (a bias that never started prints 100; twice the EMF gives 6.02 dB less gain).
-tests/test_crosscheck.py runs the sp and psr benches at tt and holds adm_db to the least in-band
-Sdd21 within 0.2 dB. Besides the synthetic files, tests/test_psr.py runs a small network in ngspice
-(tests/cases/psr_net*.cir: resistive dividers, controlled sources of known signal and supply gain, an
-RC that places the least gain and the greatest leakage first or last) and holds every printed figure
-to its hand-computed value within 0.01 dB; an EMF normalised as one side only fails it.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Ld of 5 to 10 nH on the drain node alone resonates at 4.6 to 6.5 GHz.
+     - serious
+     - Ld written with the capacitance it resonates (since L2, the coil's own too): 9.5 nH.
+     - sp bench prints f_peak_ghz: 2.435 GHz at tt, 2.415 to 2.475 GHz over the five corners (run E).
+   * - R2
+     - The tanks' mismatch times Q_L squared sets the supply rejection, not the transistors.
+     - serious
+     - Low Q_L, the load coils' supply filter (L3), coil sigma of 0.5 % stated as an assumption.
+     - psr at tt, 20 samples, with and without coil mismatch (doc/runs/r2-psr-coil-mismatch.md).
+   * - R3
+     - PSR gain referred to the pins reads 10 dB high.
+     - serious
+     - adm = least in-band Sdd21; psr_pin_db is information only.
+     - tests/test_crosscheck.py holds psr's adm_db to sp's least in-band Sdd21 within 0.2 dB at tt.
+   * - R4
+     - The function row never enabled the amplifier from EN.
+     - serious
+     - EN low, rising at 50 ns; the tone from 1.25 us.
+     - tran bench: wake_us 0.35 us, gain_db 14.89 dB at tt (run E).
+   * - R5
+     - The start-up row passes a bias that never starts.
+     - serious
+     - settle_err_pct prints 100 below half the planned current; start-up at DC.
+     - [[fault]] tests/faults/no_startup.patch, caught in every signoff run (run E: 1 of 1).
+   * - R6
+     - Small-signal rows judged on a dead or half-started bias.
+     - serious
+     - sp, noise, psr and iip3 print idd_ma and void the run below 2.35 mA.
+     - idd_ma in every run: 3.55 mA at ss_cold to 7.30 mA at ff_hot (run E).
+   * - R7
+     - The match equation left out the coils' loss.
+     - serious
+     - Re Zin counts R(Lg), R(Ls) and Rwg.
+     - sp: Sdd11 -19.19 dB and Sdd21 14.89 dB at tt, -18.15 dB and 12.76 dB at ss_hot (run E).
+   * - R8
+     - Coil loss fixed over the corners.
+     - serious
+     - R scales with the top metal's sheet resistance and tc1 3.5e-3 /K.
+     - sp prints coil_r_ohm for Lg: 9.05 ohm at tt, 12.66 at ss_hot, 5.54 at ff_cold (run E).
+   * - R9
+     - M1's gate resistance was in neither the model nor the extraction.
+     - serious
+     - Gate fingers contacted at both ends in the layout; Rwg 2.22 ohm kept in the top level.
+     - noise bench with Rwg present (NF 2.87 dB at tt, run E); layout/lna_core.tcl draws both gate
+       bars (doc/lna_core_layout.png).
+   * - R10
+     - The model's cubic folds over above its peak.
+     - serious
+     - Hold the output at the cubic's peak.
+     - Not built yet (pending: model).
+   * - R11
+     - The model's supply term was additive only.
+     - lesser
+     - Gain modulation k_dd plus an additive h_ps.
+     - Not built yet (pending: model_bench).
+   * - R12
+     - The cascode stack may not fit 1.62 V at ss_cold.
+     - lesser
+     - lvt diodes in weak inversion.
+     - startup at ss_cold: vcas_v 1.256 V, pmos_vds_v 0.364 V (run E).
+   * - R13
+     - The gate-feed time constant exceeded its budget at the slow corners.
+     - lesser
+     - Rb 10 kohm.
+     - tran wake_us 0.48 us at ss_hot (run E).
+   * - S1
+     - h_ps taken without mismatch is numerical residue: 217 dB of rejection at tt.
+     - serious
+     - h_ps from the greatest-magnitude fixed-seed mismatch run; the model bench fails if it is zero.
+     - Not built yet (pending: model_bench); doc/runs/second-review-cases.md.
+   * - S2
+     - A cubic fitted at low level: gain rises 0.002 dB at ss_cold, P1dB about 11 dB high.
+     - serious
+     - c3 = 0.109 / abs(x_1dB)^2; fail if c3 <= 0 or P1dB is off by over 1 dB.
+     - Not built yet (pending: model_bench); doc/runs/second-review-cases.md.
+   * - S3
+     - The PSR measurement had no known-answer test: a 2 V drive read as 1 V reads 6 dB high.
+     - lesser
+     - Known-answer tests on synthetic files and on an ngspice network.
+     - tests/test_psr.py, tests/test_malformed.py, tests/test_crosscheck.py.
+   * - L1
+     - Each EN rise drew 3.9 (tt) to 6.1 (ff_cold) times the final supply current for about 200 ns.
+     - serious
+     - Ms, a start diode beside Mr, holds vb while the cascode gates come up
+       (doc/notes/wake-surge.md).
+     - wake bench and the row wake_peak_ratio (at most 1.5): 1.285 worst at ss_cold (run E);
+       tests/test_wake.py.
+   * - L2
+     - The coil had no capacitance: with the spirals' own, the first cut peaked near 1.9 GHz,
+       Sdd21 11.2 dB and NF 4.6 dB at ss_hot.
+     - serious
+     - Capacitances per nH from ind_05_220 and ind_03_90, drawn with L's mismatch; Ld, Lg retuned
+       (doc/notes/coil-capacitance.md).
+     - sp prints srf_lg_ghz 5.93, srf_ld_ghz 3.69, srf_ls_ghz 75.5 and f_peak_ghz; every row at
+       every corner (run E).
+   * - L3
+     - After the retune, Q_L of 2 to 2.5 put the worst PSR near 31 to 43 dB.
+     - serious
+     - 20 ohm and 20 pF filter on the load coils' common supply node.
+     - psr worst 59.19 dB of 100 samples (run E); without the filter 44.75 dB at tt
+       (doc/runs/psr-supply-filter.md).
+   * - L4
+     - A wake step inside the function row's tran run pushes the wake past the tone at ss_hot.
+     - serious
+     - The EN toggling in a bench of its own; the tran bench's timeline is unchanged.
+     - function rows at every corner, 12.76 dB worst (run E); wake bench.
+   * - L5
+     - M1/Mb spread 9.64 to 11.15 with Mr in another model bin; Mb 44 mV over Vdsat at ff_hot; MN2
+       at Vds 0.08 to 0.11 V.
+     - lesser
+     - Mb 8 x 5 um, Mr 2 x 5 um a side, ratio 7.5; vcas up 67 mV; RC lifts the reference cascodes
+       (doc/notes/mirror-density.md).
+     - doc/runs/op-margins.md (ss_cold and ff_hot); lna_core.toml row mirror_ratio.

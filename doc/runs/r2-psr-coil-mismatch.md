@@ -2,22 +2,23 @@
 
 Question: which term sets the supply rejection, the coils' mismatch or the transistors'?
 
-Runs, 2026-12-24, circuits of commit fa42121, signoff 1.6c, schematic, fixed seeds (signoff's
-default draw, the same 20 samples in both runs):
+Runs of 2026-12-24, signoff 1.6c, on the circuits of commit 724ba5a (coils with their spirals'
+capacitance, the load coils' supply filter, the core extracted from its layout), fixed seeds
+(signoff's default draw, the same 20 samples in both runs):
 
-    signoff sim signoff/verlna.toml psr --corner tt --samples 20 -j 8 --out build/me/r2b_with
-    # a copy of the tree with the coil's sigma set to 0 in circuits/coil.sp
+    signoff sim signoff/verlna.toml psr --corner tt --samples 20 -j 6
+    # the same in a copy of the tree with the coil's sigma set to 0 in circuits/coil.sp
     # (agauss(0, 0.005, 1) -> agauss(0, 0, 1)); nothing else changed
-    signoff sim signoff/verlna.toml psr --corner tt --samples 20 -j 8 --out ../r2b_without
 
-| 20 samples at tt | psr_db (worst .. best) | aps_dm_max_db (worst) | adm_db | idd_ma |
+| 20 samples at tt | psr_db (worst .. best) | aps_dm_max_db (worst) | adm_db | f_worst_hz |
 |---|---|---|---|---|
-| coil mismatch on (sigma 0.5 % per coil) | 48.77 .. 75.64 | -31.25 | 16.82 .. 17.77 | 4.26 .. 5.45 |
-| coil mismatch off (transistors only) | 70.86 .. 90.25 | -54.01 | 16.81 .. 17.76 | 4.26 .. 5.45 |
+| coil mismatch on (sigma 0.5 % per coil) | 60.24 .. 82.32 | -45.18 | 14.57 .. 15.22 | 2.03 to 2.67 GHz |
+| coil mismatch off (the other devices only) | 72.81 .. 75.46 | -57.78 | 14.56 .. 15.25 | 2.44 to 2.49 GHz |
 
-The transistors' mismatch alone leaves 70.9 dB; with the coils it falls to 48.8 dB. The coils'
-mismatch is the dominant term by 22 dB, as review R2 expected, and it rests on an assumed 0.5 %
-sigma per coil, not on a measured figure. With coil mismatch the worst frequency (f_worst_hz)
-lies from 2.49 GHz to the sweep's end at 3 GHz, above the load tanks' resonance.
-An earlier run of the same pair on the circuits of commit 18b7502 (K = 4 reference) gave 48.75 and
-70.71 dB.
+The coils' mismatch is still the dominant term, by 12.6 dB on the worst sample, and it rests on an
+assumed 0.5 % sigma per coil, not on a measured figure. Without it the 20 samples lie within 2.6 dB
+of each other.
+
+The first cut (coils without capacitance, no supply filter, schematic core, commit fa42121) gave
+48.77 .. 75.64 dB with coil mismatch and 70.86 .. 90.25 dB without it in the same pair of runs:
+there the coils dominated by 22 dB.
