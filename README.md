@@ -105,4 +105,5 @@ Python 3.11 or later, and **signoff**, the project's sign-off command. signoff r
 every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to the locked
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
 means that all that failed is on the pending list). CI runs `.ci/run`, which installs what is missing
-and runs `make check`.
+and runs `make check`. On a clean clone with an empty HOME and 8 cores it took 5 min 13 s on
+commit 1f85e09 (the tests 37 s, the drawn core's sign-off about 20 s, the rows about 4 min).
