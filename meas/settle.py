@@ -30,11 +30,11 @@ from pathlib import Path
 
 import numpy as np
 
-from wrdata import ArgParser, clip, read_table, require_span, run_cli, time_mean
+from wrdata import (IDD_PLANNED, ArgParser, add_planned_current, clip, read_table, require_span,
+                    run_cli, time_mean)
 
 SETTLE_SPAN = (12e-6, 40e-6)     # s, where the error is judged
 FINAL_SPAN = (35e-6, 40e-6)      # s, where Ifinal and the power are averaged
-IDD_PLANNED = 4.7e-3             # A, the planned supply current
 STARTUP_FILE = "startup.txt"
 
 
@@ -77,8 +77,7 @@ def measure(argv=None):
     """Command line: read RUN_DIR/startup.txt and return the figures."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the startup bench's run folder")
-    parser.add_argument("--idd-planned-ma", type=float, default=IDD_PLANNED * 1e3,
-                        help="planned supply current (mA); below half of it the bias never started")
+    add_planned_current(parser)
     args = parser.parse_args(argv)
     time, idd, vdd = read_supply(Path(args.run_dir) / STARTUP_FILE)
     return figures(time, idd, vdd, args.idd_planned_ma * 1e-3)

@@ -21,13 +21,12 @@ from pathlib import Path
 
 import numpy as np
 
-from wrdata import (ArgParser, MeasError, clip, crossings, read_table, require_span, run_cli,
-                    settle_time, time_mean)
+from wrdata import (IDD_PLANNED, ArgParser, MeasError, add_planned_current, clip, crossings,
+                    read_table, require_span, run_cli, settle_time, time_mean)
 
 RUN_END = 3.1e-6                 # s
 FINAL_SPAN = 100e-9              # s, at the end of each high period
 IDD_BAND = 0.02                  # relative band around I_k
-IDD_PLANNED = 4.7e-3             # A
 EDGES = 2
 WAKE_FILE = "wake.txt"
 VECTORS = ["i(vdd)", "v(en)"]
@@ -97,8 +96,7 @@ def measure(argv=None):
     """Command line: read RUN_DIR/wake.txt and return the figures."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the wake bench's run folder")
-    parser.add_argument("--idd-planned-ma", type=float, default=IDD_PLANNED * 1e3,
-                        help="planned supply current (mA); below half of it the bias never started")
+    add_planned_current(parser)
     args = parser.parse_args(argv)
     time, vec = read_table(Path(args.run_dir) / WAKE_FILE, "time", VECTORS, complex_values=False)
     return figures(time, np.abs(vec["i(vdd)"]), vec["v(en)"], args.idd_planned_ma * 1e-3)

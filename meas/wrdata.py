@@ -183,6 +183,15 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
+IDD_PLANNED = 4.7e-3             # A, the planned supply current; below half of it the bias never started
+
+
+def add_planned_current(parser):
+    """Add --idd-planned-ma (mA, default the planned current) to a measurement's command line."""
+    parser.add_argument("--idd-planned-ma", type=float, default=IDD_PLANNED * 1e3,
+                        help="planned supply current (mA); below half of it the bias never started")
+
+
 class ArgParser(argparse.ArgumentParser):
     """argparse whose usage errors become a MeasError, so they too end in an 'Error:' line."""
 
