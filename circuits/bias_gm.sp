@@ -14,7 +14,7 @@ XMI2P en_i enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 * cascode gates above vn, so MN2 keeps about 0.2 V across it.
 XMP1 vc vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74          $ 1 uA/um, low Vsg at ss_cold; L 0.5 for rds and matching
 XRC vc vn vss sky130_fd_pr__res_high_po w=1.41 l=17                                                  $ 4.2 kohm: 0.17 V above vn at tt
-XMNC1 vn vc x1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ 1 uA/um, lvt: x1 0.26 to 0.33 V
+XMNC1 vn vc x1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9      $ 1 uA/um, lvt: x1 0.29 to 0.36 V
 XMN1 x1 vn vss vss sky130_fd_pr__nfet_01v8 w=9.8 l=0.15 nf=4 ad=1.421 as=2.132 pd=10.96 ps=16.44     $ 4.1 uA/um; twice M1's-density area for Vt match
 
 * reference, right branch
