@@ -3,7 +3,11 @@
 #   make sp CORNER=ss TEMP=-40      one bench at one point -> build/sp/ss_-40_1.62/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
 #   make psr VDD=1.7 EXTRACTED=1    TEMP, VDD: default the configuration corner's; EXTRACTED: 0 or 1
-#   make startup | tran | iip3 | wake | op     the other benches, with the same settings
+#   make startup | tran | iip3 | wake | model | op     the other benches, with the same settings
+#   make model-check PARAMS=FILE    the model's self-checking Icarus bench on a parameter file
+#   make model-sweeps               compression and blocker sweeps of the model at three corners
+#   make model-params               model/params/ from the last `signoff run` of the configuration
+#   make noise-devices              noise by device and NF over 1.5 to 3.5 GHz, tt and ss_hot (schematic)
 #   make layout | layout-plot | test | check | venv | clean | distclean
 #
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
@@ -19,7 +23,7 @@ MAKEFLAGS += --no-builtin-rules
 
 CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
-BENCHES := sp noise psr startup tran iip3 wake op
+BENCHES := sp noise psr startup tran iip3 wake model op
 CORE    := lna_core
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.
@@ -66,10 +70,11 @@ ifneq ($(filter $(BENCHES),$(MAKECMDGOALS)),)
   NETLIST    := $(if $(RUN_SUFFIX),,--schematic)
 endif
 
-.PHONY: help venv $(BENCHES) layout layout-plot test check clean distclean
+.PHONY: help venv $(BENCHES) layout layout-plot test check clean distclean model-sweeps model-params \
+        noise-devices datasheet-plots
 
 help:
-	@sed -n '3,7p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,11p' Makefile | sed 's/^# \{0,1\}//'
 
 # --- Python venv, made once from requirements.txt --------------------------------------------------------
 venv: $(STAMP)
@@ -142,6 +147,60 @@ layout:
 layout-plot: layout
 	@$(PYTHON_EXE) layout/plot_layout.py build/layout/$(CORE).gds doc/$(CORE)_layout.png
 
+# --- The model: its Icarus benches, sweeps and parameter files -----------------------------------------
+include model/Makefile.inc
+
+SWEEP_CORNERS := tt ss_cold ff_hot
+RUN_SPEC      := build/signoff/verlna/spec
+
+# Sweeps of the committed parameter files; their plot and record are doc/model_sweeps.png and
+# doc/runs/model-sweeps.md.
+model-sweeps: $(STAMP)
+	@for c in $(SWEEP_CORNERS); do
+	  echo "model-sweeps: $$c from model/params/verlna_$$c.svh"
+	  $(MAKE) --no-print-directory model-sweeps-run PARAMS=model/params/verlna_$$c.svh OUT=build/model-sweeps/$$c
+	done
+	$(PY) meas/plot_model_sweeps.py $(addprefix build/model-sweeps/,$(SWEEP_CORNERS)) --out doc/model_sweeps.png
+
+# Each corner's file, as the model bench of the last full run wrote it.
+model-params:
+	@shopt -s nullglob
+	files=($(RUN_SPEC)/model/*/verlna_params.svh)
+	if [ $${#files[@]} -eq 0 ]; then echo "model-params: no $(RUN_SPEC)/model/*/verlna_params.svh (run signoff run $(CONFIG) first)" >&2; exit 1; fi
+	mkdir -p model/params
+	for f in "$${files[@]}"; do
+	  corner=$$(basename $$(dirname $$f))
+	  sed '1a // copied by make model-params from a signoff run folder; regenerate it, do not edit it' "$$f" \
+	    > model/params/verlna_$$corner.svh
+	  echo "model-params: model/params/verlna_$$corner.svh"
+	done
+
+# --- Noise by device: on the schematic, because the extraction renames the core's transistors ----------
+NOISE_CORNERS := tt ss_hot
+comma := ,
+space := $(subst ,, )
+
+noise-devices: $(STAMP)
+	@mkdir -p $(MPLCONFIGDIR)
+	config=build/noise-devices.toml
+	printf '%s\n' 'include = "$(CONFIG)"' '[[bench]]' 'name = "noisedev"' \
+	  'deck = "benches/noise_devices.sp"' 'post = "$(PY) meas/noisedev.py \"$$SIGNOFF_DIR\""' > $$config
+	rm -rf build/noise-devices
+	signoff sim $$config noisedev --corner $(subst $(space),$(comma),$(strip $(NOISE_CORNERS))) \
+	  --schematic -j 1 --out build/noise-devices 2>&1 | tee build/noise-devices.log
+	if grep -q 'not measured\|Error' build/noise-devices.log; then echo "noise-devices: the run failed" >&2; exit 1; fi
+	echo "noise-devices: results in build/noise-devices/spec/noisedev"
+
+# --- Datasheet plots from the last full run and the runs above --------------------------------------------
+datasheet-plots: $(STAMP)
+	@mkdir -p $(MPLCONFIGDIR)
+	$(PY) meas/plot_datasheet.py rows $(RUN_SPEC)/values.csv --out doc/rows_by_corner.png
+	$(PY) meas/plot_datasheet.py nf $(addprefix build/noise-devices/spec/noisedev/,$(NOISE_CORNERS)) \
+	  --out doc/nf.png
+	cp $(RUN_SPEC)/sp/tt/verlna_sparams.png doc/sparams_tt.png
+	$(PY) meas/plot_psr.py $(RUN_SPEC)/psr tt --out doc/psr_tt.png
+	$(PY) meas/plot_compression.py $(RUN_SPEC)/model --out doc/compression.png
+
 # --- Tests and everything CI runs ------------------------------------------------------------------------
 # The cross-check simulates the drawn core, so it needs the layout.
 test: $(STAMP) layout
@@ -180,6 +239,13 @@ check: $(STAMP)
 	  fails=$$((fails + 1)); steps+=("signoff: FAILED: no configuration in signoff/")
 	fi
 	for c in "$${configs[@]}"; do step "signoff run $$c" signoff run "$$c" -j $(JOBS); done
+	params=($(RUN_SPEC)/model/*/verlna_params.svh)
+	if [ $${#params[@]} -eq 0 ]; then
+	  fails=$$((fails + 1)); steps+=("model-check: FAILED: no $(RUN_SPEC)/model/*/verlna_params.svh from the run")
+	fi
+	for p in "$${params[@]}"; do
+	  step "model-check $$(basename $$(dirname $$p))" $(MAKE) --no-print-directory model-check PARAMS="$$p"
+	done
 	step pending show_pending
 	echo "=== check"
 	printf '  %s\n' "$${steps[@]}"
@@ -187,7 +253,8 @@ check: $(STAMP)
 	echo "check: every step passed"
 
 clean:
-	rm -rf $(addprefix build/,$(BENCHES)) build/check build/signoff build/layout build/cache/pytest
+	rm -rf $(addprefix build/,$(BENCHES)) build/check build/signoff build/layout build/cache/pytest \
+	  build/model build/model-sweeps build/noise-devices build/noise-devices.toml build/noise-devices.log
 
 distclean: clean
 	rm -rf $(VENV) build/cache

@@ -5,7 +5,8 @@ Each finding of the plan's review (R1 to R13), of the second review of the plan 
 review of the first landing (L1 to L5), with its failing case, severity, fix and the test or run that
 covers it. Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
 circuits of commit 724ba5a, the core extracted from its layout and the other blocks schematic, unless
-the row names another run.
+the row names another run. Run M is the same command on the same circuits with the model bench
+(doc/runs/model-bench.md).
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +67,16 @@ the row names another run.
      - The model's cubic folds over above its peak.
      - serious
      - Hold the output at the cubic's peak.
-     - Not built yet (pending: model).
+     - model/tb_compression.sv fails if the output power ever falls (-40 to 0 dBm); make model-sweeps
+       at tt, ss_cold and ff_hot, output monotonic at each (doc/runs/model-sweeps.md);
+       tb_verlna_model.sv checks the held output, and tests/test_model_sv.py plants a cubic that is
+       not held.
    * - R11
      - The model's supply term was additive only.
      - lesser
      - Gain modulation k_dd plus an additive h_ps.
-     - Not built yet (pending: model_bench).
+     - Model bench, run M: k_dd 0.105 to 0.151 /V from Sdd21 at VDD -/+ 50 mV, h_ps -49.3 to
+       -42.1 dB (doc/runs/model-bench.md); tb_verlna_model.sv checks both terms.
    * - R12
      - The cascode stack may not fit 1.62 V at ss_cold.
      - lesser
@@ -86,12 +91,16 @@ the row names another run.
      - h_ps taken without mismatch is numerical residue: 217 dB of rejection at tt.
      - serious
      - h_ps from the greatest-magnitude fixed-seed mismatch run; the model bench fails if it is zero.
-     - Not built yet (pending: model_bench); doc/runs/second-review-cases.md.
+     - Model bench, run M: h_ps -45.86 dB at tt (seed 8) against -59.04 dB without mismatch
+       (doc/runs/model-bench.md); tests/test_modelbench.py (zero and equal runs fail);
+       doc/runs/second-review-cases.md.
    * - S2
      - A cubic fitted at low level: gain rises 0.002 dB at ss_cold, P1dB about 11 dB high.
      - serious
      - c3 = 0.109 / abs(x_1dB)^2; fail if c3 <= 0 or P1dB is off by over 1 dB.
-     - Not built yet (pending: model_bench); doc/runs/second-review-cases.md.
+     - Model bench, run M: model P1dB within 0.006 dB of the transistors' at every corner, 3 dB
+       beyond it up to 1.13 dB optimistic (doc/runs/model-bench.md); tests/test_modelbench.py;
+       doc/runs/second-review-cases.md.
    * - S3
      - The PSR measurement had no known-answer test: a 2 V drive read as 1 V reads 6 dB high.
      - lesser

@@ -27,7 +27,14 @@ DM in 100, DM out 1000, CM in 25, CM out 250 ohm (tests/test_sparams.py proves b
 
 Printed (dB of magnitudes, K, |delta|, mu dimensionless, GHz): sdd21_db (2.44 GHz), sdd11_db (the
 greatest from 2.40 to 2.48 GHz), k_dd_min, delta_dd_max, k_cc_min, delta_cc_max, mu_dd_min (over
-both sweeps, 0.1 to 10 GHz), sdd22_db, scc21_db (2.44 GHz), f_peak_ghz (the greatest |Sdd21|).
+both sweeps, 0.1 to 10 GHz), sdd22_db, scc21_db (2.44 GHz), f_peak_ghz (the greatest |Sdd21|),
+then at 2.44 GHz sdd12_db (reverse isolation), sdc21_db (DM out from CM in, s[:, 1, 2]),
+scd21_db (CM out from DM in, s[:, 3, 0]), gt_db (transducer gain between the reference
+impedances, |Sdd21|^2) and ga_db (available gain from a source at the reference impedance,
+|Sdd21|^2 / (1 - |Sdd22|^2)).
+
+A balanced network converts no mode at all (a schematic run without mismatch gives exact zeros),
+so sdc21_db and scd21_db are floored at -200 dB and print that floor then.
 """
 
 import sys
@@ -47,6 +54,7 @@ SWEEP = (0.1e9, 10e9)                      # Hz
 SWEEP_FILE, BAND_FILE = "sp_sweep.txt", "sp_band.txt"
 S_NAMES = [f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
 DD, CC = (0, 1), (2, 3)                    # port indices of the DD and CC two-ports after se2gmm
+CONVERSION_FLOOR_DB = -200.0               # dB, what an exact zero of Sdc21 or Scd21 prints
 
 
 def read_s4(path):
@@ -96,6 +104,19 @@ def mu_factor(two):
         np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0]))
 
 
+def available_gain(s21, s22):
+    """G_A = |S21|^2 / (1 - |S22|^2) of a two-port driven from its reference impedance (ratio)."""
+    reflected = 1.0 - abs(s22) ** 2
+    if reflected <= 0:
+        raise MeasError(f"|Sdd22| = {abs(s22):.4g} at 2.44 GHz: no available gain (|S22| >= 1)")
+    return abs(s21) ** 2 / reflected
+
+
+def floored_db20(x, floor_db=CONVERSION_FLOOR_DB):
+    """20 log10 |x| in dB, but never below floor_db (an exact zero prints the floor)."""
+    return float(db20(max(abs(x), 10.0 ** (floor_db / 20.0))))
+
+
 def merged(freq_a, s_a, freq_b, s_b):
     """Both sweeps on one increasing frequency axis (Hz); a point in both is kept once."""
     freq = np.concatenate([freq_a, freq_b])
@@ -134,6 +155,11 @@ def figures(freq_sweep, s_sweep, freq_band, s_band):
         "sdd22_db": float(db20(at_centre(1, 1))),
         "scc21_db": float(db20(at_centre(3, 2))),
         "f_peak_ghz": float(freq[sweep][np.argmax(sdd21)] / 1e9),
+        "sdd12_db": float(db20(at_centre(0, 1))),
+        "sdc21_db": floored_db20(at_centre(1, 2)),
+        "scd21_db": floored_db20(at_centre(3, 0)),
+        "gt_db": float(db20(at_centre(1, 0))),
+        "ga_db": float(10.0 * np.log10(available_gain(at_centre(1, 0), at_centre(1, 1)))),
     }
     return out, mm
 
@@ -149,44 +175,70 @@ def write_touchstone(mm, out_dir):
 
 
 def write_plot(mm, out_dir):
-    """PNG of |Sdd21|, |Sdd11|, |Sdd22| (dB) and K, |delta| (DD and CC) against frequency (GHz)."""
+    """PNG of the main mixed-mode terms (dB) and K, |delta| (DD and CC) against frequency (GHz)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     f = mm.f / 1e9
     dd, cc = two_port(mm, DD), two_port(mm, CC)
-    fig, (ax1, ax2, ax3) = plt.subplots(3, 1, figsize=(7, 8), sharex=True,
-                                        gridspec_kw={"height_ratios": [2, 1, 1]})
-    ax1.semilogx(f, db20(mm.s[:, 1, 0]), label="Sdd21")
-    ax1.semilogx(f, db20(mm.s[:, 0, 0]), label="Sdd11")
-    ax1.semilogx(f, db20(mm.s[:, 1, 1]), label="Sdd22")
-    ax1.semilogx(f, db20(mm.s[:, 3, 2]), "k:", lw=1, label="Scc21")
+    fig, (ax1, ax2, ax3) = plt.subplots(3, 1, figsize=(8.6, 8), sharex=True,
+                                        gridspec_kw={"height_ratios": [2.2, 1, 1]})
+
+    # transmission and match
+    floor = 10.0 ** (CONVERSION_FLOOR_DB / 20.0)
+    terms = [((1, 0), "Sdd21 (gain)", "C0", "-"),
+             ((0, 0), "Sdd11 (input match)", "C1", "-"),
+             ((1, 1), "Sdd22 (output match)", "C2", "-"),
+             ((0, 1), "Sdd12 (isolation)", "C4", "-"),
+             ((3, 2), "Scc21 (CM gain)", "k", ":"),
+             ((1, 2), "Sdc21 (CM in to DM out)", "C3", "--")]
+    lowest = 0.0
+    for (i, j), label, color, style in terms:
+        trace = db20(np.maximum(np.abs(mm.s[:, i, j]), floor))
+        lowest = min(lowest, float(np.min(trace)))
+        ax1.semilogx(f, trace, color=color, ls=style, lw=1.2, label=label)
+    ax1.set_ylim(max(lowest, -80.0) - 5.0, None)
     for ax in (ax1, ax2, ax3):
         ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
         ax.grid(True, which="both", lw=0.3)
     ax1.set_ylabel("dB")
-    ax1.legend(fontsize=8)
-    ax1.set_title("verlna mixed-mode S-parameters (DM 100 / 1000 ohm)")
+    ax1.set_title("verlna mixed-mode S-parameters (DM 100 / 1000 ohm, CM 25 / 250 ohm)",
+                  fontsize=10)
+
     # K on a symmetric log axis (linear within +-1), so a K below 0 stays visible
     ax2.semilogx(f, rollett_k(dd), label="K dd")
     ax2.semilogx(f, rollett_k(cc), "--", label="K cc")
     ax2.axhline(1.0, color="k", lw=1.0, ls=":", label="limit K > 1")
     ax2.set_yscale("symlog", linthresh=1.0)
     ax2.set_ylabel("K")
-    ax2.legend(fontsize=8)
+
+    # |delta|
     ax3.semilogx(f, delta_mag(dd), label="|delta| dd")
     ax3.semilogx(f, delta_mag(cc), "--", label="|delta| cc")
     ax3.axhline(1.0, color="k", lw=1.0, ls=":", label="limit |delta| < 1")
     ax3.set_ylim(0, max(1.2, float(np.nanmax(delta_mag(dd))) * 1.05))
     ax3.set_ylabel("|delta|")
     ax3.set_xlabel("frequency (GHz)")
-    ax3.legend(fontsize=8)
+    for ax in (ax1, ax2, ax3):
+        ax.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     fig.tight_layout()
+
+    # Save at 90 dpi and with a 256-colour palette to keep the PNG under 80 kB.
     path = Path(out_dir) / "verlna_sparams.png"
-    fig.savefig(path, dpi=100)
+    fig.savefig(path, dpi=90)
     plt.close(fig)
+    _quantize_png(path)
     return path
+
+
+def _quantize_png(path, colors=256):
+    """Rewrite a PNG with an adaptive palette of `colors` entries (Pillow comes with matplotlib)."""
+    from PIL import Image
+
+    with Image.open(path) as image:
+        small = image.convert("RGB").quantize(colors=colors)
+    small.save(path, optimize=True)
 
 
 def measure(argv=None):

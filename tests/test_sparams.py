@@ -121,8 +121,13 @@ def test_printed_figures(pad_run, main_runner):
     assert fig["mu_dd_min"] == pytest.approx(mu_dd, rel=1e-4)
     assert fig["k_cc_min"] == pytest.approx(k_cc, rel=1e-4)
     assert fig["delta_cc_max"] == pytest.approx(delta_cc, rel=1e-4)
+    assert fig["sdd12_db"] == pytest.approx(db(dd[1]), abs=0.01)           # reciprocal pad
+    assert fig["gt_db"] == pytest.approx(db(dd[1]), abs=0.01)
+    assert fig["ga_db"] == pytest.approx(10 * math.log10(dd[1] ** 2 / (1 - dd[2] ** 2)), abs=0.01)
+    assert fig["sdc21_db"] == fig["scd21_db"] == sparams.CONVERSION_FLOOR_DB   # balanced pad
     assert set(fig) == {"sdd21_db", "sdd11_db", "k_dd_min", "delta_dd_max", "k_cc_min",
-                        "delta_cc_max", "mu_dd_min", "sdd22_db", "scc21_db", "f_peak_ghz"}
+                        "delta_cc_max", "mu_dd_min", "sdd22_db", "scc21_db", "f_peak_ghz",
+                        "sdd12_db", "sdc21_db", "scd21_db", "gt_db", "ga_db"}
 
 
 def test_orders_differ():
@@ -187,7 +192,96 @@ def test_out_writes_touchstone_and_png(tmp_path):
     net = rf.Network(str(out / "verlna_mm.s4p"))
     assert np.allclose(net.z0[0], [100, 1000, 25, 250])
     assert db(net.s[0, 1, 0]) == pytest.approx(db(ladder(*ORDERS["fwd"]["dm"])[1]), abs=1e-6)
-    assert (out / "verlna_sparams.png").stat().st_size > 10000
+    assert 10000 < (out / "verlna_sparams.png").stat().st_size < 80000
+
+
+# Mixed-mode terms (d_in, d_out, c_in, c_out) of a synthetic network, every one different, and the
+# same with the DD match, the conversion and the CC transmission terms exchanged.
+SYNTHETIC = {
+    "a": {(0, 0): 0.2 * np.exp(0.3j), (0, 1): 0.03 * np.exp(-1j), (1, 0): 4 * np.exp(2j),
+          (1, 1): 0.5 * np.exp(1j), (0, 2): 0.011, (0, 3): 0.012, (1, 2): 0.08 * np.exp(0.5j),
+          (1, 3): 0.013, (2, 0): 0.014, (2, 1): 0.015, (3, 0): 0.05 * np.exp(-0.7j),
+          (3, 1): 0.016, (2, 2): 0.6, (2, 3): 0.04, (3, 2): 2.5, (3, 3): 0.7},
+}
+SYNTHETIC["b"] = dict(SYNTHETIC["a"])
+for first, second in [((0, 0), (1, 1)), ((1, 2), (3, 0)), ((0, 1), (2, 3))]:
+    SYNTHETIC["b"][first], SYNTHETIC["b"][second] = SYNTHETIC["a"][second], SYNTHETIC["a"][first]
+
+# Pairs (p, n) to (d, c) with d = (p - n) / sqrt 2, c = (p + n) / sqrt 2, ordered d1 d2 c1 c2.
+# On the natural impedances (2 z0, z0 / 2) S_mm = M S_se M^T, and M is orthogonal.
+M_SE_TO_MM = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+
+
+def write_synthetic(run, terms):
+    """Both sweep files of a network whose mixed-mode matrix is `terms` at every frequency."""
+    s_mm = np.zeros((4, 4), dtype=complex)
+    for (i, j), value in terms.items():
+        s_mm[i, j] = value
+    s_se = M_SE_TO_MM.T @ s_mm @ M_SE_TO_MM
+    grids = {sparams.SWEEP_FILE: np.logspace(8, 10, 101),
+             sparams.BAND_FILE: np.linspace(2.40e9, 2.48e9, 17)}
+    for name, freq in grids.items():
+        _write_s4(run / name, freq, np.repeat(s_se[None], len(freq), axis=0))
+    return run
+
+
+@pytest.mark.parametrize("case", sorted(SYNTHETIC))
+def test_extra_figures_of_synthetic_network(case, tmp_path, main_runner):
+    """Reverse isolation, both conversions, GT and GA: a swapped index or port shows."""
+    terms = SYNTHETIC[case]
+    code, lines, fig = main_runner(sparams, [write_synthetic(tmp_path, terms)])
+    assert code == 0, lines
+    assert fig["sdd21_db"] == pytest.approx(db(terms[1, 0]), abs=0.01)         # 12.04 dB
+    assert fig["sdd11_db"] == pytest.approx(db(terms[0, 0]), abs=0.01)
+    assert fig["sdd22_db"] == pytest.approx(db(terms[1, 1]), abs=0.01)
+    assert fig["scc21_db"] == pytest.approx(db(terms[3, 2]), abs=0.01)
+    assert fig["sdd12_db"] == pytest.approx(db(terms[0, 1]), abs=0.01)
+    assert fig["sdc21_db"] == pytest.approx(db(terms[1, 2]), abs=0.01)
+    assert fig["scd21_db"] == pytest.approx(db(terms[3, 0]), abs=0.01)
+    assert fig["gt_db"] == pytest.approx(db(terms[1, 0]), abs=0.01)
+    ga = abs(terms[1, 0]) ** 2 / (1 - abs(terms[1, 1]) ** 2)
+    assert fig["ga_db"] == pytest.approx(10 * math.log10(ga), abs=0.01)
+    assert abs(fig["ga_db"] - fig["gt_db"]) > 0.1
+
+
+def test_synthetic_cases_differ():
+    """Every term of case a is distinct, and case b moves the terms that the extra figures read."""
+    a, b = SYNTHETIC["a"], SYNTHETIC["b"]
+    magnitudes = [round(abs(v), 6) for v in a.values()]
+    assert len(set(magnitudes)) == len(magnitudes)
+    for key in [(0, 0), (1, 1), (1, 2), (3, 0), (0, 1)]:
+        assert abs(a[key]) != abs(b[key])
+
+
+def test_no_available_gain_fails(tmp_path, main_runner):
+    """|Sdd22| of 1.2 at the band: GA has no meaning, so the run fails with a sentence."""
+    terms = dict(SYNTHETIC["a"])
+    terms[1, 1] = 1.2
+    code, lines, fig = main_runner(sparams, [write_synthetic(tmp_path, terms)])
+    assert code == 1 and lines[-1].startswith("Error:") and "available gain" in lines[-1], lines
+    assert not fig
+
+
+def test_plot_shows_every_term(tmp_path, monkeypatch):
+    """The PNG's legend names the six terms and the file stays small."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+    run = write_synthetic(tmp_path, SYNTHETIC["a"])
+    freq, s = sparams.read_s4(run / sparams.SWEEP_FILE)
+    mm = sparams.mixed_mode(sparams.single_ended_network(freq, s))
+    labels = []
+    original = Figure.savefig
+
+    def capture(fig, *args, **kwargs):
+        labels.extend(text.get_text() for text in fig.axes[0].get_legend().get_texts())
+        return original(fig, *args, **kwargs)
+
+    monkeypatch.setattr(Figure, "savefig", capture)
+    path = sparams.write_plot(mm, tmp_path)
+    for term in ["Sdd21", "Sdd11", "Sdd22", "Sdd12", "Scc21", "Sdc21"]:
+        assert any(label.startswith(term) for label in labels), labels
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and path.stat().st_size < 80000
 
 
 def _write_s4(path, freq, s):

@@ -1,0 +1,180 @@
+"""Input 1 dB compression point of verlna from the compress bench.
+
+The deck holds VDD steady with EN tied to it through 1 kohm, and drives a 2.44 GHz tone in antiphase
+on the EMFs emf_p, emf_n, each behind 50 ohm, at available differential powers Pin from -30 to
++2 dBm in 1 dB steps. Each level is a transient of its own from the operating point, 50 ns long, of
+which the last 40 ns are written.
+
+For each level the transducer gain is that of meas/tgain.py:
+
+    gain_db = 10 log10(Pout,d / Pavs,d),  Pout,d = |V_od|^2 / (2 * 1000 ohm),
+              Pavs,d = |E_d|^2 / (8 * 100 ohm),
+
+with V_od (of v(rfout_p) - v(rfout_n)) and E_d (of v(emf_p) - v(emf_n)) the 2.44 GHz phasors over
+the last 48 whole cycles. Pin is read from E_d and must lie within 0.01 dB of the level's nominal
+value. The small-signal gain G0 is the mean gain of the three lowest levels, which must agree within
+0.05 dB. P1dB is the first level whose gain lies 1 dB or more below G0, interpolated linearly in dB
+between it and the level below; no gain before it may exceed G0 + 0.5 dB.
+
+Control lines of the bench, one file a level:
+
+    .control
+    set wr_singlescale
+    set wr_vecnames
+    ...
+    let k = 0
+    while k < 33
+      let pin_dbm = -30 + k
+      ...
+      tran 10p 50n 10n 24p
+      set level = "$&k"
+      wrdata compress_{$level}.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+      destroy all
+      let k = k + 1
+    end
+    .endc
+
+Files read: compress_0.txt to compress_32.txt, level k at Pin = -30 + k dBm (time, v(rfout_p),
+v(rfout_n), v(emf_p), v(emf_n); each at least 19.7 ns long, the time step within it at most
+1/(16 f) = 25.6 ps).
+File written: compress.csv (pin_dbm, gain_db, pout_dbm, phase_deg), phase_deg being the angle of
+V_od relative to E_d, written before P1dB is sought.
+Command line: python meas/compress.py RUN_DIR [--f-hz 2.44e9]
+Printed: p1db_in_dbm (dBm, available input power), gain_ss_db (G0, dB), op1db_dbm (dBm, output power
+at P1dB, P1dB + G0 - 1). The deck prints idd_ma itself.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tgain import F_TONE, TRAN_FILE, Z_DM_IN, Z_DM_OUT, phasor, transducer_gain_db
+from wrdata import ArgParser, MeasError, read_table, run_cli
+
+PIN_START = -30.0                # dBm
+PIN_STEP = 1.0                   # dB
+LEVELS = 33                      # -30 to +2 dBm
+PIN_TOLERANCE = 0.01             # dB, read against nominal
+SMALL_SIGNAL_LEVELS = 3
+SMALL_SIGNAL_SPREAD = 0.05       # dB
+COMPRESSION = 1.0                # dB
+EXPANSION = 0.5                  # dB
+LEVEL_FILE = "compress_{}.txt"
+CSV_FILE = "compress.csv"
+COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "phase_deg"]
+VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(emf_p)", "v(emf_n)"]
+
+
+def dbm(power):
+    """Power in W as dBm."""
+    return float(10.0 * np.log10(power / 1e-3))
+
+
+def nominal_levels():
+    """Nominal Pin (dBm) of each level file, in the deck's order."""
+    return PIN_START + PIN_STEP * np.arange(LEVELS)
+
+
+def level_row(path, pin_nominal, f=F_TONE):
+    """(pin_dbm, gain_db, pout_dbm, phase_deg) of one level file."""
+    time, vec = read_table(path, "time", VECTORS, complex_values=False)
+
+    # Name this level's file in tgain's messages, which name its own
+    try:
+        v_od = phasor(time, vec["v(rfout_p)"] - vec["v(rfout_n)"], f)
+        e_d = phasor(time, vec["v(emf_p)"] - vec["v(emf_n)"], f)
+        gain = transducer_gain_db(v_od, e_d)
+    except MeasError as exc:
+        raise MeasError(str(exc).replace(TRAN_FILE, path.name)) from None
+
+    pin = dbm(abs(e_d) ** 2 / (8.0 * Z_DM_IN))
+    if abs(pin - pin_nominal) > PIN_TOLERANCE:
+        raise MeasError(f"{path.name}: the source delivers {pin:.4g} dBm, {pin_nominal:g} dBm "
+                        "expected (a level written to the wrong file, or a wrong EMF)")
+    pout = dbm(abs(v_od) ** 2 / (2.0 * Z_DM_OUT))
+    phase = float(np.degrees(np.angle(v_od / e_d)))
+    return pin, gain, pout, phase
+
+
+def read_levels(run_dir, f=F_TONE, report=False):
+    """The table {column: array} of every level, lowest first; report prints each row as read."""
+    if report:
+        print(" ".join(f"{name:>10}" for name in COLUMNS))
+    rows = []
+    for k, pin_nominal in enumerate(nominal_levels()):
+        row = level_row(Path(run_dir) / LEVEL_FILE.format(k), pin_nominal, f)
+        if report:
+            print(" ".join(f"{value:10.4f}" for value in row))
+        rows.append(row)
+    data = np.array(rows)
+    return {name: data[:, j] for j, name in enumerate(COLUMNS)}
+
+
+def compression_point(table):
+    """(P1dB in dBm, G0 in dB) of a table from read_levels."""
+    pin, gain = np.asarray(table["pin_dbm"], float), np.asarray(table["gain_db"], float)
+
+    # small-signal gain
+    lowest = gain[:SMALL_SIGNAL_LEVELS]
+    spread = float(np.max(lowest) - np.min(lowest))
+    if spread > SMALL_SIGNAL_SPREAD:
+        raise MeasError(f"the {SMALL_SIGNAL_LEVELS} lowest levels' gains spread over {spread:.3g} dB, "
+                        f"more than {SMALL_SIGNAL_SPREAD:g} dB (already compressing, or a noisy run)")
+    g0 = float(np.mean(lowest))
+
+    # first level 1 dB down
+    target = g0 - COMPRESSION
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        raise MeasError(f"the gain never falls {COMPRESSION:g} dB below {g0:.4g} dB up to "
+                        f"{pin[-1]:.3g} dBm (least {np.min(gain):.4g} dB)")
+    k = int(below[0])
+
+    # no expansion before it
+    peak = int(np.argmax(gain[:k]))
+    if gain[peak] > g0 + EXPANSION:
+        raise MeasError(f"the gain expands to {gain[peak]:.4g} dB at {pin[peak]:.3g} dBm, more than "
+                        f"{EXPANSION:g} dB above {g0:.4g} dB, before it compresses")
+
+    # interpolate in dB
+    fraction = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1])), g0
+
+
+def measure_dir(run_dir, f=F_TONE):
+    """(table, P1dB in dBm, G0 in dB) of a compress run folder, for other scripts."""
+    table = read_levels(run_dir, f)
+    p1db, g0 = compression_point(table)
+    return table, p1db, g0
+
+
+def write_csv(path, table):
+    """Write the table as comma-separated values with a header line."""
+    data = np.column_stack([table[name] for name in COLUMNS])
+    np.savetxt(path, data, delimiter=",", header=",".join(COLUMNS), comments="", fmt="%.6f")
+
+
+def measure(argv=None):
+    """Command line: read RUN_DIR's level files, write compress.csv, return the figures."""
+    parser = ArgParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run_dir", help="the compress bench's run folder")
+    parser.add_argument("--f-hz", type=float, default=F_TONE, help="tone frequency (Hz)")
+    args = parser.parse_args(argv)
+    table = read_levels(args.run_dir, args.f_hz, report=True)
+    write_csv(Path(args.run_dir) / CSV_FILE, table)
+    p1db, g0 = compression_point(table)
+    return {
+        "p1db_in_dbm": p1db,
+        "gain_ss_db": g0,
+        "op1db_dbm": p1db + g0 - COMPRESSION,
+    }
+
+
+def main(argv=None):
+    """Exit code 0 with the figures printed, or 1 after an 'Error:' line."""
+    return run_cli(measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

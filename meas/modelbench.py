@@ -1,0 +1,425 @@
+"""Model bench of verlna: the model's parameters from transistor runs at one corner, then the model.
+
+signoff runs this once a corner as the command of the model bench. Each step below is a plain
+ngspice deck of benches/, assembled with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the
+listed cells, the drawn core extracted) in its own folder of RUN_DIR:
+
+    sp        benches/sp.sp         Sdd21 of the transistors at 2.44 GHz (meas/sparams.py)
+    ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
+    mm_N      benches/model_ac.sp   the same deck with mismatch, seeds 1 to the psr row's samples
+    noise     benches/noise.sp      NF at 2.44 GHz from .noise (meas/noisefig.py)
+    wake      benches/wake.sp       wake_us (meas/wake.py); IDD and IOFF from the same transient
+    compress  benches/compress.sp   the single-tone 1 dB compression point (meas/compress.py)
+
+    a1      = Sdd21 at 2.44 GHz = 2 v_od / e_d sqrt(100 / 1000) (complex)
+    k_dd    = (|a1(VDD + 50 mV)| - |a1(VDD - 50 mV)|) / (|a1(VDD)| (V_high - V_low))    (1/V)
+    h_ps    = v_od / v(vdd) at 2.44 GHz of the mismatch run of greatest magnitude (complex, V/V);
+              zero, or equal magnitudes in every run (no mismatch drawn), fails
+    c3      = (1 - 10^(-1/20)) / |x_1dB|^2 = 0.109 / |x_1dB|^2 (1/W),  |x_1dB|^2 = P1dB (W, available)
+    IOFF    = mean |Idd| from 10 to 45 ns of the wake run, EN low from the start
+    IDD     = mean |Idd| over the last 100 ns of the wake run's first high period
+
+The parameters go into RUN_DIR/verlna_params.svh. The model then runs in Icarus (model/
+tb_compression.sv, -40 to 0 dBm) and is compared with the transistors:
+
+    sdd21_err_db = |model gain at -40 dBm - transistor Sdd21 at 2.44 GHz|       (the model row)
+    p1db_err_db  = model P1dB - transistor P1dB; over 1 dB either way fails
+    beyond_*     = the gain of both at the transistors' first level 3 dB or more above P1dB
+
+Command line: python meas/modelbench.py RUN_DIR (with signoff's environment)
+Printed: sdd21_err_db, model_sdd21_db, sdd21_db, a1_db, a1_phase_deg, k_dd, h_ps_db,
+h_ps_phase_deg, h_ps_seed, h_ps_nominal_db, c3, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db,
+beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, wake_us, ioff_ua, idd_ma.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import compress
+import noisefig
+import psr
+import sparams
+import wake
+from wrdata import ArgParser, MeasError, db20, read_table, run_cli, time_mean, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
+LIMITS = ROOT / "signoff" / "verlna.limits.toml"
+CELLS = ("lna_core", "bias_gm", "vcas_bias", "coil", "mixer_load")
+
+F_CENTRE = 2.44e9                # Hz
+Z_DM_IN, Z_DM_OUT = 100.0, 1000.0  # ohm
+C3_DROP = 1.0 - 10.0 ** (-1.0 / 20.0)   # 0.109: 1 dB of gain
+P1DB_TOLERANCE = 1.0             # dB, model P1dB against the transistors'
+BEYOND_DB = 3.0                  # dB above P1dB, the compared point
+H_PS_ZERO = 1e-12                # V/V: below this the mismatch runs gave nothing
+IOFF_SPAN = (10e-9, 45e-9)       # s, EN low from the start of the wake run
+FS_HZ = 1e9                      # Hz, the model's sample rate in the bench
+SEED = 1
+PARAMS_FILE = "verlna_params.svh"
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"Timestep too small|no such command|Unable to open|singular matrix",
+                        re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+
+
+# --- decks ----------------------------------------------------------------------------------------------
+
+def expand(path, cells, seen=()):
+    """The deck's lines with its .include lines expanded; the listed cells' own files are dropped."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise MeasError(f"{path.name} includes itself")
+    if not path.is_file():
+        raise MeasError(f"missing deck or include file {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = (path.parent / match.group(1)).resolve()
+        if target.parent.name == "circuits" and target.stem in cells:
+            continue
+        lines += expand(target, cells, seen + (path,))
+    return lines
+
+
+def seeded_header(header, seed):
+    """The corner's header text with mismatch switched on and drawn from seed, as for a sample.
+
+    ngspice takes the first .option seed of a deck, so the header's own line is replaced, never
+    followed by another.
+    """
+    text = Path(header).read_text()
+    seed_lines = re.findall(r"(?im)^\.option\s+seed\s*=\s*\d+", text)
+    switch_lines = re.findall(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", text)
+    if len(seed_lines) != 1 or len(switch_lines) != 1:
+        raise MeasError(f"{Path(header).name}: expected one .option seed and one MC_MM_SWITCH line, "
+                        f"found {len(seed_lines)} and {len(switch_lines)}")
+    text = re.sub(r"(?im)^(\.option\s+seed\s*=\s*)\d+", lambda m: f"{m.group(1)}{seed}", text)
+    return re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", ".param MC_MM_SWITCH=1", text)
+
+
+def assemble(body, header, netlist, vdd, cells=CELLS):
+    """Deck text: title, the corner's header and cells, the body without its title, the corner's vdd."""
+    lines = expand(body, cells)
+    if not lines or not lines[0].startswith("*"):
+        raise MeasError(f"{Path(body).name} has no title line")
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"'] + lines[1:]
+    end = max((k for k, line in enumerate(out) if line.strip().lower() == ".end"), default=None)
+    if end is None:
+        raise MeasError(f"{Path(body).name} has no .end line")
+    return "\n".join(out[:end] + [f".param vdd={vdd}"] + out[end:]) + "\n"
+
+
+def log_figures(text, name):
+    """{name: value} of the 'name = number' lines of an ngspice log; an error line fails."""
+    figures = {}
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise MeasError(f"{name}: ngspice: {line.strip()}")
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def simulate(run_dir, step, body, env, seed=None):
+    """Run one assembled deck in RUN_DIR/step; return (its folder, the figures its log printed)."""
+    folder = Path(run_dir) / step
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    header = env["header"]
+    if seed is not None:
+        header = folder / "header.spice"
+        header.write_text(seeded_header(env["header"], seed))
+    deck = assemble(body, header, env["netlist"], env["vdd"])
+    (folder / "run.sp").write_text(deck)
+    print(f"modelbench: {step}: ngspice {Path(body).name}" + (f" seed {seed}" if seed else ""),
+          flush=True)
+    with open(folder / "run.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "run.log").read_text(errors="replace")
+    if proc.returncode != 0:
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise MeasError(f"{step}: ngspice exited {proc.returncode}: {tail}")
+    return folder, log_figures(text, step)
+
+
+def environment():
+    """The corner's files and supply from signoff's environment variables."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+             "SPICE_USERINIT_DIR"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise MeasError(f"not run by signoff: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise MeasError(f"{name}: no file {os.environ[name]}")
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]), "corner": os.environ["SIGNOFF_CORNER"]}
+
+
+def psr_samples(limits=LIMITS):
+    """The psr row's number of mismatch samples, from the limits file."""
+    with open(limits, "rb") as f:
+        rows = [r for r in tomllib.load(f).get("spec", []) if r.get("name") == "psr"]
+    if len(rows) != 1 or not isinstance(rows[0].get("samples"), int) or rows[0]["samples"] < 1:
+        raise MeasError(f"{Path(limits).name}: no psr row with a whole number of samples")
+    return rows[0]["samples"]
+
+
+# --- figures ---------------------------------------------------------------------------------------------
+
+def dm_gain(path):
+    """Sdd21 (complex) at 2.44 GHz from a DM .ac file of model_ac.sp."""
+    freq, vec = read_table(path, "frequency", ["v(rfout_p)", "v(rfout_n)", "v(emf_p)", "v(emf_n)"],
+                           complex_values=True)
+    return complex(value_at(freq, psr.sdd21(vec), F_CENTRE, Path(path).name))
+
+
+def supply_gain(path):
+    """v_od / v(vdd) (complex, V/V) at 2.44 GHz from the VDD .ac file of model_ac.sp."""
+    freq, vec = read_table(path, "frequency", ["v(rfout_p)", "v(rfout_n)", "v(vdd)"],
+                           complex_values=True)
+    vdd = value_at(freq, vec["v(vdd)"], F_CENTRE, Path(path).name)
+    if abs(vdd) == 0:
+        raise MeasError(f"{Path(path).name}: v(vdd) has no AC drive")
+    v_od = value_at(freq, vec["v(rfout_p)"] - vec["v(rfout_n)"], F_CENTRE, Path(path).name)
+    return complex(v_od / vdd)
+
+
+def supply_sensitivity(a_nom, a_low, a_high, v_low, v_high):
+    """k_dd (1/V): the relative change of |a1| per volt of supply."""
+    if not v_high > v_low:
+        raise MeasError(f"supply steps {v_low} V and {v_high} V are not in order")
+    if abs(a_nom) == 0:
+        raise MeasError("no gain at the nominal supply")
+    return (abs(a_high) - abs(a_low)) / (abs(a_nom) * (v_high - v_low))
+
+
+def worst_supply_gain(gains):
+    """(seed, h_ps) of greatest |h_ps| among {seed: complex h}; fails on zero or on no spread."""
+    if not gains:
+        raise MeasError("no mismatch run")
+    seed = max(gains, key=lambda s: abs(gains[s]))
+    h = gains[seed]
+    if not abs(h) > H_PS_ZERO:
+        raise MeasError(f"h_ps is zero ({abs(h):.3g} V/V at seed {seed}): no mismatch reached the output")
+    mags = np.array([abs(g) for g in gains.values()])
+    if len(mags) > 1 and np.ptp(mags) <= 1e-9 * np.max(mags):
+        raise MeasError(f"every mismatch run gives |h_ps| = {np.max(mags):.6g} V/V: no mismatch drawn")
+    return seed, h
+
+
+def cubic_coefficient(p1db_dbm):
+    """c3 (1/W) that puts the model's 1 dB point at the available power p1db_dbm."""
+    c3 = C3_DROP / (10.0 ** ((p1db_dbm - 30.0) / 10.0))
+    if not c3 > 0 or not math.isfinite(c3):
+        raise MeasError(f"c3 = {c3} is not positive")
+    return c3
+
+
+def off_and_on_current(time, idd, en, i_planned):
+    """(IOFF, IDD) in A from the wake run: EN low from the start, then the first high period."""
+    t_rise, t_end = wake.high_periods(time, en)[0]
+    if t_rise < IOFF_SPAN[1]:
+        raise MeasError(f"EN rises at {t_rise * 1e9:.4g} ns, inside the off-current span")
+    ioff = time_mean(time, idd, *IOFF_SPAN)
+    return ioff, wake.final_current(time, idd, t_rise, t_end, i_planned)
+
+
+def gain_at(table_pin, table_gain, pin):
+    """Gain (dB) at pin (dBm), linear in dB between the table's points; outside it fails."""
+    pin_axis = np.asarray(table_pin, dtype=float)
+    if not pin_axis[0] <= pin <= pin_axis[-1]:
+        raise MeasError(f"{pin:.4g} dBm lies outside the sweep {pin_axis[0]:.4g} to {pin_axis[-1]:.4g} dBm")
+    return float(np.interp(pin, pin_axis, np.asarray(table_gain, dtype=float)))
+
+
+def beyond_point(pin, gain, p1db):
+    """(Pin, gain) at the first transistor level at least 3 dB above P1dB."""
+    above = [k for k, p in enumerate(pin) if p >= p1db + BEYOND_DB - 1e-9]
+    if not above:
+        raise MeasError(f"the transistor sweep ends at {pin[-1]:.4g} dBm, below P1dB + {BEYOND_DB:g} dB")
+    return float(pin[above[0]]), float(gain[above[0]])
+
+
+def write_params(path, corner, p):
+    """The parameter file that the model's benches include."""
+    names = ["A1_RE", "A1_IM", "K_DD", "HPS_RE", "HPS_IM", "C3", "NF_DB", "WAKE_US", "IDD_MA",
+             "IOFF_UA"]
+    missing = [n for n in names if n not in p or not math.isfinite(p[n])]
+    if missing:
+        raise MeasError(f"model parameters missing or not finite: {', '.join(missing)}")
+    body = ", \\\n    ".join(f".{n}({p[n]:.9g})" for n in names)
+    Path(path).write_text(
+        f"// verlna model parameters at {corner}, written by meas/modelbench.py from its transistor runs\n"
+        f"`define VERLNA_CORNER \"{corner}\"\n"
+        f"`define VERLNA_PARAMS \\\n    {body}\n")
+    return path
+
+
+def model_sweep(run_dir, params_dir):
+    """Run model/tb_compression.sv in Icarus on the parameter file; (pin_dbm, gain_db) arrays."""
+    folder = Path(run_dir) / "icarus"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise MeasError(f"{tool} is not on PATH: the model cannot run")
+    print("modelbench: icarus: tb_compression", flush=True)
+    build = ["iverilog", "-g2012", "-Wall", "-I", str(params_dir), "-o", str(folder / "tb.vvp"),
+             str(MODEL / "verlna_model.sv"), str(MODEL / "tb_compression.sv")]
+    out_csv = folder / "compression.csv"
+    for cmd, log in ((build, "build.log"), (["vvp", "-n", str(folder / "tb.vvp"), f"+out={out_csv}"],
+                                            "run.log")):
+        with open(folder / log, "w") as f:
+            proc = subprocess.run(cmd, cwd=folder, stdout=f, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        text = (folder / log).read_text(errors="replace")
+        if proc.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
+            tail = " | ".join(text.strip().splitlines()[-3:])
+            raise MeasError(f"icarus {log}: exit {proc.returncode}: {tail}")
+    return read_sweep(out_csv)
+
+
+def read_sweep(path):
+    """(pin_dbm, gain_db) from the model's compression CSV (header pin_dbm,pout_dbm,gain_db)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"missing file {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or [h.strip() for h in lines[0].split(",")] != ["pin_dbm", "pout_dbm", "gain_db"]:
+        raise MeasError(f"{path.name}: header is not pin_dbm,pout_dbm,gain_db")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(v) for v in line.split(",")]
+        except ValueError:
+            raise MeasError(f"{path.name} line {number}: a field is not a number") from None
+        if len(row) != 3 or not all(math.isfinite(v) for v in row):
+            raise MeasError(f"{path.name} line {number}: not three finite numbers")
+        rows.append(row)
+    if len(rows) < 4:
+        raise MeasError(f"{path.name}: {len(rows)} rows, at least 4 are needed")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasError(f"{path.name}: pin_dbm does not increase")
+    return data[:, 0], data[:, 2]
+
+
+# --- the bench -------------------------------------------------------------------------------------------
+
+def measure(argv=None):
+    """Command line: run every step in RUN_DIR and return the figures."""
+    parser = ArgParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run_dir", help="the model bench's run folder ($SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    run_dir = Path(args.run_dir)
+    env = environment()
+    samples = psr_samples()
+
+    # transistor Sdd21, the row's reference
+    folder, _ = simulate(run_dir, "sp", BENCHES / "sp.sp", env)
+    sp, _ = sparams.figures(*sparams.read_s4(folder / sparams.SWEEP_FILE),
+                            *sparams.read_s4(folder / sparams.BAND_FILE))
+
+    # gain and supply sensitivity
+    folder, printed = simulate(run_dir, "ac", BENCHES / "model_ac.sp", env)
+    for name in ("vdd_low", "vdd_high"):
+        if name not in printed:
+            raise MeasError(f"ac: the deck printed no {name}")
+    a1 = dm_gain(folder / "model_dm.txt")
+    k_dd = supply_sensitivity(a1, dm_gain(folder / "model_dm_low.txt"),
+                              dm_gain(folder / "model_dm_high.txt"),
+                              printed["vdd_low"], printed["vdd_high"])
+    h_nominal = supply_gain(folder / "model_vdd.txt")
+
+    # supply path of the mismatch runs
+    gains = {}
+    for seed in range(1, samples + 1):
+        folder, _ = simulate(run_dir, f"mm_{seed}", BENCHES / "model_ac.sp", env, seed=seed)
+        gains[seed] = supply_gain(folder / "model_vdd.txt")
+    seed, h_ps = worst_supply_gain(gains)
+
+    # noise
+    folder, _ = simulate(run_dir, "noise", BENCHES / "noise.sp", env)
+    nf_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_FILE))["nf_db"]
+
+    # enable and wake
+    folder, _ = simulate(run_dir, "wake", BENCHES / "wake.sp", env)
+    time, vec = read_table(folder / wake.WAKE_FILE, "time", wake.VECTORS, complex_values=False)
+    idd = np.abs(vec["i(vdd)"])
+    wake_us = wake.figures(time, idd, vec["v(en)"])["wake_us"]
+    ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
+
+    # compression
+    folder, _ = simulate(run_dir, "compress", BENCHES / "compress.sp", env)
+    table, p1db, _ = compress.measure_dir(folder)
+    compress.write_csv(folder / compress.CSV_FILE, table)
+    tr_pin, tr_gain = table["pin_dbm"], table["gain_db"]
+    c3 = cubic_coefficient(p1db)
+
+    # model
+    params = {"A1_RE": a1.real, "A1_IM": a1.imag, "K_DD": k_dd, "HPS_RE": h_ps.real,
+              "HPS_IM": h_ps.imag, "C3": c3, "NF_DB": nf_db, "WAKE_US": wake_us,
+              "IDD_MA": i_on * 1e3, "IOFF_UA": ioff * 1e6}
+    write_params(run_dir / PARAMS_FILE, env["corner"], params)
+    m_pin, m_gain = model_sweep(run_dir, run_dir)
+    model_sdd21 = float(m_gain[0])
+    model_p1db = compress.compression_point({"pin_dbm": m_pin, "gain_db": m_gain})[0]
+    if abs(model_p1db - p1db) > P1DB_TOLERANCE:
+        raise MeasError(f"the model's P1dB {model_p1db:.3f} dBm is {model_p1db - p1db:+.3f} dB from "
+                        f"the transistors' {p1db:.3f} dBm (more than {P1DB_TOLERANCE:g} dB)")
+    b_pin, b_gain = beyond_point(tr_pin, tr_gain, p1db)
+    b_model = gain_at(m_pin, m_gain, b_pin)
+
+    return {
+        "sdd21_err_db": abs(model_sdd21 - sp["sdd21_db"]),
+        "model_sdd21_db": model_sdd21,
+        "sdd21_db": sp["sdd21_db"],
+        "a1_db": float(db20(abs(a1))),
+        "a1_phase_deg": math.degrees(np.angle(a1)),
+        "k_dd": k_dd,
+        "h_ps_db": float(db20(abs(h_ps))),
+        "h_ps_phase_deg": math.degrees(np.angle(h_ps)),
+        "h_ps_seed": float(seed),
+        "h_ps_nominal_db": float(db20(max(abs(h_nominal), 1e-30))),
+        "c3": c3,
+        "p1db_in_dbm": p1db,
+        "model_p1db_in_dbm": model_p1db,
+        "p1db_err_db": model_p1db - p1db,
+        "beyond_pin_dbm": b_pin,
+        "beyond_gain_db": b_gain,
+        "model_beyond_gain_db": b_model,
+        "beyond_err_db": b_model - b_gain,
+        "nf_db": nf_db,
+        "wake_us": wake_us,
+        "ioff_ua": ioff * 1e6,
+        "idd_ma": i_on * 1e3,
+    }
+
+
+def main(argv=None):
+    """Exit code 0 with the figures printed, or 1 after an 'Error:' line."""
+    return run_cli(measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,308 @@
+// verlna model self-checking testbench
+
+`timescale 1ns / 1ps
+`include "verlna_params.svh"
+
+module tb_verlna_model;
+
+  localparam real FS_HZ       = 1e9;
+  localparam real TONE_HZ     = 1e6;
+  localparam int  SEED        = 11;
+  localparam int  LONG        = 65536;
+  localparam int  SHORT       = 4096;
+  localparam real PI          = 3.141592653589793;
+  localparam real K_BOLTZMANN = 1.380649e-23;
+  localparam real T0          = 290.0;
+  localparam real SMALL_W     = 1e-7;
+
+  logic clk   = 1'b0;
+  logic rst_n = 1'b0;
+  logic en    = 1'b0;
+  real  x_i = 0.0, x_q = 0.0;
+  real  vdd_lf = 0.0, vdd_rf_i = 0.0, vdd_rf_q = 0.0;
+  real  y_i, y_q, idd_a;
+  logic ready;
+
+  real a1_re, a1_im, a1_mag, hps_re, hps_im, hps_mag, c3, noise_power;
+  int  wake_samples;
+  int  samples_after_reset = 0;
+  bit  measuring = 1'b0;
+
+  verlna_model #(`VERLNA_PARAMS, .FS_HZ(FS_HZ), .SEED(SEED)) dut (
+    .clk(clk), .rst_n(rst_n), .en(en), .x_i(x_i), .x_q(x_q), .vdd_lf(vdd_lf),
+    .vdd_rf_i(vdd_rf_i), .vdd_rf_q(vdd_rf_q), .y_i(y_i), .y_q(y_q), .idd_a(idd_a), .ready(ready));
+
+  always #0.5 clk = ~clk;
+
+  function automatic real magnitude(input real re, input real im);
+    return $sqrt(re * re + im * im);
+  endfunction
+
+  function automatic real db20(input real ratio);
+    return 20.0 * $log10(ratio);
+  endfunction
+
+  function automatic real dbm(input real power_w);
+    return 10.0 * $log10(power_w / 1e-3);
+  endfunction
+
+  // Report one figure and stop on a miss
+  task automatic check(input string name, input real measured, input real expected,
+                       input real tolerance, input string unit);
+    $display("%-26s measured %.7g, expected %.7g, tolerance %g %s", {name, ":"}, measured, expected,
+             tolerance, unit);
+    if (!((measured - expected) <= tolerance && (expected - measured) <= tolerance))
+      $fatal(1, "tb_verlna_model: FAIL: %s", name);
+  endtask
+
+  // Advance one sample and read the registered outputs
+  task automatic step();
+    @(posedge clk);
+    #0.25;
+    if (rst_n) begin
+      samples_after_reset++;
+      if ($isunknown(ready))
+        $fatal(1, "tb_verlna_model: FAIL: ready is %b at %t", ready, $realtime);
+      if (y_i != y_i || y_q != y_q || idd_a != idd_a)
+        $fatal(1, "tb_verlna_model: FAIL: NaN on an output at %t", $realtime);
+      if (measuring && !ready)
+        $fatal(1, "tb_verlna_model: FAIL: ready low during a measurement at %t", $realtime);
+    end
+  endtask
+
+  // Reset, enable and wait out the wake-up
+  task automatic restart();
+    rst_n = 1'b0;
+    step();
+    rst_n = 1'b1;
+    en    = 1'b1;
+    repeat (wake_samples) step();
+  endtask
+
+  // Drive a tone on x or vdd_rf and correlate the output with it
+  task automatic tone(input bit on_supply, input real amplitude, input int count,
+                      output real gain_re, output real gain_im);
+    real phase, drive_i, drive_q, cross_re, cross_im, power_in;
+    cross_re  = 0.0;
+    cross_im  = 0.0;
+    power_in  = 0.0;
+    measuring = 1'b1;
+    for (int k = 0; k < count; k++) begin
+      phase   = 2.0 * PI * TONE_HZ / FS_HZ * k;
+      drive_i = amplitude * $cos(phase);
+      drive_q = amplitude * $sin(phase);
+      if (on_supply) begin
+        vdd_rf_i = drive_i;
+        vdd_rf_q = drive_q;
+      end else begin
+        x_i = drive_i;
+        x_q = drive_q;
+      end
+      step();
+      cross_re += y_i * drive_i + y_q * drive_q;
+      cross_im += y_q * drive_i - y_i * drive_q;
+      power_in += drive_i * drive_i + drive_q * drive_q;
+    end
+    gain_re   = cross_re / power_in;
+    gain_im   = cross_im / power_in;
+    measuring = 1'b0;
+    x_i       = 0.0;
+    x_q       = 0.0;
+    vdd_rf_i  = 0.0;
+    vdd_rf_q  = 0.0;
+  endtask
+
+  // Count the samples from the rise of en to ready
+  task automatic wake(output int count);
+    count = 0;
+    en    = 1'b1;
+    x_i   = $sqrt(SMALL_W);
+    step();
+    while (!ready) begin
+      if (y_i != 0.0 || y_q != 0.0)
+        $fatal(1, "tb_verlna_model: FAIL: output %g%+gj before ready", y_i, y_q);
+      if (idd_a != dut.IDD_MA * 1e-3)
+        $fatal(1, "tb_verlna_model: FAIL: idd_a %g A with en high", idd_a);
+      count++;
+      if (count > wake_samples + 16)
+        $fatal(1, "tb_verlna_model: FAIL: ready still low %0d samples after en", count);
+      step();
+    end
+    if (y_i == 0.0 && y_q == 0.0)
+      $fatal(1, "tb_verlna_model: FAIL: output still 0 with ready high");
+    x_i = 0.0;
+  endtask
+
+  real gain_re, gain_im, small_re, small_im, expected_re, expected_im, ratio_re, ratio_im;
+  real power, nf_db, level, amplitude, output_dbm, previous_dbm, peak_dbm;
+  real error_re, error_im;
+  real first_noise[16];
+  real levels[9] = '{0.25, 0.5, 0.81, 1.0, 1.21, 2.0, 4.0, 16.0, 100.0};
+  int  count, held_misses;
+
+  initial begin
+    $timeformat(-9, 2, " ns", 0);
+    a1_re        = dut.A1_RE;
+    a1_im        = dut.A1_IM;
+    a1_mag       = magnitude(a1_re, a1_im);
+    hps_re       = dut.HPS_RE;
+    hps_im       = dut.HPS_IM;
+    hps_mag      = magnitude(hps_re, hps_im);
+    c3           = dut.C3;
+    noise_power  = (10.0 ** (dut.NF_DB / 10.0) - 1.0) * K_BOLTZMANN * T0 * FS_HZ * a1_mag * a1_mag;
+    wake_samples = $ceil(dut.WAKE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
+    $display("tb_verlna_model: corner %s, a1 %g%+gj, c3 %g /W, NF %g dB, h_ps %g%+gj, %s %0d %s",
+             `VERLNA_CORNER, a1_re, a1_im, c3, dut.NF_DB, hps_re, hps_im, "wake", wake_samples,
+             "samples");
+
+    // Refuse a dead amplifier
+    if (a1_mag == 0.0 || c3 <= 0.0 || dut.NF_DB <= 0.0 || hps_mag == 0.0 || dut.IDD_MA <= 0.0)
+      $fatal(1, "tb_verlna_model: FAIL: %s", {"the parameters give a dead amplifier ",
+             "(a1, C3, NF_DB, h_ps or IDD_MA not set)"});
+
+    // Hold reset
+    repeat (4) step();
+    rst_n = 1'b1;
+
+    // 2. Enable low
+    x_i   = $sqrt(SMALL_W);
+    power = 0.0;
+    repeat (256) begin
+      step();
+      power += y_i * y_i + y_q * y_q;
+      if (idd_a != dut.IOFF_UA * 1e-6)
+        $fatal(1, "tb_verlna_model: FAIL: idd_a %g A with en low", idd_a);
+    end
+    x_i = 0.0;
+    check("enable low |y|^2", power, 0.0, 0.0, "W");
+    check("enable low idd_a", idd_a, dut.IOFF_UA * 1e-6, 0.0, "A");
+
+    // 3. Wake
+    wake(count);
+    check("wake", count, wake_samples, 0.0, "samples");
+    check("enable high idd_a", idd_a, dut.IDD_MA * 1e-3, 0.0, "A");
+
+    // Drop en, then wake again
+    en = 1'b0;
+    x_i = $sqrt(SMALL_W);
+    step();
+    x_i = 0.0;
+    check("en fall ready", ready, 0.0, 0.0, "level");
+    check("en fall |y|", magnitude(y_i, y_q), 0.0, 0.0, "sqrt(W)");
+    repeat (8) step();
+    wake(count);
+    check("wake again", count, wake_samples, 0.0, "samples");
+
+    // Reset halfway through a wake
+    en = 1'b0;
+    step();
+    en = 1'b1;
+    repeat (wake_samples / 2) step();
+    rst_n = 1'b0;
+    step();
+    rst_n = 1'b1;
+    wake(count);
+    check("wake after reset", count, wake_samples, 0.0, "samples");
+
+    // 4. Gain at -40 dBm, the cubic's own small drop included
+    // With NF up to 5 dB the tone is over 40 dB above the output noise, so 2^16 samples give the
+    // gain to about 3e-4 dB and 0.002 deg.
+    restart();
+    tone(1'b0, $sqrt(SMALL_W), LONG, small_re, small_im);
+    expected_re = a1_re * (1.0 - c3 * SMALL_W);
+    expected_im = a1_im * (1.0 - c3 * SMALL_W);
+    ratio_re    = small_re * expected_re + small_im * expected_im;
+    ratio_im    = small_im * expected_re - small_re * expected_im;
+    check("gain", db20(magnitude(small_re, small_im)), db20(magnitude(expected_re, expected_im)),
+          0.05, "dB");
+    check("gain phase against a1", $atan2(ratio_im, ratio_re) * 180.0 / PI, 0.0, 0.5, "deg");
+
+    // 5. Noise figure at x = 0
+    // The mean of |y|^2 over 2^16 samples has a 0.4 % standard deviation, at most 0.017 dB of NF.
+    power = 0.0;
+    measuring = 1'b1;
+    repeat (LONG) begin
+      step();
+      power += y_i * y_i + y_q * y_q;
+    end
+    measuring = 1'b0;
+    nf_db = 10.0 * $log10(1.0 + power / LONG / (K_BOLTZMANN * T0 * FS_HZ * a1_mag * a1_mag));
+    check("noise figure", nf_db, dut.NF_DB, 0.1, "dB");
+
+    // 6. Compression at the 1 dB point, then held above the peak
+    restart();
+    tone(1'b0, $sqrt(0.109 / c3), SHORT, gain_re, gain_im);
+    check("compression at 0.109/c3", db20(a1_mag / magnitude(gain_re, gain_im)), 1.0, 0.05, "dB");
+
+    // Step through the peak
+    // Restart before every level so that each sees the same noise. The held levels then differ only
+    // by rounding, and the rise check needs no noise margin.
+    peak_dbm     = dbm((a1_mag * dut.PEAK) ** 2);
+    previous_dbm = -1e9;
+    held_misses  = 0;
+    foreach (levels[i]) begin
+      level     = levels[i];
+      amplitude = $sqrt(level / (3.0 * c3));
+      restart();
+      tone(1'b0, amplitude, SHORT, gain_re, gain_im);
+      output_dbm = dbm((gain_re ** 2 + gain_im ** 2) * amplitude ** 2);
+      if (level >= 1.0)
+        check($sformatf("held, %g x peak input", level), output_dbm, peak_dbm, 0.01, "dBm");
+      else
+        check($sformatf("cubic, %g x peak input", level), output_dbm,
+              dbm((a1_mag * amplitude * (1.0 - c3 * amplitude ** 2)) ** 2), 0.01, "dBm");
+      if (output_dbm < previous_dbm - 1e-6)
+        held_misses++;
+      previous_dbm = output_dbm;
+    end
+    check("held output falls", held_misses, 0.0, 0.0, "levels");
+
+    // 7. Gain change with vdd_lf = 0.1 V, same noise as check 4
+    restart();
+    vdd_lf = 0.1;
+    tone(1'b0, $sqrt(SMALL_W), LONG, gain_re, gain_im);
+    vdd_lf = 0.0;
+    check("k_dd at 0.1 V", db20(magnitude(gain_re, gain_im) / magnitude(small_re, small_im)),
+          db20(1.0 + 0.1 * dut.K_DD), 0.01, "dB");
+
+    // 8. Supply ripple to output at x = 0
+    // The ripple is set 20 dB above the output noise. Over 2^16 samples the estimate's relative
+    // standard deviation is then 0.04 %, far inside the 1 % limit.
+    restart();
+    amplitude = $sqrt(100.0 * noise_power * dut.Z0_OUT) / hps_mag;
+    tone(1'b1, amplitude, LONG, gain_re, gain_im);
+    expected_re = hps_re / $sqrt(dut.Z0_OUT);
+    expected_im = hps_im / $sqrt(dut.Z0_OUT);
+    error_re    = gain_re - expected_re;
+    error_im    = gain_im - expected_im;
+    $display("%-26s measured %.7g%+.7gj, expected %.7g%+.7gj, ripple %g V rms",
+             "h_ps / sqrt(Z0_OUT):", gain_re, gain_im, expected_re, expected_im, amplitude);
+    check("h_ps error", 100.0 * magnitude(error_re, error_im) / magnitude(expected_re, expected_im),
+          0.0, 1.0, "%");
+
+    // Reseed at reset
+    restart();
+    measuring = 1'b1;
+    foreach (first_noise[i]) begin
+      step();
+      first_noise[i] = y_i;
+    end
+    measuring = 1'b0;
+    restart();
+    measuring = 1'b1;
+    count = 0;
+    foreach (first_noise[i]) begin
+      step();
+      if (y_i != first_noise[i])
+        count++;
+    end
+    measuring = 1'b0;
+    check("noise after reset", count, 0.0, 0.0, "samples that differ");
+
+    // 1. Unknowns and NaN, checked on every sample by step
+    check("X, Z or NaN", 0.0, 0.0, 0.0, $sformatf("samples of %0d", samples_after_reset));
+    $display("tb_verlna_model: PASS");
+    $finish;
+  end
+
+endmodule

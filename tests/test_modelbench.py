@@ -1,0 +1,222 @@
+"""meas/modelbench.py: its decks, parameters and comparisons on inputs of known answer.
+
+The ngspice and Icarus runs themselves are the model bench's, under signoff; these tests feed the
+functions between them.
+"""
+
+import math
+import types
+
+import numpy as np
+import pytest
+
+from conftest import write_wrdata
+
+try:
+    import compress  # noqa: F401
+except ImportError:   # the bench imports it; these tests do not use it
+    import sys
+    sys.modules["compress"] = types.ModuleType("compress")
+import modelbench as mb
+from wrdata import MeasError
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/parameters_fet_tt.spice
+.option seed=1 
+.temp 27
+.param vdd=1.8
+"""
+FREQ = np.array([2.43e9, 2.44e9, 2.45e9])
+
+
+# --- decks -----------------------------------------------------------------------------------------------
+
+def write_tree(tmp_path):
+    """benches/top.sp including harness.sp, which includes a listed cell, an unlisted file and a top."""
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "circuits" / "lna_core.sp").write_text("* core\n.subckt lna_core a b\n.ends\n")
+    (tmp_path / "circuits" / "top.sp").write_text(
+        "* top\n.include lna_core.sp\n.include extra.sp\n.subckt top a\n.ends\n")
+    (tmp_path / "circuits" / "extra.sp").write_text("* extra\nRx 1 0 1k\n")
+    (tmp_path / "benches" / "harness.sp").write_text("* harness\n.include ../circuits/top.sp\n")
+    deck = tmp_path / "benches" / "top.sp"
+    deck.write_text("* a bench\n.include harness.sp\nVdd vdd 0 {vdd}\n.control\nop\n.endc\n.end\n")
+    return deck
+
+
+def test_assemble_drops_listed_cells_and_keeps_the_rest(tmp_path):
+    deck = write_tree(tmp_path)
+    text = mb.assemble(deck, "/h/header.spice", "/h/cells.spice", 1.62)
+    lines = text.splitlines()
+    assert lines[0] == "* a bench"
+    assert lines[1:3] == ['.include "/h/header.spice"', '.include "/h/cells.spice"']
+    assert ".subckt lna_core a b" not in lines          # listed: signoff's netlist has it
+    assert "Rx 1 0 1k" in lines and ".subckt top a" in lines
+    assert not any(line.lower().startswith(".include ../") for line in lines)
+    assert lines[-2:] == [".param vdd=1.62", ".end"]     # after the deck's own .param lines
+
+
+def test_assemble_fails_on_a_missing_include_or_end(tmp_path):
+    deck = write_tree(tmp_path)
+    (tmp_path / "circuits" / "extra.sp").unlink()
+    with pytest.raises(MeasError, match="extra.sp"):
+        mb.assemble(deck, "h", "n", 1.8)
+    write_tree_again = tmp_path / "benches" / "noend.sp"
+    write_tree_again.write_text("* no end\nR1 1 0 1\n")
+    with pytest.raises(MeasError, match="no .end"):
+        mb.assemble(write_tree_again, "h", "n", 1.8)
+
+
+def test_seeded_header_replaces_the_seed_and_the_switch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = mb.seeded_header(header, 17)
+    assert ".option seed=17 " in text and ".option seed=1 " not in text
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+    header.write_text(HEADER.replace(".option seed=1 \n", ""))
+    with pytest.raises(MeasError, match="one .option seed"):
+        mb.seeded_header(header, 2)
+
+
+def test_log_figures_reads_values_and_fails_on_error_lines():
+    log = "Note: x\nidd_ma = 4.8957086353e+00\nvdd_low = 1.75\nNo. of Data Rows : 3\n"
+    assert mb.log_figures(log, "ac") == {"idd_ma": pytest.approx(4.8957086353), "vdd_low": 1.75}
+    with pytest.raises(MeasError, match="bias has not started"):
+        mb.log_figures(log + "Error: supply current below half, the bias has not started\n", "ac")
+    with pytest.raises(MeasError, match="Timestep too small"):
+        mb.log_figures("doAnalyses: TRAN:  Timestep too small\n", "wake")
+
+
+def test_psr_samples_from_the_limits_file(tmp_path):
+    assert mb.psr_samples() == 20
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "psr"\nfigure = "psr.psr_db"\n')
+    with pytest.raises(MeasError, match="samples"):
+        mb.psr_samples(limits)
+
+
+# --- gains -----------------------------------------------------------------------------------------------
+
+def write_dm(path, gain, emf=1.0):
+    """A DM .ac file whose Sdd21 is gain at every point: v_od = gain e_d / (2 sqrt(0.1))."""
+    v_od = gain * emf / (2 * math.sqrt(0.1)) * np.ones(3)
+    write_wrdata(path, "frequency", FREQ, [("v(rfout_p)", 0.5 * v_od), ("v(rfout_n)", -0.5 * v_od),
+                                             ("v(emf_p)", 0.5 * emf * np.ones(3, complex)),
+                                             ("v(emf_n)", -0.5 * emf * np.ones(3, complex))])
+
+
+def test_dm_gain_is_sdd21(tmp_path):
+    write_dm(tmp_path / "dm.txt", 1.0 + 5.0j, emf=0.3)
+    assert mb.dm_gain(tmp_path / "dm.txt") == pytest.approx(1.0 + 5.0j, rel=1e-7)
+
+
+def test_supply_gain_is_differential_over_vdd(tmp_path):
+    write_wrdata(tmp_path / "vdd.txt", "frequency", FREQ,
+                 [("v(rfout_p)", np.array([0.2, 3e-3 + 1e-3j, 0.3])),
+                  ("v(rfout_n)", np.array([0.2, 1e-3 + 2e-3j, 0.1])),
+                  ("v(vdd)", np.array([1, 2, 1], complex))])
+    assert mb.supply_gain(tmp_path / "vdd.txt") == pytest.approx((2e-3 - 1e-3j) / 2, rel=1e-6)
+
+
+def test_supply_gain_fails_without_drive_or_a_point_at_the_centre(tmp_path):
+    write_wrdata(tmp_path / "vdd.txt", "frequency", FREQ,
+                 [("v(rfout_p)", np.ones(3, complex)), ("v(rfout_n)", np.zeros(3, complex)),
+                  ("v(vdd)", np.zeros(3, complex))])
+    with pytest.raises(MeasError, match="no AC drive"):
+        mb.supply_gain(tmp_path / "vdd.txt")
+    write_wrdata(tmp_path / "off.txt", "frequency", FREQ + 1e8,
+                 [("v(rfout_p)", np.ones(3, complex)), ("v(rfout_n)", np.zeros(3, complex)),
+                  ("v(vdd)", np.ones(3, complex))])
+    with pytest.raises(MeasError):
+        mb.supply_gain(tmp_path / "off.txt")
+
+
+def test_supply_sensitivity_sign_and_scale():
+    # |a| 5.0 at 1.75 V, 5.2 at 1.85 V, 5.1 at 1.8 V: 0.2 / (5.1 * 0.1) = 0.392 /V
+    assert mb.supply_sensitivity(5.1j, 5.0, -5.2, 1.75, 1.85) == pytest.approx(0.2 / 0.51)
+    assert mb.supply_sensitivity(5.1, 5.2, 5.0, 1.75, 1.85) == pytest.approx(-0.2 / 0.51)
+    with pytest.raises(MeasError, match="not in order"):
+        mb.supply_sensitivity(5.1, 5.0, 5.2, 1.85, 1.75)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_supply_gain_picks_the_greatest_magnitude(order):
+    values = [1e-3 + 1e-3j, -4e-3j, 2e-3, 3e-3 - 2e-3j]    # |.| 1.41, 4.00, 2.00, 3.61 mV/V
+    seeds = list(range(1, 5))[::order]
+    gains = dict(zip(seeds, values[::order]))
+    seed, h = mb.worst_supply_gain(gains)
+    assert h == -4e-3j and seed == seeds[values[::order].index(-4e-3j)]
+
+
+def test_worst_supply_gain_fails_on_zero_or_no_spread():
+    with pytest.raises(MeasError, match="zero"):
+        mb.worst_supply_gain({1: 0j, 2: 1e-15})
+    with pytest.raises(MeasError, match="no mismatch drawn"):
+        mb.worst_supply_gain({1: 2e-3, 2: 2e-3j, 3: -2e-3})
+    with pytest.raises(MeasError, match="no mismatch run"):
+        mb.worst_supply_gain({})
+
+
+def test_cubic_coefficient_puts_the_model_at_p1db():
+    # P1dB -10 dBm: |x|^2 = 1e-4 W, c3 = 0.10875 / 1e-4
+    c3 = mb.cubic_coefficient(-10.0)
+    assert c3 == pytest.approx(1087.49, rel=1e-4)
+    x2 = 1e-4
+    assert 20 * math.log10(1 - c3 * x2) == pytest.approx(-1.0, abs=1e-9)
+    assert mb.cubic_coefficient(-13.0) == pytest.approx(2 * c3, rel=3e-3)
+
+
+# --- currents --------------------------------------------------------------------------------------------
+
+def test_off_and_on_current():
+    t = np.linspace(0, 3.1e-6, 6201)
+    en = np.interp(t, [0, 50e-9, 51e-9, 1.55e-6, 1.551e-6, 1.601e-6, 1.602e-6, 3.1e-6],
+                   [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    idd = np.where(t < 50.5e-9, 20e-9, 4.9e-3)
+    idd = np.where((t > 1.5505e-6) & (t < 1.6015e-6), 20e-9, idd)
+    ioff, ion = mb.off_and_on_current(t, idd, en, 4.7e-3)
+    assert ioff == pytest.approx(20e-9, rel=1e-6)
+    assert ion == pytest.approx(4.9e-3, rel=1e-6)
+    late = np.interp(t, [0, 30e-9, 31e-9, 1.55e-6, 1.551e-6, 1.601e-6, 1.602e-6, 3.1e-6],
+                     [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    with pytest.raises(MeasError, match="off-current"):
+        mb.off_and_on_current(t, idd, late, 4.7e-3)
+
+
+# --- the model against the transistors -------------------------------------------------------------------
+
+def test_beyond_point_and_gain_at():
+    pin = np.arange(-30.0, 3.0, 1.0)
+    gain = 15.0 - 0.05 * (pin + 30.0)
+    assert mb.beyond_point(pin, gain, -12.4) == (-9.0, pytest.approx(13.95))
+    assert mb.beyond_point(pin, gain, -12.0) == (-9.0, pytest.approx(13.95))
+    assert mb.beyond_point(pin, gain, -11.9) == (-8.0, pytest.approx(13.9))
+    with pytest.raises(MeasError, match="below P1dB"):
+        mb.beyond_point(pin, gain, 0.5)
+    assert mb.gain_at([-40, -39.5, -39], [15.0, 14.0, 10.0], -39.25) == pytest.approx(12.0)
+    with pytest.raises(MeasError, match="outside"):
+        mb.gain_at([-40, -39], [15.0, 14.0], -38.0)
+
+
+def test_write_params_and_read_sweep(tmp_path):
+    p = {"A1_RE": 1.096, "A1_IM": 5.442, "K_DD": 0.119, "HPS_RE": 1e-3, "HPS_IM": -2e-3,
+         "C3": 2.0e4, "NF_DB": 2.87, "WAKE_US": 0.3, "IDD_MA": 4.9, "IOFF_UA": 0.02}
+    text = mb.write_params(tmp_path / "p.svh", "ss_hot", p).read_text()
+    assert text.splitlines()[0].startswith("// ")
+    assert '`define VERLNA_CORNER "ss_hot"' in text
+    assert ".A1_IM(5.442)" in text and ".C3(20000)" in text and ".IOFF_UA(0.02)" in text
+    with pytest.raises(MeasError, match="C3"):
+        mb.write_params(tmp_path / "q.svh", "tt", {**p, "C3": float("nan")})
+    csv = tmp_path / "c.csv"
+    csv.write_text("pin_dbm,pout_dbm,gain_db\n-40,-25,15\n-39.5,-24.5,15\n-39,-24,15\n-38.5,-23.5,15\n")
+    pin, gain = mb.read_sweep(csv)
+    assert list(pin) == [-40, -39.5, -39, -38.5] and list(gain) == [15] * 4
+    csv.write_text("pin_dbm,pout_dbm,gain_db\n-40,-25,15\n-39.5,x,15\n")
+    with pytest.raises(MeasError, match="not a number"):
+        mb.read_sweep(csv)
+    with pytest.raises(MeasError, match="missing"):
+        mb.read_sweep(tmp_path / "none.csv")

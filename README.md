@@ -31,61 +31,37 @@ is judged on its extraction.
 
 Files: `circuits/` (lna_core, bias_gm, vcas_bias, coil, mixer_load, and the top level verlna.sp),
 `layout/` (lna_core.tcl, the Magic script that draws the core, and its plot script), `benches/`
-(plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op on a common harness, and
-core_mirror for the core alone), `meas/` (Python measurements run by each bench's post), `tests/`
-(pytest, and the planted faults), `signoff/` (the configurations, the locked limits and the pending
-list), `doc/` (review table, design notes, run records, plots).
+(plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op, compress, model_ac and
+noise_devices on a common harness, and core_mirror for the core alone), `meas/` (Python measurements
+run by each bench's post, the model bench and the plot scripts), `model/` (the SystemVerilog model,
+its Icarus benches and the parameter files of each corner), `tests/` (pytest, and the planted
+faults), `signoff/` (the configurations, the locked limits and the pending list), `doc/` (the
+datasheet, review table, design notes, run records, plots).
 
 ## Results
 
-Two runs on the circuits of commit 724ba5a, signoff 1.6c, 2026-12-24, at the five corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot
-(1.98 V, 85 C):
+Every row is met at all five corners on the extracted core: `signoff run signoff/verlna.toml -j 6`
+(run M, 2026-12-24, circuits of commit 724ba5a, signoff 1.6c) ends SIGNOFF PASS, and
+`signoff run signoff/lna_core.toml` passes the drawn core's DRC, LVS and mirror-ratio row. The planted
+faults (the start-up kick, Ls typed as 9 nH in one half, a layout slip that joins the two halves'
+drains) are caught. The worst corner of each main row in run M:
 
-- **Extracted** (run E): `signoff run signoff/verlna.toml -j 6`. The core comes from its layout
-  (Magic, capacitance only) and the other blocks and the lumped coils from their schematics. signoff
-  labels its rows "met on the schematic" because of those other blocks; each run's cells.spice holds
-  the extracted core. Verdict: SIGNOFF OPEN, the model row being pending.
-- **Schematic** (run S): `signoff sim signoff/verlna.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-  --schematic -j 6` for each bench (psr with `--samples 20`). The core's schematic carries no wire
-  loads (the extraction does), so its tanks peak higher, at 2.51 to 2.63 GHz against 2.415 to
-  2.475 GHz extracted.
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | >= 10 dB | 14.89 dB | 12.76 dB (ss_hot) |
+| NF at 2.44 GHz (.noise) | <= 5 dB | 2.87 dB | 4.24 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | <= -8 dB | -19.19 dB | -15.27 dB (ss_cold) |
+| PSR, worst of 20 mismatch samples | >= 30 dB | 60.24 dB | 59.19 dB (ff_cold) |
+| model Sdd21 error | <= 1 dB | 0.0011 dB | 0.0020 dB (ff_hot) |
 
-| Row | Limit | Schematic tt | Schematic worst (where) | Extracted tt | Extracted worst (where) | Status |
-|---|---|---|---|---|---|---|
-| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | >= 10 dB | 14.59 dB | 12.63 dB (ss_hot) | 14.89 dB | 12.76 dB (ss_hot) | met |
-| NF at 2.44 GHz (.noise) | <= 5 dB | 2.66 dB | 3.90 dB (ss_hot) | 2.87 dB | 4.24 dB (ss_hot) | met |
-| Sdd11, 2.40 to 2.48 GHz | <= -8 dB | -19.47 dB | -14.18 dB (ff_cold) | -19.19 dB | -15.27 dB (ss_cold) | met |
-| PSR, worst of 20 mismatch samples | >= 30 dB | 60.66 dB | 59.19 dB (ff_cold) | 60.24 dB | 59.19 dB (ff_cold) | met |
-| K_dd / K_cc, 0.1 to 10 GHz | >= 1 | 6.76 / 7.01 | 3.82 / 3.97 (ff_cold) | 6.26 / 5.50 | 3.56 / 3.26 (ff_cold) | met |
-| \|delta\|_dd / \|delta\|_cc | <= 1 | 0.977 / 0.952 | 0.981 / 0.964 (ff_cold) | 0.977 / 0.952 | 0.982 / 0.964 (ff_cold) | met |
-| start-up settling error | <= 5 % | 9.9e-6 % | 1.0e-5 % (ss_cold) | 1.0e-5 % | 1.5e-5 % (ff_cold) | met |
-| power (tt only) | <= 10.8 mW | 8.81 mW | | 8.81 mW | | met |
-| transient gain, enabled from its pin | >= 10 dB | 14.60 dB | 12.64 dB (ss_hot) | 14.89 dB | 12.76 dB (ss_hot) | met |
-| wake_peak_ratio (the project's own row) | <= 1.5 | 1.078 | 1.288 (ss_cold) | 1.080 | 1.285 (ss_cold) | met |
-| model Sdd21 error | <= 1 dB | | | | | pending: no model yet |
-| IIP3 (stretch) | >= -10 dBm | 1.55 dBm | -1.30 dBm (ff_cold) | 1.63 dBm | -1.95 dBm (ff_cold) | met |
-| PSR (stretch) | >= 40 dB | 60.66 dB | 59.19 dB (ff_cold) | 60.24 dB | 59.19 dB (ff_cold) | met |
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every figure with its source (model,
+schematic or extracted), the run that made it, the limit and the margin, the figures beyond the
+locked rows (isolation, mode conversion, GA, noise by device, P1dB, supply current with EN low), the
+plots and the model's parameters and limits. The review table is doc/design_review.rst, the design
+notes are in doc/notes/ and the run records in doc/runs/.
 
-Supply current 4.90 mA at tt (3.55 mA ss_cold to 7.30 mA ff_hot); wake-up from EN 0.35 us at tt,
-0.54 us at ss_cold (run E). The drawn core alone (signoff/lna_core.toml, kind analog, at tt,
-ss_cold and ff_hot) has zero DRC errors, an LVS match and its own row, the mirror ratio of one
-half's current to the bias current (7.85 at tt, 7.68 to 8.49 extracted, limit 7 to 9). The core is
-81.5 x 19.8 um. The planted faults (the start-up kick, and a layout slip that joins the two halves'
-drains) are caught. The crossings of the corners (doc/runs/crossings.md) meet every row.
-
-The plots are from run E at tt: the S-parameters (written by meas/sparams.py from the sp run), the
-supply-to-output gain of the 20 mismatch samples (meas/plot_psr.py from the psr runs), and the
-drawn core (layout/plot_layout.py, `make layout-plot`). The coils' assumed 0.5 % mismatch sets the
-worst sample (doc/runs/r2-psr-coil-mismatch.md), and the load coils' supply filter is worth 16.5 dB
-of it (doc/runs/psr-supply-filter.md).
-
-![S-parameters at tt](doc/sparams_tt.png)
-![Supply rejection at tt](doc/psr_tt.png)
-![The drawn core](doc/lna_core_layout.png)
-
-What is not built yet (the model and its bench, the second circuit fault, the datasheet) is listed
-in `signoff/pending`, which CI prints.
+verlna has no digital logic: EN is a CMOS input buffered inside bias_gm, so there is no synthesized
+part, no OpenROAD flow and no logic fault.
 
 ## Use
 
@@ -94,16 +70,20 @@ in `signoff/pending`, which CI prints.
                             # e.g. make sp CORNER=ss TEMP=-40 VDD=1.62)
     make sp EXTRACTED=1     # the same on the extracted core (draws it first)
     make layout             # build/layout/lna_core.gds from layout/lna_core.tcl
-    make check              # the layout, the tests, then signoff on every configuration, then the
-                            # pending list
+    make model              # the model bench at one corner: parameters from transistor runs, then
+                            # the model in Icarus against them
+    make model-sweeps       # the model's compression and blocker sweeps at tt, ss_cold, ff_hot
+    make check              # the layout, the tests, then signoff on every configuration, the model's
+                            # Icarus check on each corner's parameters, then the pending list
 
-`make help` lists the other benches (noise, psr, startup, tran, iip3, wake, op). The first target that
-needs Python makes its venv under build/ from requirements.txt.
+`make help` lists the other targets (noise, psr, startup, tran, iip3, wake, op, model-check,
+model-params, noise-devices, datasheet-plots). The first target that needs Python makes its venv under
+build/ from requirements.txt.
 
-This project needs, on the machine: ngspice, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`,
-Python 3.11 or later, and **signoff**, the project's sign-off command. signoff runs every bench at
+This project needs, on the machine: ngspice, Magic, netgen, KLayout, Icarus Verilog (iverilog and
+vvp, -g2012), the SKY130 kit under `$PDK_ROOT`, Python 3.11 or later, and **signoff**, the project's sign-off command. signoff runs every bench at
 every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to the locked
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
-means that all that failed is on the pending list). CI runs `.ci/run`, which installs what is missing
+means that all that failed is on the pending list, which is now empty). CI runs `.ci/run`, which installs what is missing
 and runs `make check`. On a clean clone with an empty HOME and 8 cores it took 5 min 13 s on
 commit 1f85e09 (the tests 37 s, the drawn core's sign-off about 20 s, the rows about 4 min).
