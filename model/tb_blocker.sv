@@ -130,7 +130,7 @@ module tb_blocker;
       $display("blocker_1db_dbm(%+0.0f MHz) = %.3f", offsets_mhz[i], desense_1db_dbm[i]);
     end
     $display("tb_blocker: done");
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -130,7 +130,7 @@ module tb_compression;
              first_gain_db, PIN_FIRST);
     $display("p1db_in_dbm = %.3f", p1db_in_dbm);
     $display("tb_compression: done, pout rises at every step");
-    $finish;
+    $finish(0);
   end
 
 endmodule

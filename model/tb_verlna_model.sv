@@ -302,7 +302,7 @@ module tb_verlna_model;
     // 1. Unknowns and NaN, checked on every sample by step
     check("X, Z or NaN", 0.0, 0.0, 0.0, $sformatf("samples of %0d", samples_after_reset));
     $display("tb_verlna_model: PASS");
-    $finish;
+    $finish(0);
   end
 
 endmodule

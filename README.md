@@ -41,7 +41,7 @@ datasheet, review table, design notes, run records, plots).
 ## Results
 
 Every row is met at all five corners on the extracted core: `signoff run signoff/verlna.toml -j 6`
-(run M, 2026-12-24, circuits of commit 724ba5a, signoff 1.6c) ends SIGNOFF PASS, and
+(run M, 2026-12-24, commit ac09766, signoff 1.6c) ends SIGNOFF PASS, and
 `signoff run signoff/lna_core.toml` passes the drawn core's DRC, LVS and mirror-ratio row. The planted
 faults (the start-up kick, Ls typed as 9 nH in one half, a layout slip that joins the two halves'
 drains) are caught. The worst corner of each main row in run M:
@@ -84,6 +84,7 @@ This project needs, on the machine: ngspice, Magic, netgen, KLayout, Icarus Veri
 vvp, -g2012), the SKY130 kit under `$PDK_ROOT`, Python 3.11 or later, and **signoff**, the project's sign-off command. signoff runs every bench at
 every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to the locked
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
-means that all that failed is on the pending list, which is now empty). CI runs `.ci/run`, which installs what is missing
-and runs `make check`. On a clean clone with an empty HOME and 8 cores it took 5 min 13 s on
-commit 1f85e09 (the tests 37 s, the drawn core's sign-off about 20 s, the rows about 4 min).
+means that all that failed is on the pending list, which is now empty). CI runs `.ci/run`, which
+installs what is missing and runs `make check`. On a clean clone with an empty HOME and 8 cores it
+took 7 min 44 s on commit ac09766 (the tests 72 s, the drawn core's sign-off about 20 s, the rows
+5 min 13 s with the faults, the model's Icarus checks 30 s).

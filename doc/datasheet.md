@@ -65,8 +65,8 @@ The five corners of every figure below are tt (1.8 V, 27 C), ss_cold (1.62 V, -4
 
 ## Results
 
-The figures come from three runs, all on the circuits of commit 724ba5a with signoff 1.6c and
-ngspice in hsa mode, on 2026-12-24:
+The figures come from three runs, all on the tree of commit ac09766 (its circuits unchanged since
+724ba5a) with signoff 1.6c and ngspice in hsa mode, on 2026-12-24:
 
 - **Run M** (extracted): `signoff run signoff/verlna.toml -j 6`. The core comes from its layout
   (Magic, capacitance only) and the other blocks from their schematics. Verdict: every row met.

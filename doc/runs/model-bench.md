@@ -2,7 +2,7 @@
 
 Run M: `signoff run signoff/verlna.toml -j 6`, signoff 1.6c, ngspice in hsa mode, fixed seeds 1 to 20
 for the mismatch runs, on the circuits of commit 724ba5a (the core extracted from its layout, the other
-blocks schematic) with the model bench of the commit that adds model/. Verdict SIGNOFF PASS, wall
+blocks schematic) with the benches and model of commit ac09766. Verdict SIGNOFF PASS, wall
 time 5 min 21 s on 8 cores for every row and both circuit faults. The run before it, on the same tree
 with the model row still listed in signoff/pending, gave the same figures to the last digit printed.
 The model bench alone took 2 min 17 s at tt on one core
