@@ -216,8 +216,9 @@ the transistors' Sdd21 (the model row) and its P1dB to within 1 dB of theirs.
 ### Using it
 
 The parameter file of each corner is in model/params/ (verlna_tt.svh and the others, copied from
-run M by `make model-params`). It defines VERLNA_PARAMS and VERLNA_CORNER. Put its folder on the
-include path under the name verlna_params.svh, or include it yourself, and instantiate the model:
+run M by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
+corner's file as verlna_params.svh into a folder on your include path (`iverilog -I`), include it,
+and instantiate the model:
 
 ```systemverilog
 `include "verlna_params.svh"
