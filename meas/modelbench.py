@@ -48,7 +48,8 @@ import noisefig
 import psr
 import sparams
 import wake
-from wrdata import ArgParser, MeasError, db20, read_table, run_cli, time_mean, value_at
+from wrdata import (ArgParser, MeasError, db20, read_csv, read_table, run_cli, time_mean,
+                    value_at)
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -301,27 +302,10 @@ def model_sweep(run_dir, params_dir):
 
 def read_sweep(path):
     """(pin_dbm, gain_db) from the model's compression CSV (header pin_dbm,pout_dbm,gain_db)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"missing file {path}")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or [h.strip() for h in lines[0].split(",")] != ["pin_dbm", "pout_dbm", "gain_db"]:
-        raise MeasError(f"{path.name}: header is not pin_dbm,pout_dbm,gain_db")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(v) for v in line.split(",")]
-        except ValueError:
-            raise MeasError(f"{path.name} line {number}: a field is not a number") from None
-        if len(row) != 3 or not all(math.isfinite(v) for v in row):
-            raise MeasError(f"{path.name} line {number}: not three finite numbers")
-        rows.append(row)
-    if len(rows) < 4:
-        raise MeasError(f"{path.name}: {len(rows)} rows, at least 4 are needed")
-    data = np.array(rows)
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise MeasError(f"{path.name}: pin_dbm does not increase")
-    return data[:, 0], data[:, 2]
+    table = read_csv(path, ["pin_dbm", "pout_dbm", "gain_db"])
+    if not np.all(np.diff(table["pin_dbm"]) > 0):
+        raise MeasError(f"{Path(path).name}: pin_dbm does not increase")
+    return table["pin_dbm"], table["gain_db"]
 
 
 # --- the bench -------------------------------------------------------------------------------------------

@@ -10,32 +10,18 @@ Command line: python meas/plot_compression.py SPEC_MODEL_DIR --out FILE.png [--c
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import compress
 import modelbench
-from wrdata import ArgParser, MeasError, run_cli
+from wrdata import ArgParser, read_csv, run_cli
 
-TRANSISTOR_CSV = Path("compress") / "compress.csv"
+TRANSISTOR_CSV = Path("compress") / compress.CSV_FILE
 MODEL_CSV = Path("icarus") / "compression.csv"
 
 
 def read_transistors(path):
-    """(pin_dbm, gain_db) of the transistors' compress.csv (pin_dbm, gain_db, pout_dbm, phase_deg)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"missing file {path}")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    header = [h.strip() for h in lines[0].split(",")] if lines else []
-    if header[:2] != ["pin_dbm", "gain_db"]:
-        raise MeasError(f"{path}: header does not begin pin_dbm,gain_db")
-    try:
-        data = np.array([[float(v) for v in line.split(",")[:2]] for line in lines[1:]])
-    except ValueError:
-        raise MeasError(f"{path}: a field is not a number") from None
-    if len(data) < 4 or not np.all(np.isfinite(data)):
-        raise MeasError(f"{path}: fewer than 4 rows, or a value that is not finite")
-    return data[:, 0], data[:, 1]
+    """(pin_dbm, gain_db) of the transistors' compress.csv."""
+    table = read_csv(path, compress.COLUMNS)
+    return table["pin_dbm"], table["gain_db"]
 
 
 def corner_curves(folder):

@@ -16,32 +16,9 @@ from pathlib import Path
 import numpy as np
 
 import compress
-from wrdata import ArgParser, MeasError, run_cli
+from wrdata import ArgParser, MeasError, read_csv, run_cli
 
 DESENSE = 1.0                    # dB
-
-
-def read_csv(path, columns):
-    """{column: array} of a CSV file with exactly these header columns; garbled input fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"missing file {path}")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or [h.strip() for h in lines[0].split(",")] != columns:
-        raise MeasError(f"{path}: header is not {','.join(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(v) for v in line.split(",")]
-        except ValueError:
-            raise MeasError(f"{path} line {number}: a field is not a number") from None
-        if len(row) != len(columns) or not all(np.isfinite(row)):
-            raise MeasError(f"{path} line {number}: not {len(columns)} finite numbers")
-        rows.append(row)
-    if len(rows) < 4:
-        raise MeasError(f"{path}: {len(rows)} rows, at least 4 are needed")
-    data = np.array(rows)
-    return {name: data[:, k] for k, name in enumerate(columns)}
 
 
 def blocker_1db(blocker):

@@ -172,6 +172,29 @@ def uniform_tail(time, v, length, samples, max_step, file_name):
     return grid, CubicSpline(time, v)(grid)
 
 
+def read_csv(path, columns, min_rows=4):
+    """{column: array} of a CSV file with exactly these header columns; garbled input fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"missing file {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or [h.strip() for h in lines[0].split(",")] != list(columns):
+        raise MeasError(f"{path}: header is not {','.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(v) for v in line.split(",")]
+        except ValueError:
+            raise MeasError(f"{path} line {number}: a field is not a number") from None
+        if len(row) != len(columns) or not all(math.isfinite(v) for v in row):
+            raise MeasError(f"{path} line {number}: not {len(columns)} finite numbers")
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise MeasError(f"{path}: {len(rows)} rows, at least {min_rows} are needed")
+    data = np.array(rows)
+    return {name: data[:, k] for k, name in enumerate(columns)}
+
+
 def db20(x):
     """20 log10 |x| in dB, for a magnitude ratio (voltage or S-parameter)."""
     return 20.0 * np.log10(np.abs(x))

@@ -57,9 +57,10 @@ def test_compression_malformed(spoil, tmp_path, main_runner):
     if spoil == "header":
         lines = ["pin,gain", "-30,14.9", "-29,14.9", "-28,14.9", "-27,14.9"]
     elif spoil == "text_field":
-        lines = ["pin_dbm,gain_db", "-30,14.9", "-29,nan?", "-28,14.9", "-27,14.9"]
+        lines = ["pin_dbm,gain_db,pout_dbm,phase_deg", "-30,14.9,-15.1,73.9", "-29,nan?,-14.1,73.9",
+                 "-28,14.9,-13.1,73.9", "-27,14.9,-12.1,73.9"]
     elif spoil == "short":
-        lines = ["pin_dbm,gain_db", "-30,14.9", "-29,14.9"]
+        lines = ["pin_dbm,gain_db,pout_dbm,phase_deg", "-30,14.9,-15.1,73.9", "-29,14.9,-14.1,73.9"]
     write_corner(tmp_path / "tt", -8.2, -8.2, lines)
     corners = "tt,ss_hot" if spoil == "missing_corner" else "tt"
     png = tmp_path / "compression.png"
