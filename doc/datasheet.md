@@ -240,6 +240,8 @@ compression and blocker sweeps at tt, ss_cold and ff_hot (doc/runs/model-sweeps.
 
 ### Limits of the model
 
+The transistor figures in this list are from run M (extracted), the model's from its sweeps.
+
 - It is memoryless and flat in frequency. The transistors' gain peaks at 2.415 to 2.475 GHz and
   falls away from it, so the model passes out-of-band blockers at full gain and its blocker
   desensitization is the same at every offset (about 1 dB at a blocker 3 dB below P1dB).
