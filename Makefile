@@ -1,8 +1,9 @@
 # verlna: benches at one corner, the drawn core, tests, and everything CI runs.
 #
-#   make sp CORNER=ss TEMP=-40      one bench at one point -> build/sp/ss_-40_1.62/
+#   make sp CORNER=ss TEMP=-40      one bench at one point, core extracted -> build/sp/ss_-40_1.62_extracted/
+#   make sp EXTRACTED=0             the schematics in place of the drawn core -> build/sp/tt_27_1.8/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
-#   make psr VDD=1.7 EXTRACTED=1    TEMP, VDD: default the configuration corner's; EXTRACTED: 0 or 1
+#   make psr VDD=1.7                TEMP, VDD: default the configuration corner's; EXTRACTED: 1 (default) or 0
 #   make startup | tran | iip3 | wake | model | op     the other benches, with the same settings
 #   make model-check PARAMS=FILE    the model's self-checking Icarus bench on a parameter file
 #   make model-sweeps               compression and blocker sweeps of the model at three corners
@@ -13,6 +14,8 @@
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
 # file: tt, ss_cold, ff_cold), at TEMP and VDD, into a temporary folder that takes the run folder's place
 # only once every row of the bench was measured. A missed row keeps its results and fails the target.
+# With EXTRACTED=1 the drawn core is simulated from its extraction, and Magic redraws it first when
+# layout/lna_core.tcl is newer than its GDS.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -25,12 +28,13 @@ CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
 BENCHES := sp noise psr startup tran iip3 wake model op
 CORE    := lna_core
+GDS     := build/layout/$(CORE).gds
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.
 CORNER    = tt
 TEMP      =
 VDD       =
-EXTRACTED = 0
+EXTRACTED = 1
 JOBS     ?= $(shell nproc 2>/dev/null || echo 1)
 
 export PDK_ROOT ?= /opt/pdk
@@ -74,7 +78,7 @@ endif
         noise-devices datasheet-plots
 
 help:
-	@sed -n '3,11p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,12p' Makefile | sed 's/^# \{0,1\}//'
 
 # --- Python venv, made once from requirements.txt --------------------------------------------------------
 venv: $(STAMP)
@@ -87,8 +91,8 @@ $(STAMP): requirements.txt
 	touch $@
 
 # --- One bench at one point ------------------------------------------------------------------------------
-# EXTRACTED=1 builds the drawn core first.
-$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),layout)
+# EXTRACTED=1 draws the core first, unless its GDS is newer than its script.
+$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),$(GDS))
 	@mkdir -p $(MPLCONFIGDIR) build/$@
 	dir=build/$@/$(POINT)
 	tmp=$$(mktemp -d build/$@/.tmp-$(POINT).XXXXXX)
@@ -139,13 +143,17 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Magic returns 0 even when the script stops on an error, so the GDS is removed first and checked after.
 layout:
-	@rm -f build/layout/$(CORE).gds
-	echo "layout: build/layout/$(CORE).gds from layout/$(CORE).tcl"
+	@rm -f $(GDS)
+	echo "layout: $(GDS) from layout/$(CORE).tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CORE).tcl </dev/null
-	if [ ! -s build/layout/$(CORE).gds ]; then echo "layout: Magic wrote no GDS" >&2; exit 1; fi
+	if [ ! -s $(GDS) ]; then echo "layout: Magic wrote no GDS" >&2; exit 1; fi
+
+# The script draws the whole core from the kit alone, so it is the GDS's only source.
+$(GDS): layout/$(CORE).tcl
+	@$(MAKE) --no-print-directory layout
 
 layout-plot: layout
-	@$(PYTHON_EXE) layout/plot_layout.py build/layout/$(CORE).gds doc/$(CORE)_layout.png
+	@$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/$(CORE)_layout.png
 
 # --- The model: its Icarus benches, sweeps and parameter files -----------------------------------------
 include model/Makefile.inc
@@ -239,6 +247,7 @@ check: $(STAMP)
 	  fails=$$((fails + 1)); steps+=("signoff: FAILED: no configuration in signoff/")
 	fi
 	for c in "$${configs[@]}"; do step "signoff run $$c" signoff run "$$c" -j $(JOBS); done
+	step netlists $(PY) meas/netlists.py $(CONFIG) $(RUN_SPEC)
 	params=($(RUN_SPEC)/model/*/verlna_params.svh)
 	if [ $${#params[@]} -eq 0 ]; then
 	  fails=$$((fails + 1)); steps+=("model-check: FAILED: no $(RUN_SPEC)/model/*/verlna_params.svh from the run")

@@ -1,9 +1,12 @@
 * verlna compress bench: single-tone gain against input level
 .include harness.sp
 
-* supply and enable
+* supply, enable and mode
+* hg is high through 1 kohm for the first sweep; the control lines move the 1 kohm to vss for lg.
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
+Rhgu vdd hg 1k
+Rhgd hg 0 1e12
 
 * differential source, 50 ohm a side
 * The amplitudes are set for each level in the control lines.
@@ -35,6 +38,8 @@ end
 * the gains of the two windows agreed within 0.009 dB at every level, and only within 0.03 dB in
 * 40 ns runs.
 save v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+save v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n)
+save v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n)
 
 * Keep the loop's vectors in the const plot, which destroy all leaves alone.
 setplot const
@@ -47,6 +52,24 @@ while k < 33
   tran 10p 50n 10n 24p
   set level = "$&k"
   wrdata compress_{$level}.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+  destroy all
+  let k = k + 1
+end
+
+* lg sweep, -20 to +12 dBm available
+* The pad's junction nodes and the bypass gates go to files of their own, for the swing at P1dB.
+alter rhgu 1e12
+alter rhgd 1k
+let k = 0
+while k < 33
+  let pin_dbm = -20 + k
+  let amp = sqrt(8*100*1e-3*10^(pin_dbm/10)) / 2
+  alter @vemfp[sin] = [ 0 $&amp 2.44g 0 ]
+  alter @vemfn[sin] = [ 0 -$&amp 2.44g 0 ]
+  tran 10p 50n 10n 24p
+  set level = "$&k"
+  wrdata compress_lg_{$level}.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+  wrdata pad_lg_{$level}.txt v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n) v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n)
   destroy all
   let k = k + 1
 end

@@ -4,6 +4,7 @@
 * supply and enable
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
+Rhg vdd hg 1k
 
 * source as in noise.sp: one EMF, noiseless 50 ohm a side
 Vin emf 0 dc 0 ac 1

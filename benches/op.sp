@@ -4,6 +4,7 @@
 * supply and enable
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
+Rhg vdd hg 1k
 
 * ports
 Rsp rfin_p 0 50

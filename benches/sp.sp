@@ -1,9 +1,12 @@
 * verlna sp bench: mixed-mode S-parameters, K and delta
 .include harness.sp
 
-* supply and enable
+* supply, enable and mode
+* hg is high through 1 kohm for the first sweeps; the control lines move the 1 kohm to vss for lg.
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
+Rhgu vdd hg 1k
+Rhgd hg 0 1e12
 
 * ports: 50 ohm inputs at DC 0 V, 500 ohm outputs at the mixer's gate bias
 Vp1 rfin_p 0 dc 0 portnum 1 z0 50
@@ -39,5 +42,16 @@ sp dec 50 100meg 10g
 wrdata sp_sweep.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 sp lin 17 2.40g 2.48g
 wrdata sp_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+
+* the same sweeps in lg
+alter rhgu 1e12
+alter rhgd 1k
+op
+let idd_lg_ma = -i(vdd)*1e3
+print idd_lg_ma
+sp dec 50 100meg 10g
+wrdata sp_lg_sweep.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+sp lin 17 2.40g 2.48g
+wrdata sp_lg_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 .endc
 .end

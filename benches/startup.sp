@@ -11,6 +11,7 @@
 * The supply ramp from 0 V.
 Vdd vdd 0 pwl(0 0 10u {vdd} 40u {vdd})
 Ren vdd en 1k
+Rhg vdd hg 1k
 * Inputs: 50 ohm to ground; outputs: 500 ohm to vmix.
 Rsp rfin_p 0 50
 Rsn rfin_n 0 50

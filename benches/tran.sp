@@ -10,6 +10,7 @@
 Vdd vdd 0 dc {vdd}
 Ven en_src 0 pulse(0 {vdd} 50n 1n 1n 10u 20u)
 Ren en_src en 1k
+Rhg vdd hg 1k
 * -40 dBm available from 100 ohm: Pavs = Ed^2 / (8 x 100) -> Ed = 8.944 mV peak, 4.472 mV a side.
 Vemfp emf_p 0 dc 0 sin(0 4.472m 2.44g 1.25u)
 Vemfn emf_n 0 dc 0 sin(0 -4.472m 2.44g 1.25u)

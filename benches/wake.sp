@@ -7,6 +7,7 @@ Vdd vdd 0 dc {vdd}
 * EN through 1 kohm, 1 ns edges: up at 50 ns, down at 1.55 us for 50 ns, up again
 Ven en_src 0 pwl(0 0 50n 0 51n {vdd} 1.55u {vdd} 1.551u 0 1.601u 0 1.602u {vdd} 3.1u {vdd})
 Ren en_src en 1k
+Rhg vdd hg 1k
 
 * ports, no signal
 Rsp rfin_p 0 50

@@ -3,8 +3,9 @@
 .include bias_gm.sp
 .include vcas_bias.sp
 .include coil.sp
+.include in_pad.sp
 
-.subckt verlna vdd vss en rfin_p rfin_n rfout_p rfout_n
+.subckt verlna vdd vss en hg rfin_p rfin_n rfout_p rfout_n
 
 * bias
 Xbias vdd vss en vb ib_cas bias_gm
@@ -12,14 +13,25 @@ Xcas ib_cas vss cg_p cg_n vcas_bias
 Xcore g_p g_n s_p s_n d_p d_n cg_p cg_n vb vss lna_core
 
 * input coupling
-XCin_p1 rfin_p a_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31     $ 3.9 pF a side: DC block, -17 ohm in the match
-XCin_p2 rfin_p a_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XCin_n1 rfin_n a_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XCin_n2 rfin_n a_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCin_p1 rfin_p pi_p sky130_fd_pr__cap_mim_m3_1 w=44 l=44       $ 7.9 pF a side: DC block, the pad's level off the pins
+XCin_p2 rfin_p pi_p sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCin_n1 rfin_n pi_n sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCin_n2 rfin_n pi_n sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* low-gain pad
+Xpad vdd vss en hg pi_p pi_n po_p po_n vpad in_pad
+XCpad1 vpad vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35         $ 2 x 2.5 pF: the shunt arms' common mode
+XCpad2 vpad vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* pad to gate coil
+XCpo_p1 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=53 l=53        $ 11.2 pF a side: DC block to vb; with Cin 4.6 pF, -14 ohm in the match
+XCpo_p2 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=53 l=53
+XCpo_n1 po_n a_n sky130_fd_pr__cap_mim_m3_1 w=53 l=53
+XCpo_n2 po_n a_n sky130_fd_pr__cap_mim_m3_1 w=53 l=53
 
 * gate coils
-XLg_p a_p gx_p vss coil l=5.9n                                 $ with its own C, 7 nH at 2.44 GHz: resonates Cgs,t, Cin
-XLg_n a_n gx_n vss coil l=5.9n
+XLg_p a_p gx_p vss coil l=5.5n                                 $ with its own C, resonates Cgs,t, Cin, Cpo and the pad's C
+XLg_n a_n gx_n vss coil l=5.5n
 
 * gate feeds
 XRb_p vb gx_p vss sky130_fd_pr__res_high_po w=1.41 l=42.2      $ 10 kohm: < 0.1 dB NF; Rb (Cin + Cgs,t) 45 ns

@@ -2,8 +2,9 @@
 
 The deck holds VDD steady with EN tied to it through 1 kohm, and drives a 2.44 GHz tone in antiphase
 on the EMFs emf_p, emf_n, each behind 50 ohm, at available differential powers Pin from -30 to
-+2 dBm in 1 dB steps. Each level is a transient of its own from the operating point, 50 ns long, of
-which the last 40 ns are written.
++2 dBm in 1 dB steps with hg high, then from -20 to +12 dBm with hg low (lg, the input pad in). Each
+level is a transient of its own from the operating point, 50 ns long, of which the last 40 ns are
+written.
 
 For each level the transducer gain is that of meas/tgain.py:
 
@@ -34,14 +35,27 @@ Control lines of the bench, one file a level:
     end
     .endc
 
-Files read: compress_0.txt to compress_32.txt, level k at Pin = -30 + k dBm (time, v(rfout_p),
+Files read: compress_0.txt to compress_32.txt, level k at Pin = -30 + k dBm in hg, and with --lg
+compress_lg_0.txt to compress_lg_32.txt, level k at Pin = -20 + k dBm in lg (time, v(rfout_p),
 v(rfout_n), v(emf_p), v(emf_n); each at least 19.7 ns long, the time step within it at most
 1/(16 f) = 25.6 ps).
-File written: compress.csv (pin_dbm, gain_db, pout_dbm, phase_deg), phase_deg being the angle of
-V_od relative to E_d, written before P1dB is sought.
-Command line: python meas/compress.py RUN_DIR [--f-hz 2.44e9]
+Files written: compress.csv and with --lg compress_lg.csv (pin_dbm, gain_db, pout_dbm, phase_deg),
+phase_deg being the angle of V_od relative to E_d, written before P1dB is sought.
+With --lg the pad's swing is read too, from pad_lg_K.txt (time, v(xdut.pi_p), v(xdut.pi_n),
+v(xdut.po_p), v(xdut.po_n), v(xdut.xpad.k_p), v(xdut.xpad.k_n), v(xdut.xpad.gbp_p),
+v(xdut.xpad.gbp_n)) at the first lg level at or above P1dB:
+
+    pad_min_lg_v    = the lowest voltage on the pad's junction nodes (the bypass switches' terminals
+                      pi and po, the shunt switches' drains k), below 0 V a junction to the substrate
+                      conducts
+    bypass_vgs_lg_v = the greatest gate voltage of an off bypass switch over the lower of its two
+                      terminals, to be set against its threshold
+
+Command line: python meas/compress.py RUN_DIR [--lg] [--f-hz 2.44e9]
 Printed: p1db_in_dbm (dBm, available input power), gain_ss_db (G0, dB), op1db_dbm (dBm, output power
-at P1dB, P1dB + G0 - 1). The deck prints idd_ma itself.
+at P1dB, P1dB + G0 - 1), and with --lg the same in lg as p1db_lg_in_dbm, gain_ss_lg_db and
+op1db_lg_dbm, with the pad's swing pad_level_lg_dbm (the level read), pad_min_lg_v and
+bypass_vgs_lg_v. The deck prints idd_ma itself.
 """
 
 import sys
@@ -52,9 +66,8 @@ import numpy as np
 from tgain import F_TONE, TRAN_FILE, Z_DM_IN, Z_DM_OUT, phasor, transducer_gain_db
 from wrdata import ArgParser, MeasError, read_table, run_cli
 
-PIN_START = -30.0                # dBm
 PIN_STEP = 1.0                   # dB
-LEVELS = 33                      # -30 to +2 dBm
+LEVELS = 33                      # hg: -30 to +2 dBm, lg: -20 to +12 dBm
 PIN_TOLERANCE = 0.01             # dB, read against nominal
 SMALL_SIGNAL_LEVELS = 3
 SMALL_SIGNAL_SPREAD = 0.05       # dB
@@ -62,8 +75,14 @@ COMPRESSION = 1.0                # dB
 EXPANSION = 0.5                  # dB
 LEVEL_FILE = "compress_{}.txt"
 CSV_FILE = "compress.csv"
+# mode: (first level in dBm, level file pattern, table written)
+MODES = {"hg": (-30.0, LEVEL_FILE, CSV_FILE),
+         "lg": (-20.0, "compress_lg_{}.txt", "compress_lg.csv")}
 COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "phase_deg"]
 VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(emf_p)", "v(emf_n)"]
+PAD_FILE = "pad_lg_{}.txt"
+PAD_VECTORS = ["v(xdut.pi_p)", "v(xdut.pi_n)", "v(xdut.po_p)", "v(xdut.po_n)", "v(xdut.xpad.k_p)",
+               "v(xdut.xpad.k_n)", "v(xdut.xpad.gbp_p)", "v(xdut.xpad.gbp_n)"]
 
 
 def dbm(power):
@@ -71,9 +90,9 @@ def dbm(power):
     return float(10.0 * np.log10(power / 1e-3))
 
 
-def nominal_levels():
-    """Nominal Pin (dBm) of each level file, in the deck's order."""
-    return PIN_START + PIN_STEP * np.arange(LEVELS)
+def nominal_levels(mode="hg"):
+    """Nominal Pin (dBm) of each level file of a mode, in the deck's order."""
+    return MODES[mode][0] + PIN_STEP * np.arange(LEVELS)
 
 
 def level_row(path, pin_nominal, f=F_TONE):
@@ -97,15 +116,15 @@ def level_row(path, pin_nominal, f=F_TONE):
     return pin, gain, pout, phase
 
 
-def read_levels(run_dir, f=F_TONE, report=False):
-    """The table {column: array} of every level, lowest first; report prints each row as read."""
+def read_levels(run_dir, f=F_TONE, report=False, mode="hg"):
+    """The table {column: array} of every level of a mode, lowest first; report prints each row."""
     if report:
-        print(" ".join(f"{name:>10}" for name in COLUMNS))
+        print(f"{mode}: " + " ".join(f"{name:>10}" for name in COLUMNS))
     rows = []
-    for k, pin_nominal in enumerate(nominal_levels()):
-        row = level_row(Path(run_dir) / LEVEL_FILE.format(k), pin_nominal, f)
+    for k, pin_nominal in enumerate(nominal_levels(mode)):
+        row = level_row(Path(run_dir) / MODES[mode][1].format(k), pin_nominal, f)
         if report:
-            print(" ".join(f"{value:10.4f}" for value in row))
+            print("    " + " ".join(f"{value:10.4f}" for value in row))
         rows.append(row)
     data = np.array(rows)
     return {name: data[:, j] for j, name in enumerate(COLUMNS)}
@@ -142,11 +161,27 @@ def compression_point(table):
     return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1])), g0
 
 
-def measure_dir(run_dir, f=F_TONE):
-    """(table, P1dB in dBm, G0 in dB) of a compress run folder, for other scripts."""
-    table = read_levels(run_dir, f)
+def measure_dir(run_dir, f=F_TONE, mode="hg"):
+    """(table, P1dB in dBm, G0 in dB) of one mode of a compress run folder, for other scripts."""
+    table = read_levels(run_dir, f, mode=mode)
     p1db, g0 = compression_point(table)
     return table, p1db, g0
+
+
+def pad_swing(run_dir, p1db):
+    """(level in dBm, pad_min_lg_v, bypass_vgs_lg_v) at the first lg level at or above p1db."""
+    levels = nominal_levels("lg")
+    at = np.nonzero(levels >= p1db - 1e-9)[0]
+    if at.size == 0:
+        raise MeasError(f"no lg level at or above P1dB {p1db:.4g} dBm")
+    k = int(at[0])
+    _, vec = read_table(Path(run_dir) / PAD_FILE.format(k), "time", PAD_VECTORS,
+                        complex_values=False)
+    lowest = min(float(np.min(vec[name])) for name in PAD_VECTORS[:6])
+    vgs = max(float(np.max(vec[f"v(xdut.xpad.gbp_{h})"]
+                           - np.minimum(vec[f"v(xdut.pi_{h})"], vec[f"v(xdut.po_{h})"])))
+              for h in "pn")
+    return float(levels[k]), lowest, vgs
 
 
 def write_csv(path, table):
@@ -159,16 +194,24 @@ def measure(argv=None):
     """Command line: read RUN_DIR's level files, write compress.csv, return the figures."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the compress bench's run folder")
+    parser.add_argument("--lg", action="store_true", help="also the lg sweep (compress_lg_*.txt)")
     parser.add_argument("--f-hz", type=float, default=F_TONE, help="tone frequency (Hz)")
     args = parser.parse_args(argv)
-    table = read_levels(args.run_dir, args.f_hz, report=True)
-    write_csv(Path(args.run_dir) / CSV_FILE, table)
-    p1db, g0 = compression_point(table)
-    return {
-        "p1db_in_dbm": p1db,
-        "gain_ss_db": g0,
-        "op1db_dbm": p1db + g0 - COMPRESSION,
-    }
+    out = {}
+    for mode in ("hg", "lg") if args.lg else ("hg",):
+        table = read_levels(args.run_dir, args.f_hz, report=True, mode=mode)
+        write_csv(Path(args.run_dir) / MODES[mode][2], table)
+        p1db, g0 = compression_point(table)
+        tag = "" if mode == "hg" else "_lg"
+        out.update({
+            f"p1db{tag}_in_dbm": p1db,
+            f"gain_ss{tag}_db": g0,
+            f"op1db{tag}_dbm": p1db + g0 - COMPRESSION,
+        })
+    if args.lg:
+        level, lowest, vgs = pad_swing(args.run_dir, out["p1db_lg_in_dbm"])
+        out.update({"pad_level_lg_dbm": level, "pad_min_lg_v": lowest, "bypass_vgs_lg_v": vgs})
+    return out
 
 
 def main(argv=None):

@@ -19,6 +19,7 @@ INOISE, ONOISE = "inoise_spectrum", "onoise_spectrum"
 
 # groups by instance path, first match wins
 GROUPS = [
+    ("pad", r"xdut\.xpad\."),
     ("m1", r"xdut\.xcore\.xm1[ab]\."),
     ("m2", r"xdut\.xcore\.xm2[ab]\."),
     ("lg", r"xdut\.xlg_[pn]\."),

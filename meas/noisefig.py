@@ -18,10 +18,12 @@ Control lines of the bench (the spectra are in the first of the two plots that .
     wrdata noise.txt inoise_spectrum
     .endc
 
-(noise1 is the plot's name when the deck runs one .noise; KLU must stay off for .noise.)
-File read: noise.txt, which must cover 2.40 to 2.48 GHz.
-Command line: python meas/noisefig.py RUN_DIR
-Printed (dB): nf_db (2.44 GHz), nf_band_max_db (the greatest from 2.40 to 2.48 GHz).
+(noise1 is the plot's name when the deck runs one .noise; KLU must stay off for .noise.) The deck
+then moves hg low and writes the same spectrum in lg from the second .noise run's plot, noise3.
+Files read: noise.txt, and with --lg noise_lg.txt, each of which must cover 2.40 to 2.48 GHz.
+Command line: python meas/noisefig.py RUN_DIR [--lg]
+Printed (dB): nf_db (2.44 GHz), nf_band_max_db (the greatest from 2.40 to 2.48 GHz), and with --lg
+nf_lg_db, nf_band_max_lg_db.
 """
 
 import sys
@@ -37,6 +39,7 @@ RS_DIFF = 100.0                # ohm, differential source resistance
 F_CENTRE = 2.44e9              # Hz
 BAND = (2.40e9, 2.48e9)        # Hz
 NOISE_FILE = "noise.txt"
+NOISE_LG_FILE = "noise_lg.txt"
 
 
 def read_inoise(path):
@@ -50,12 +53,12 @@ def noise_figure_db(inoise, rs=RS_DIFF, t0=T0):
     return 10.0 * np.log10(1.0 + inoise ** 2 / (4.0 * K_BOLTZMANN * t0 * rs))
 
 
-def figures(freq, inoise):
+def figures(freq, inoise, file_name=NOISE_FILE):
     """nf_db at 2.44 GHz and nf_band_max_db over 2.40 to 2.48 GHz, both in dB."""
-    require_span(freq, *BAND, "frequency sweep", NOISE_FILE)
+    require_span(freq, *BAND, "frequency sweep", file_name)
     nf = noise_figure_db(inoise)
     return {
-        "nf_db": float(noise_figure_db(value_at(freq, inoise, F_CENTRE, NOISE_FILE))),
+        "nf_db": float(noise_figure_db(value_at(freq, inoise, F_CENTRE, file_name))),
         "nf_band_max_db": float(np.max(nf[in_span(freq, *BAND)])),
     }
 
@@ -64,9 +67,13 @@ def measure(argv=None):
     """Command line: read RUN_DIR/noise.txt and return the figures."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the noise bench's run folder")
+    parser.add_argument("--lg", action="store_true", help="also NF in lg (noise_lg.txt)")
     args = parser.parse_args(argv)
-    freq, inoise = read_inoise(Path(args.run_dir) / NOISE_FILE)
-    return figures(freq, inoise)
+    out = figures(*read_inoise(Path(args.run_dir) / NOISE_FILE))
+    if args.lg:
+        lg = figures(*read_inoise(Path(args.run_dir) / NOISE_LG_FILE), NOISE_LG_FILE)
+        out.update({"nf_lg_db": lg["nf_db"], "nf_band_max_lg_db": lg["nf_band_max_db"]})
+    return out
 
 
 def main(argv=None):

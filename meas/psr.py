@@ -28,10 +28,14 @@ Control lines of the bench (source names as in the bench: Vemfp, Vemfn the EMFs,
     wrdata psr_vdd.txt v(rfout_p) v(rfout_n) v(vdd)
     .endc
 
-Files read: psr_dm.txt (must cover 2.40 to 2.48 GHz), psr_vdd.txt (must cover 1 MHz to 3 GHz).
-Command line: python meas/psr.py RUN_DIR
+The deck then moves hg low and repeats both runs in lg (psr_lg_dm.txt, psr_lg_vdd.txt).
+
+Files read: psr_dm.txt (must cover 2.40 to 2.48 GHz), psr_vdd.txt (must cover 1 MHz to 3 GHz), and
+with --lg psr_lg_dm.txt and psr_lg_vdd.txt.
+Command line: python meas/psr.py RUN_DIR [--lg]
 Printed (dB of magnitude ratios, Hz): psr_db, adm_db, aps_dm_max_db, aps_cm_max_db, f_worst_hz (the
-frequency of aps_dm), psr_pin_db.
+frequency of aps_dm), psr_pin_db, and with --lg the same in lg, named with _lg before the unit
+(psr_lg_db, f_worst_lg_hz).
 """
 
 import sys
@@ -45,6 +49,7 @@ BAND = (2.40e9, 2.48e9)          # Hz
 VDD_SWEEP = (1e6, 3e9)           # Hz
 Z_DM_IN, Z_DM_OUT = 100.0, 1000.0  # ohm, mixed-mode reference impedances
 DM_FILE, VDD_FILE = "psr_dm.txt", "psr_vdd.txt"
+LG_FILES = ("psr_lg_dm.txt", "psr_lg_vdd.txt")
 DM_VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(rfin_p)", "v(rfin_n)", "v(emf_p)", "v(emf_n)"]
 VDD_VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(vdd)"]
 
@@ -76,10 +81,10 @@ def supply_gains(vec):
     return np.abs(v_od) / vdd, np.abs(v_oc) / vdd
 
 
-def figures(f_dm, dm, f_vdd, vdd):
+def figures(f_dm, dm, f_vdd, vdd, files=(DM_FILE, VDD_FILE)):
     """psr_db, adm_db, aps_dm_max_db, aps_cm_max_db, psr_pin_db (dB) and f_worst_hz (Hz)."""
-    require_span(f_dm, *BAND, "frequency sweep", DM_FILE)
-    require_span(f_vdd, *VDD_SWEEP, "frequency sweep", VDD_FILE)
+    require_span(f_dm, *BAND, "frequency sweep", files[0])
+    require_span(f_vdd, *VDD_SWEEP, "frequency sweep", files[1])
     band = in_span(f_dm, *BAND)
     adm = np.min(np.abs(sdd21(dm))[band])
     adm_pin = np.min(np.abs(pin_gain(dm))[band])
@@ -88,7 +93,7 @@ def figures(f_dm, dm, f_vdd, vdd):
     aps_dm, aps_cm, f_vdd = aps_dm[sweep], aps_cm[sweep], f_vdd[sweep]
     worst = int(np.argmax(aps_dm))
     if aps_dm[worst] == 0:
-        raise MeasError(f"{VDD_FILE}: no differential output at any frequency (|v_od| = 0)")
+        raise MeasError(f"{files[1]}: no differential output at any frequency (|v_od| = 0)")
     return {
         "psr_db": float(db20(adm / aps_dm[worst])),
         "adm_db": float(db20(adm)),
@@ -99,19 +104,30 @@ def figures(f_dm, dm, f_vdd, vdd):
     }
 
 
-def read_run(run):
+def read_run(run, files=(DM_FILE, VDD_FILE)):
     """(f_dm, dm, f_vdd, vdd): both .ac runs of one run folder, frequencies in Hz."""
-    f_dm, dm = read_table(run / DM_FILE, "frequency", DM_VECTORS, complex_values=True)
-    f_vdd, vdd = read_table(run / VDD_FILE, "frequency", VDD_VECTORS, complex_values=True)
+    f_dm, dm = read_table(run / files[0], "frequency", DM_VECTORS, complex_values=True)
+    f_vdd, vdd = read_table(run / files[1], "frequency", VDD_VECTORS, complex_values=True)
     return f_dm, dm, f_vdd, vdd
+
+
+def lg_name(name):
+    """A figure's name in lg: _lg before its unit (psr_db -> psr_lg_db)."""
+    base, unit = name.rsplit("_", 1)
+    return f"{base}_lg_{unit}"
 
 
 def measure(argv=None):
     """Command line: read RUN_DIR/psr_dm.txt and RUN_DIR/psr_vdd.txt and return the figures."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the psr bench's run folder")
+    parser.add_argument("--lg", action="store_true", help="also the lg runs (psr_lg_*.txt)")
     args = parser.parse_args(argv)
-    return figures(*read_run(Path(args.run_dir)))
+    out = figures(*read_run(Path(args.run_dir)))
+    if args.lg:
+        lg = figures(*read_run(Path(args.run_dir), LG_FILES), files=LG_FILES)
+        out.update({lg_name(name): value for name, value in lg.items()})
+    return out
 
 
 def main(argv=None):

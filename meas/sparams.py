@@ -15,10 +15,12 @@ Z_i_j), checked with a non-reciprocal deck. Control lines of the bench (copy as 
     wrdata sp_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
     .endc
 
-Files read: sp_sweep.txt (must cover 0.1 to 10 GHz) and sp_band.txt (must cover 2.40 to 2.48 GHz).
-Command line: python meas/sparams.py RUN_DIR [--out DIR]
+Files read: sp_sweep.txt (must cover 0.1 to 10 GHz) and sp_band.txt (must cover 2.40 to 2.48 GHz),
+with hg high; with --lg also sp_lg_sweep.txt and sp_lg_band.txt, the same sweeps with hg low.
+Command line: python meas/sparams.py RUN_DIR [--lg] [--out DIR]
 With --out it writes DIR/verlna_mm.s4p (mixed-mode, ports d_in d_out c_in c_out on 100, 1000, 25,
-250 ohm, written with their impedances) and DIR/verlna_sparams.png.
+250 ohm, written with their impedances) and DIR/verlna_sparams.png, and with --lg
+DIR/verlna_lg_mm.s4p and DIR/verlna_lg_sparams.png.
 
 Mixed mode: scikit-rf's se2gmm pairs consecutive single-ended ports, (1, 2) and (3, 4), each pair
 (p, n) giving a differential wave of p minus n; its result is ordered d1 d2 c1 c2, so Sdd21 is
@@ -32,6 +34,9 @@ then at 2.44 GHz sdd12_db (reverse isolation), sdc21_db (DM out from CM in, s[:,
 scd21_db (CM out from DM in, s[:, 3, 0]), gt_db (transducer gain between the reference
 impedances, |Sdd21|^2) and ga_db (available gain from a source at the reference impedance,
 |Sdd21|^2 / (1 - |Sdd22|^2)).
+
+With --lg every figure is printed again for lg, named with _lg before its unit (sdd21_lg_db,
+k_dd_lg_min, f_peak_lg_ghz), and gain_step_db = sdd21_db - sdd21_lg_db.
 
 A balanced network converts no mode at all (a schematic run without mismatch gives exact zeros),
 so sdc21_db and scd21_db are floored at -200 dB and print that floor then.
@@ -52,6 +57,7 @@ F_CENTRE = 2.44e9                          # Hz
 BAND = (2.40e9, 2.48e9)                    # Hz
 SWEEP = (0.1e9, 10e9)                      # Hz
 SWEEP_FILE, BAND_FILE = "sp_sweep.txt", "sp_band.txt"
+LG_SWEEP_FILE, LG_BAND_FILE = "sp_lg_sweep.txt", "sp_lg_band.txt"
 S_NAMES = [f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
 DD, CC = (0, 1), (2, 3)                    # port indices of the DD and CC two-ports after se2gmm
 CONVERSION_FLOOR_DB = -200.0               # dB, what an exact zero of Sdc21 or Scd21 prints
@@ -127,10 +133,10 @@ def merged(freq_a, s_a, freq_b, s_b):
     return freq[keep], s[keep]
 
 
-def figures(freq_sweep, s_sweep, freq_band, s_band):
+def figures(freq_sweep, s_sweep, freq_band, s_band, files=(SWEEP_FILE, BAND_FILE)):
     """All printed figures (dB, dimensionless, GHz) and the merged mixed-mode network."""
-    require_span(freq_sweep, *SWEEP, "frequency sweep", SWEEP_FILE)
-    require_span(freq_band, *BAND, "frequency sweep", BAND_FILE)
+    require_span(freq_sweep, *SWEEP, "frequency sweep", files[0])
+    require_span(freq_band, *BAND, "frequency sweep", files[1])
     band = mixed_mode(single_ended_network(freq_band, s_band))
     freq, s = merged(freq_sweep, s_sweep, freq_band, s_band)
     mm = mixed_mode(single_ended_network(freq, s))
@@ -138,7 +144,7 @@ def figures(freq_sweep, s_sweep, freq_band, s_band):
     dd, cc = two_port(mm, DD)[sweep], two_port(mm, CC)[sweep]
 
     def at_centre(i, j):
-        return value_at(freq_band, band.s[:, i, j], F_CENTRE, BAND_FILE)
+        return value_at(freq_band, band.s[:, i, j], F_CENTRE, files[1])
 
     k_dd, k_cc = rollett_k(dd), rollett_k(cc)
     if not (np.all(np.isfinite(k_dd)) and np.all(np.isfinite(k_cc))):
@@ -164,17 +170,23 @@ def figures(freq_sweep, s_sweep, freq_band, s_band):
     return out, mm
 
 
-def write_touchstone(mm, out_dir):
-    """Write the mixed-mode network as out_dir/verlna_mm.s4p with its port impedances; the path."""
+def lg_name(name):
+    """A figure's name in lg: _lg before its unit (sdd21_db -> sdd21_lg_db)."""
+    base, unit = name.rsplit("_", 1)
+    return f"{base}_lg_{unit}"
+
+
+def write_touchstone(mm, out_dir, stem="verlna_mm"):
+    """Write the mixed-mode network as out_dir/STEM.s4p with its port impedances; the path."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     net = mm.copy()
-    net.name = "verlna_mm"
-    net.write_touchstone(filename="verlna_mm", dir=str(out_dir), write_z0=True)
-    return out_dir / "verlna_mm.s4p"
+    net.name = stem
+    net.write_touchstone(filename=stem, dir=str(out_dir), write_z0=True)
+    return out_dir / f"{stem}.s4p"
 
 
-def write_plot(mm, out_dir):
+def write_plot(mm, out_dir, mode="hg"):
     """PNG of the main mixed-mode terms (dB) and K, |delta| (DD and CC) against frequency (GHz)."""
     import matplotlib
     matplotlib.use("Agg")
@@ -203,7 +215,7 @@ def write_plot(mm, out_dir):
         ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
         ax.grid(True, which="both", lw=0.3)
     ax1.set_ylabel("dB")
-    ax1.set_title("verlna mixed-mode S-parameters (DM 100 / 1000 ohm, CM 25 / 250 ohm)",
+    ax1.set_title(f"verlna mixed-mode S-parameters in {mode} (DM 100 / 1000 ohm, CM 25 / 250 ohm)",
                   fontsize=10)
 
     # K on a symmetric log axis (linear within +-1), so a K below 0 stays visible
@@ -225,7 +237,7 @@ def write_plot(mm, out_dir):
     fig.tight_layout()
 
     # Save at 90 dpi and with a 256-colour palette to keep the PNG under 80 kB.
-    path = Path(out_dir) / "verlna_sparams.png"
+    path = Path(out_dir) / ("verlna_sparams.png" if mode == "hg" else f"verlna_{mode}_sparams.png")
     fig.savefig(path, dpi=90)
     plt.close(fig)
     _quantize_png(path)
@@ -245,15 +257,22 @@ def measure(argv=None):
     """Command line: read the run folder, return the figures; write the outputs with --out."""
     parser = ArgParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_dir", help="the sp bench's run folder")
-    parser.add_argument("--out", help="folder for verlna_mm.s4p and verlna_sparams.png")
+    parser.add_argument("--lg", action="store_true", help="also the lg sweeps (sp_lg_*.txt)")
+    parser.add_argument("--out", help="folder for the Touchstone files and plots")
     args = parser.parse_args(argv)
     run = Path(args.run_dir)
-    freq_sweep, s_sweep = read_s4(run / SWEEP_FILE)
-    freq_band, s_band = read_s4(run / BAND_FILE)
-    out, mm = figures(freq_sweep, s_sweep, freq_band, s_band)
+    out, mm = figures(*read_s4(run / SWEEP_FILE), *read_s4(run / BAND_FILE))
+    if args.lg:
+        files = (LG_SWEEP_FILE, LG_BAND_FILE)
+        lg, mm_lg = figures(*read_s4(run / files[0]), *read_s4(run / files[1]), files=files)
+        out.update({lg_name(name): value for name, value in lg.items()})
+        out["gain_step_db"] = out["sdd21_db"] - out["sdd21_lg_db"]
     if args.out:
         write_touchstone(mm, args.out)
         write_plot(mm, args.out)
+        if args.lg:
+            write_touchstone(mm_lg, args.out, "verlna_lg_mm")
+            write_plot(mm_lg, args.out, "lg")
     return out
 
 

@@ -19,13 +19,16 @@ puts the -40 dBc products of a known cubic 0.05 dB low; reltol 1e-4 makes it 0.0
     wrdata twotone.txt v(rfout_p) v(rfout_n)
     .endc
 
-File read: twotone.txt (time, v(rfout_p), v(rfout_n); at least 50 ns long).
-Command line: python meas/twotone.py RUN_DIR [--pin-dbm -30] [--f1-hz 2.40e9] [--f2-hz 2.44e9]
+File read: twotone.txt (time, v(rfout_p), v(rfout_n); at least 50 ns long), and with --lg-pin-dbm
+twotone_lg.txt, the same run with hg low at that level a tone.
+Command line: python meas/twotone.py RUN_DIR [--pin-dbm -30] [--lg-pin-dbm -20] [--f1-hz 2.40e9]
+[--f2-hz 2.44e9]
 
 IIP3 of each product from the output tones (the output's impedance cancels in the ratios):
     IIP3_low  = Pin + (P(f1) - P(2 f1 - f2)) / 2,   IIP3_high = Pin + (P(f2) - P(2 f2 - f1)) / 2.
 Printed: iip3_dbm (dBm, the worse, i.e. lower, of the two) and im3_dbc (dBc, the IM3 product of that
-side relative to its neighbouring fundamental, negative: a level, not a magnitude).
+side relative to its neighbouring fundamental, negative: a level, not a magnitude), and with
+--lg-pin-dbm iip3_lg_dbm and im3_lg_dbc.
 """
 
 import sys
@@ -38,6 +41,7 @@ from wrdata import ArgParser, MeasError, read_table, run_cli, uniform_tail
 WINDOW = 50e-9                  # s, the coherent FFT window at the end of the run
 SAMPLES = 10000                 # points in the window (5 ps apart)
 TWOTONE_FILE = "twotone.txt"
+TWOTONE_LG_FILE = "twotone_lg.txt"
 
 
 def read_output(path):
@@ -85,11 +89,18 @@ def measure(argv=None):
     parser.add_argument("run_dir", help="the iip3 bench's run folder")
     parser.add_argument("--pin-dbm", type=float, default=-30.0,
                         help="available power of each tone from the 100 ohm source (dBm)")
+    parser.add_argument("--lg-pin-dbm", type=float,
+                        help="with it, also twotone_lg.txt, run in lg at this level a tone (dBm)")
     parser.add_argument("--f1-hz", type=float, default=2.40e9, help="lower tone (Hz)")
     parser.add_argument("--f2-hz", type=float, default=2.44e9, help="upper tone (Hz)")
     args = parser.parse_args(argv)
     time, vod = read_output(Path(args.run_dir) / TWOTONE_FILE)
-    return figures(time, vod, args.pin_dbm, args.f1_hz, args.f2_hz)
+    out = figures(time, vod, args.pin_dbm, args.f1_hz, args.f2_hz)
+    if args.lg_pin_dbm is not None:
+        time, vod = read_output(Path(args.run_dir) / TWOTONE_LG_FILE)
+        lg = figures(time, vod, args.lg_pin_dbm, args.f1_hz, args.f2_hz)
+        out.update({"iip3_lg_dbm": lg["iip3_dbm"], "im3_lg_dbc": lg["im3_dbc"]})
+    return out
 
 
 def main(argv=None):

@@ -225,3 +225,76 @@ def test_coarse_steps_fail(tmp_path, main_runner):
 def test_missing_folder_fails(tmp_path, main_runner):
     code, lines, _ = main_runner(compress, [tmp_path / "absent"])
     assert code == 1 and lines[-1].startswith("Error:") and "missing file" in lines[-1]
+
+
+def write_lg_case(run, shift_db=10.0, gain_drop_db=11.0, seed=5):
+    """The table case in lg: every level shift_db higher and gain_drop_db less gain."""
+    rng = np.random.default_rng(seed)
+    pins_lg = compress.nominal_levels("lg")
+    gains = table_gains() - gain_drop_db
+    for k, pin in enumerate(pins_lg):
+        t = level_time(rng, 20e-12)
+        a = emf_amplitude(pin)
+        b = a * math.sqrt(2.5 * 10 ** (np.interp(pin - shift_db, PINS, gains) / 10))
+        wt = 2 * np.pi * F * t
+        write_wrdata(run / compress.MODES["lg"][1].format(k), "time", t,
+                     [("v(rfout_p)", 0.55 + 0.5 * b * np.cos(wt)),
+                      ("v(rfout_n)", 0.55 - 0.5 * b * np.cos(wt)),
+                      ("v(emf_p)", 0.5 * a * np.cos(wt)), ("v(emf_n)", -0.5 * a * np.cos(wt))])
+        write_pad(run, k, t, wt)
+
+
+def write_pad(run, k, t, wt):
+    """Pad nodes at 0.3 V with swings 0.01 k V (p) and 0.012 k V (n) at the bypass's outer terminal,
+    a third of it at the inner one and a tenth at the shunt switch; bypass gates swing 0.05 V."""
+    c = np.cos(wt)
+    swing = {"p": 0.01 * k * c, "n": -0.012 * k * c}
+    vectors = [(f"v(xdut.pi_{h})", 0.3 + swing[h]) for h in "pn"]
+    vectors += [(f"v(xdut.po_{h})", 0.3 + swing[h] / 3) for h in "pn"]
+    vectors += [(f"v(xdut.xpad.k_{h})", 0.3 + swing[h] / 10) for h in "pn"]
+    vectors += [("v(xdut.xpad.gbp_p)", 0.05 * c), ("v(xdut.xpad.gbp_n)", -0.05 * c)]
+    write_wrdata(run / compress.PAD_FILE.format(k), "time", t, vectors)
+
+
+def test_lg_sweep(tmp_path, main_runner):
+    """lg levels run from -20 dBm: P1dB -9.375 + 10 = 0.625 dBm, G0 4 dB; hg as the table case."""
+    write_case(tmp_path)
+    write_lg_case(tmp_path)
+    code, lines, fig = main_runner(compress, [tmp_path, "--lg"])
+    assert code == 0, lines
+    assert fig["p1db_in_dbm"] == pytest.approx(-9.375, abs=0.005)
+    assert fig["p1db_lg_in_dbm"] == pytest.approx(0.625, abs=0.005)
+    assert fig["gain_ss_lg_db"] == pytest.approx(4.0, abs=0.005)
+    assert fig["op1db_lg_dbm"] == pytest.approx(0.625 + 3.0, abs=0.01)
+    csv = np.genfromtxt(tmp_path / compress.MODES["lg"][2], delimiter=",", names=True)
+    assert np.allclose(csv["pin_dbm"], compress.nominal_levels("lg"), atol=0.002)
+
+    # pad at the level above P1dB, +1 dBm (k = 21): n swings 0.252 V, p 0.21 V
+    assert fig["pad_level_lg_dbm"] == 1.0
+    assert fig["pad_min_lg_v"] == pytest.approx(0.3 - 0.252, abs=0.004)
+    assert fig["bypass_vgs_lg_v"] == pytest.approx(-0.3 + 0.252 - 0.05, abs=0.004)
+
+
+def test_pad_file_missing_fails(tmp_path, main_runner):
+    write_case(tmp_path)
+    write_lg_case(tmp_path)
+    (tmp_path / compress.PAD_FILE.format(21)).unlink()
+    code, lines, fig = main_runner(compress, [tmp_path, "--lg"])
+    assert code == 1 and lines[-1].startswith("Error:") and "pad_lg_21.txt" in lines[-1]
+    assert not fig
+
+
+def test_lg_levels_in_hg_files_fail(tmp_path, main_runner):
+    """lg levels written under the hg names read 10 dB off their nominal levels."""
+    write_lg_case(tmp_path)
+    for k in range(compress.LEVELS):
+        (tmp_path / compress.MODES["lg"][1].format(k)).rename(tmp_path / compress.LEVEL_FILE.format(k))
+    code, lines, _ = main_runner(compress, [tmp_path])
+    assert code == 1 and lines[-1].startswith("Error:") and "compress_0.txt" in lines[-1]
+
+
+def test_lg_missing_fails(tmp_path, main_runner):
+    write_case(tmp_path)
+    code, lines, fig = main_runner(compress, [tmp_path, "--lg"])
+    assert code == 1 and lines[-1].startswith("Error:") and "compress_lg_0.txt" in lines[-1]
+    assert not fig

@@ -19,6 +19,7 @@ RS = 100.0
 # group's pattern names. The node's noise current is 4 k T / R a resistor, so its share of the
 # output noise power is (1 / R) / sum(1 / R).
 LEAVES = {
+    "pad": [(None, "Xpad", 15e3)],
     "m1": [("Xcore", "XM1a", 300.0), ("Xcore", "XM1b", 350.0)],
     "m2": [("Xcore", "XM2b", 1.5e3)],
     "lg": [(None, "XLg_p", 700.0)],
@@ -106,6 +107,7 @@ def test_shares_are_distinct():
 # Synthetic plot in the naming of a schematic run: MOS devices as onoise.m.PATH with '.' parts,
 # resistors as onoise_r.PATH with '_' parts, a top-level device with no letter.
 SYNTHETIC = {
+    "onoise.m.xdut.xpad.xmbp_p.msky130_fd_pr__nfet_01v8_lvt": ("pad", 0.45),
     "onoise.m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8": ("m1", 4.0),
     "onoise.m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8": ("m1", 3.0),
     "onoise.m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8": ("m2", 2.0),

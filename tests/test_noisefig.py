@@ -57,3 +57,23 @@ def test_orders_differ():
     fwd = 10 * math.log10(noise_factor(*ORDERS["fwd"][1]))
     rev = 10 * math.log10(noise_factor(*ORDERS["rev"][1]))
     assert abs(fwd - rev) > 1.0
+
+
+def test_lg_file(tmp_path, main_runner):
+    """noise_lg.txt from the reverse pad beside noise.txt from the forward one: each NF in its place."""
+    (tmp_path / "fwd").mkdir()
+    (tmp_path / "rev").mkdir()
+    fwd = run_ngspice(ORDERS["fwd"][0], tmp_path / "fwd")
+    rev = run_ngspice(ORDERS["rev"][0], tmp_path / "rev")
+    (fwd / noisefig.NOISE_LG_FILE).write_text((rev / noisefig.NOISE_FILE).read_text())
+    code, lines, fig = main_runner(noisefig, [fwd, "--lg"])
+    assert code == 0, lines
+    assert fig["nf_db"] == pytest.approx(10 * math.log10(noise_factor(*ORDERS["fwd"][1])), abs=0.01)
+    assert fig["nf_lg_db"] == pytest.approx(10 * math.log10(noise_factor(*ORDERS["rev"][1])), abs=0.01)
+
+
+def test_lg_file_missing_fails(tmp_path, main_runner):
+    run = run_ngspice(ORDERS["fwd"][0], tmp_path)
+    code, lines, fig = main_runner(noisefig, [run, "--lg"])
+    assert code == 1 and lines[-1].startswith("Error:") and "noise_lg.txt" in lines[-1]
+    assert not fig

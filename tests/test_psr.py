@@ -104,3 +104,26 @@ def test_network_known_answer(kind, tmp_path, main_runner):
     for name, value in expected.items():
         assert fig[name] == pytest.approx(value, abs=0.01), name
     assert fig["f_worst_hz"] == pytest.approx(1e6 if kind == "lp" else 3e9, rel=1e-6)
+
+
+def test_lg_runs(tmp_path, main_runner):
+    """Two cases of unequal worst points side by side: the hg one in psr_*.txt, the lg one in
+    psr_lg_*.txt, each read into its own figures."""
+    (tmp_path / "lg").mkdir()
+    hg = write_case(tmp_path, True, True)
+    lg = write_case(tmp_path / "lg", False, False)
+    for name, lg_name in zip((psr.DM_FILE, psr.VDD_FILE), psr.LG_FILES):
+        (tmp_path / lg_name).write_text((tmp_path / "lg" / name).read_text())
+    code, lines, fig = main_runner(psr, [tmp_path, "--lg"])
+    assert code == 0, lines
+    assert fig["f_worst_hz"] == pytest.approx(hg["f_worst_hz"], rel=1e-6)
+    assert fig["f_worst_lg_hz"] == pytest.approx(lg["f_worst_hz"], rel=1e-6)
+    assert fig["psr_lg_db"] == pytest.approx(lg["psr_db"], abs=0.01)
+    assert fig["aps_cm_max_lg_db"] == pytest.approx(lg["aps_cm_max_db"], abs=0.01)
+
+
+def test_lg_runs_missing_fail(tmp_path, main_runner):
+    write_case(tmp_path, True, True)
+    code, lines, fig = main_runner(psr, [tmp_path, "--lg"])
+    assert code == 1 and lines[-1].startswith("Error:") and "psr_lg_dm.txt" in lines[-1]
+    assert not fig

@@ -288,3 +288,32 @@ def _write_s4(path, freq, s):
     from conftest import write_wrdata
     write_wrdata(path, "frequency", freq,
                  [(f"s_{i + 1}_{j + 1}", s[:, i, j]) for i in range(4) for j in range(4)])
+
+
+def test_lg_sweeps(tmp_path, main_runner):
+    """The reversed pad's sweeps as the lg files beside the forward pad's: each mode's own figures,
+    and the gain step between them."""
+    (tmp_path / "fwd").mkdir()
+    (tmp_path / "rev").mkdir()
+    fwd = run_ngspice("pad_sp_fwd.cir", tmp_path / "fwd")
+    rev = run_ngspice("pad_sp_rev.cir", tmp_path / "rev")
+    for hg_name, lg_name in ((sparams.SWEEP_FILE, sparams.LG_SWEEP_FILE),
+                             (sparams.BAND_FILE, sparams.LG_BAND_FILE)):
+        (fwd / lg_name).write_text((rev / hg_name).read_text())
+    out = tmp_path / "out"
+    code, lines, fig = main_runner(sparams, [fwd, "--lg", "--out", out])
+    assert code == 0, lines
+    dd_fwd, dd_rev = ladder(*ORDERS["fwd"]["dm"]), ladder(*ORDERS["rev"]["dm"])
+    assert fig["sdd11_db"] == pytest.approx(db(dd_fwd[0]), abs=0.01)
+    assert fig["sdd11_lg_db"] == pytest.approx(db(dd_rev[0]), abs=0.01)
+    assert fig["k_dd_lg_min"] == pytest.approx(k_delta_mu(*dd_rev)[0], rel=1e-4)
+    assert fig["gain_step_db"] == pytest.approx(fig["sdd21_db"] - fig["sdd21_lg_db"], abs=1e-3)
+    assert "f_peak_lg_ghz" in fig and "delta_cc_lg_max" in fig
+    assert (out / "verlna_lg_mm.s4p").is_file() and (out / "verlna_lg_sparams.png").is_file()
+
+
+def test_lg_sweep_missing_fails(tmp_path, main_runner):
+    run = run_ngspice("pad_sp_fwd.cir", tmp_path)
+    code, lines, fig = main_runner(sparams, [run, "--lg"])
+    assert code == 1 and lines[-1].startswith("Error:") and "sp_lg_sweep.txt" in lines[-1]
+    assert not fig

@@ -97,3 +97,23 @@ def test_cubic_through_ngspice(tmp_path, main_runner):
     iip3, im3 = expected_iip3(-30.0)
     assert fig["iip3_dbm"] == pytest.approx(iip3, abs=0.01)
     assert fig["im3_dbc"] == pytest.approx(im3, abs=0.02)
+
+
+def test_lg_file(tmp_path, main_runner):
+    """twotone_lg.txt at -20 dBm a tone beside twotone.txt at -30 dBm: each read at its own level."""
+    (tmp_path / "lg").mkdir()
+    write_case(tmp_path, -30.0)
+    write_case(tmp_path / "lg", -20.0, seed=2)
+    (tmp_path / twotone.TWOTONE_LG_FILE).write_text((tmp_path / "lg" / twotone.TWOTONE_FILE).read_text())
+    code, lines, fig = main_runner(twotone, [tmp_path, "--lg-pin-dbm", -20.0])
+    assert code == 0, lines
+    assert fig["iip3_dbm"] == pytest.approx(expected_iip3(-30.0)[0], abs=0.02)
+    assert fig["iip3_lg_dbm"] == pytest.approx(expected_iip3(-20.0)[0], abs=0.02)
+    assert fig["im3_lg_dbc"] == pytest.approx(expected_iip3(-20.0)[1], abs=0.04)
+
+
+def test_lg_file_missing_fails(tmp_path, main_runner):
+    write_case(tmp_path, -30.0)
+    code, lines, fig = main_runner(twotone, [tmp_path, "--lg-pin-dbm", -20.0])
+    assert code == 1 and lines[-1].startswith("Error:") and "twotone_lg.txt" in lines[-1]
+    assert not fig

@@ -1,0 +1,56 @@
+* switched input pad
+
+.subckt in_pad vdd vss en hg in_p in_n out_p out_n vpad
+
+* hg buffer
+XMH1N hgb hg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ min size, drives gate resistors only
+XMH1P hgb hg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ 2x n, mid-rail trip
+XMH2N hg_i hgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH2P hg_i hgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* EN buffer
+XME1N enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XME1P enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* pad level
+* The pad's nodes sit at vdd/4 behind the DC blocks, so that in lg the pins' swing at P1dB takes
+* no off switch's source or drain, and no junction, below vss. vpad is the shunt arms' AC ground,
+* decoupled at the top level; it falls to vss with EN low.
+XMEH vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ header, off with EN low
+XRT vtop vpad vss sky130_fd_pr__res_high_po w=0.69 l=120                                           $ 60 kohm
+XRB vpad vss vss sky130_fd_pr__res_high_po w=0.69 l=40                                              $ 20 kohm: vpad vdd/4, 22 uA
+
+* pad, p half
+* T pad of 10 dB in 50 ohm: 26 ohm arms, 35 ohm shunt with its switch. Gates fed through 20 kohm
+* follow the channel at RF, so the switches load the pins with little capacitance.
+XMBP_p in_p gbp_p out_p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98   $ bypass: 2.9 ohm at tt, 4.4 ohm at ss_hot; wider loads the match more than it saves
+XR1A_p in_p m_p sky130_fd_pr__res_generic_po w=6 l=3.25                                            $ 26 ohm
+XR1B_p m_p out_p sky130_fd_pr__res_generic_po w=6 l=3.25                                           $ 26 ohm
+XR2_p m_p k_p sky130_fd_pr__res_generic_po w=6 l=3.1                                               $ 25 ohm, 35 with the switch
+XMSH_p k_p gsh_p vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ shunt switch: 9 to 14 ohm
+XRGB_p hg_i gbp_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                         $ 20 kohm
+XRGS_p hgb gsh_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                          $ 20 kohm
+XRD_p vpad m_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                            $ 20 kohm: the pad's DC level in hg
+
+* pad, n half
+XMBP_n in_n gbp_n out_n vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98   $ = XMBP_p
+XR1A_n in_n m_n sky130_fd_pr__res_generic_po w=6 l=3.25
+XR1B_n m_n out_n sky130_fd_pr__res_generic_po w=6 l=3.25
+XR2_n m_n k_n sky130_fd_pr__res_generic_po w=6 l=3.1
+XMSH_n k_n gsh_n vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ = XMSH_p
+XRGB_n hg_i gbp_n vss sky130_fd_pr__res_high_po w=0.69 l=40
+XRGS_n hgb gsh_n vss sky130_fd_pr__res_high_po w=0.69 l=40
+XRD_n vpad m_n vss sky130_fd_pr__res_high_po w=0.69 l=40
+
+* wire loads
+Cwin_p in_p vss 10f       $ bypass and arm, side by side
+Cwin_n in_n vss 10f
+Cwout_p out_p vss 10f
+Cwout_n out_n vss 10f
+Cwm_p m_p vss 5f
+Cwm_n m_n vss 5f
+Cwvpad vpad vss 10f       $ shunt arms of both halves
+Cwhg hg_i vss 5f
+Cwhgb hgb vss 5f
+
+.ends in_pad

@@ -65,16 +65,22 @@ part, no OpenROAD flow and no logic fault.
 
 ## Use
 
-    make sp                 # the main job: mixed-mode Touchstone file, K and delta from 0.1 to 10 GHz
-                            # and a PNG under build/sp/ (typical corner by default;
-                            # e.g. make sp CORNER=ss TEMP=-40 VDD=1.62)
-    make sp EXTRACTED=1     # the same on the extracted core (draws it first)
+    make sp                 # the main job, on the amplifier as built (the core's extraction): mixed-mode
+                            # Touchstone file, K and delta from 0.1 to 10 GHz and a PNG under build/sp/
+                            # (typical corner by default; e.g. make sp CORNER=ss TEMP=-40 VDD=1.62)
+    make sp EXTRACTED=0     # the same on the schematics
     make layout             # build/layout/lna_core.gds from layout/lna_core.tcl
     make model              # the model bench at one corner: parameters from transistor runs, then
                             # the model in Icarus against them
     make model-sweeps       # the model's compression and blocker sweeps at tt, ss_cold, ff_hot
-    make check              # the layout, the tests, then signoff on every configuration, the model's
-                            # Icarus check on each corner's parameters, then the pending list
+    make check              # the layout, the tests, then signoff on every configuration, a check that
+                            # each of its runs simulated the core's extraction, the model's Icarus
+                            # check on each corner's parameters, then the pending list
+
+On the extracted core, a bench target first draws the core when build/layout/lna_core.gds is
+missing or older than layout/lna_core.tcl. Its results go to build/BENCH/CORNER_TEMP_VDD_extracted/
+(for example build/sp/tt_27_1.8_extracted/), and to the same folder without the suffix for
+EXTRACTED=0.
 
 `make help` lists the other targets (noise, psr, startup, tran, iip3, wake, op, model-check,
 model-params, noise-devices, datasheet-plots). The first target that needs Python makes its venv under
