@@ -1,9 +1,12 @@
-* verlna model bench: gain and supply path at 2.44 GHz, at VDD and VDD +- 50 mV
+* verlna model bench: gain and supply path at 2.44 GHz, at VDD and VDD +- 50 mV, then in lg
 .include harness.sp
 
-* supply and enable
+* supply, enable and mode
+* hg is high through 1 kohm for the hg runs; the control lines move the 1 kohm to vss for lg.
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
+Rhgu vdd hg 1k
+Rhgd hg 0 1e12
 
 * DM source: two EMFs in antiphase, 50 ohm each
 Vemfp emf_p 0 dc 0 ac 0.5
@@ -27,6 +30,7 @@ print idd_ma vdd_nom
 * supply steps, kept as variables because vectors stay in their own plot
 let vlow = vdd_nom - 0.05
 let vhigh = vdd_nom + 0.05
+set vnom = $&vdd_nom
 set vlow = $&vlow
 set vhigh = $&vhigh
 if idd_ma < 2.35
@@ -60,5 +64,20 @@ let vdd_high = v(vdd)
 print vdd_high
 ac lin 3 2.43g 2.45g
 wrdata model_dm_high.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+
+* DM gain and supply to output in lg, at the nominal supply
+alter @vdd[dc] = $vnom
+alter rhgu 1e12
+alter rhgd 1k
+op
+let idd_lg_ma = -i(vdd)*1e3
+print idd_lg_ma
+ac lin 3 2.43g 2.45g
+wrdata model_dm_lg.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+alter @vemfp[acmag] = 0
+alter @vemfn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 3 2.43g 2.45g
+wrdata model_vdd_lg.txt v(rfout_p) v(rfout_n) v(vdd)
 .endc
 .end

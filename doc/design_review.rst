@@ -1,9 +1,11 @@
 Design review
 =============
 
-Each finding of the plan's review (R1 to R13), of the second review of the plan (S1 to S3) and of the
-review of the first landing (L1 to L5), with its failing case, severity, fix and the test or run that
-covers it. Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
+Each finding of the plan's review (R1 to R13), of the second review of the plan (S1 to S3), of the
+review of the first landing (L1 to L5) and of the review of the signed-off circuit and of the plan
+beyond the specification (T1 to T3, B1 to B6), with its failing case, severity, fix and the test or
+run that covers it. The T and B rows name run P, ``signoff run signoff/verlna.toml -j 8`` of
+2026-12-24 on the circuits of commit f86fe38 (with the input pad), the core extracted. Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
 circuits of commit 724ba5a, the core extracted from its layout and the other blocks schematic, unless
 the row names another run. Run M is the same command on the same circuits with the model bench
 (doc/runs/model-bench.md).
@@ -139,3 +141,64 @@ the row names another run. Run M is the same command on the same circuits with t
      - Mb 8 x 5 um, Mr 2 x 5 um a side, ratio 7.5; vcas up 67 mV; RC lifts the reference cascodes
        (doc/notes/mirror-density.md).
      - doc/runs/op-margins.md (ss_cold and ff_hot); lna_core.toml row mirror_ratio.
+   * - T1
+     - signoff 1.6c labels every row of signoff/verlna.toml "met on the schematic" and writes
+       "schematic" in values.csv, although each run's cells.spice holds lna_core's extraction.
+     - lesser (tool)
+     - A 'tool:' row in signoff/pending, and meas/netlists.py in its place: it fails unless every
+       block with a layout key is in each run folder's netlist as its extraction.
+     - make check, step netlists, on every run folder of the full run (run P); tests/test_netlists.py.
+   * - T2
+     - make sp simulated the schematic, whose core lost its wire loads when it was drawn: the tank
+       peaked at 2.51 GHz and Sdd22 was -6.7 dB at tt.
+     - lesser
+     - The bench targets default to the extracted core (EXTRACTED=0 for the schematic) and draw it
+       first when its GDS is older than its script.
+     - make sp on a fresh clone prints the extracted figures (build/sp/tt_27_1.8_extracted/).
+   * - T3
+     - mu_dd 1.009 and abs(delta) 0.982 at 0.1 GHz look close to their bounds.
+     - none
+     - The AC-coupled ports are nearly lossless there, so both approach the bounds from the stable
+       side by construction.
+     - sp rows k_dd, delta_dd and their lg twins at every corner (run P).
+   * - B1
+     - Cascode steering cannot raise P1dB: at 1.98 V the input P1dB is the same hot and cold while the
+       output level differs by 2.1 dB, so the compression is at M1's gate.
+     - serious (plan)
+     - The low-gain mode attenuates ahead of M1: in_pad, a switched T pad of about 10 dB behind DC
+       blocks, bypassed in hg.
+     - First check on the schematic at tt (doc/runs/low-gain-mode.md: lg P1dB +1.88 dBm, step 9.89
+       dB); the rows p1db_lg, gain_step, sdd11_lg, k and delta in lg, psr_lg at every corner (run P).
+   * - B2
+     - An hg edge would starve the cascode bias if switched gate MIMs joined the stack node.
+     - serious (plan)
+     - Steering is deferred; the pad switches hang on no bias node and draw no current.
+     - mode bench, row mode_idd_step (at most 5 %), and row mode_settle (at most 1 us), every corner
+       (run P).
+   * - B3
+     - A schematic fault stops reaching the runs once its block is drawn; ls_value_slip.patch will
+       not apply to a rewritten verlna.sp.
+     - serious (plan)
+     - Written beside the faults in signoff/verlna.toml: a drawn block's fault moves into its layout
+       script with build = "make layout". ls_value_slip.patch rebased onto the new verlna.sp.
+     - Every [[fault]] caught (run P), the new pad_phase_slip.patch on gain_step among them.
+   * - B4
+     - Selectivity cannot be split from Sdd21 alone: a blocker 500 MHz off is desensitized 0.5 dB with
+       the tank ahead of the cubic and 1.0 dB after it.
+     - lesser (plan)
+     - Not built yet: H_in = v(g, s) / e before the cubic and a1 / H_in after it come with the drawn
+       bias blocks and pad.
+     - Listed in the model's limits in doc/datasheet.md; the model's blocker sweep shows no spread
+       between offsets (doc/runs/model-sweeps.md).
+   * - B5
+     - Rwg loses its place once g and gx extract as one net inside a drawn macro.
+     - lesser (plan)
+     - Not built yet: Rwg moves into verlna.sp at the macro's Lg pin when the macro is drawn. Until
+       then it stays between gx and g in verlna.sp.
+     - noise_devices lists Rwg (run N and make noise-devices).
+   * - B6
+     - W2/4 = 37.5 um is not a whole number of 5 um fingers.
+     - lesser (plan)
+     - Moot: steering is deferred.
+     - none needed
+

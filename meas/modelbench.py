@@ -2,34 +2,48 @@
 
 signoff runs this once a corner as the command of the model bench. Each step below is a plain
 ngspice deck of benches/, assembled with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the
-listed cells, the drawn core extracted) in its own folder of RUN_DIR:
+listed cells, the drawn core extracted) in its own folder of RUN_DIR. The sp, ac, noise and
+compress decks measure hg and then lg:
 
     sp        benches/sp.sp         Sdd21 of the transistors at 2.44 GHz (meas/sparams.py)
     ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
     mm_N      benches/model_ac.sp   the same deck with mismatch, seeds 1 to the psr row's samples
     noise     benches/noise.sp      NF at 2.44 GHz from .noise (meas/noisefig.py)
     wake      benches/wake.sp       wake_us (meas/wake.py); IDD and IOFF from the same transient
+    mode      benches/mode.sp       the gain's settling after each edge of hg (meas/mode.py)
     compress  benches/compress.sp   the single-tone 1 dB compression point (meas/compress.py)
 
-    a1      = Sdd21 at 2.44 GHz = 2 v_od / e_d sqrt(100 / 1000) (complex)
+    a1      = Sdd21 at 2.44 GHz = 2 v_od / e_d sqrt(100 / 1000) (complex), a1_lg the same in lg
     k_dd    = (|a1(VDD + 50 mV)| - |a1(VDD - 50 mV)|) / (|a1(VDD)| (V_high - V_low))    (1/V)
     h_ps    = v_od / v(vdd) at 2.44 GHz of the mismatch run of greatest magnitude (complex, V/V);
               zero, or equal magnitudes in every run (no mismatch drawn), fails
-    c3      = (1 - 10^(-1/20)) / |x_1dB|^2 = 0.109 / |x_1dB|^2 (1/W),  |x_1dB|^2 = P1dB (W, available)
+    c3      = (1 - 10^(-1/20)) / |x_1dB|^2 = 0.109 / |x_1dB|^2 (1/W),  |x_1dB|^2 = P1dB (W, available),
+              c3_lg the same from P1dB in lg
+    MODE_FALL_US, MODE_RISE_US = settle_fall_us, settle_rise_us of the mode run: from the edge of
+              hg into lg, and back into hg, until the gain stays within 0.5 dB of its final value
     IOFF    = mean |Idd| from 10 to 45 ns of the wake run, EN low from the start
     IDD     = mean |Idd| over the last 100 ns of the wake run's first high period
 
-The parameters go into RUN_DIR/verlna_params.svh. The model then runs in Icarus (model/
-tb_compression.sv, -40 to 0 dBm) and is compared with the transistors:
+k_dd and h_ps belong to the supply path and are taken in hg only. h_ps_nominal_lg_db, the nominal
+supply path in lg, is printed beside h_ps_nominal_db for comparison. The model's supply current does
+not depend on the mode, and mode_idd_step_pct (idd_step_pct of the mode run) is printed beside it.
 
-    sdd21_err_db = |model gain at -40 dBm - transistor Sdd21 at 2.44 GHz|       (the model row)
-    p1db_err_db  = model P1dB - transistor P1dB; over 1 dB either way fails
-    beyond_*     = the gain of both at the transistors' first level 3 dB or more above P1dB
+The parameters go into RUN_DIR/verlna_params.svh. The model then runs in Icarus (model/
+tb_compression.sv, -40 to 0 dBm in hg, -30 to +15 dBm in lg) and is compared with the transistors:
+
+    sdd21_err_db    = |model gain at -40 dBm in hg - transistor Sdd21 at 2.44 GHz|   (the model row)
+    model_lg_err_db = |model gain at -30 dBm in lg - transistor Sdd21 in lg at 2.44 GHz|
+    p1db_err_db     = model P1dB - transistor P1dB, p1db_lg_err_db the same in lg; over 1 dB either
+                      way fails
+    beyond_*        = the gain of both in hg at the transistors' first level 3 dB or more above P1dB
 
 Command line: python meas/modelbench.py RUN_DIR (with signoff's environment)
-Printed: sdd21_err_db, model_sdd21_db, sdd21_db, a1_db, a1_phase_deg, k_dd, h_ps_db,
-h_ps_phase_deg, h_ps_seed, h_ps_nominal_db, c3, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db,
-beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, wake_us, ioff_ua, idd_ma.
+Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, sdd21_lg_db, a1_db,
+a1_phase_deg, a1_lg_db, a1_lg_phase_deg, k_dd, h_ps_db, h_ps_phase_deg, h_ps_seed, h_ps_nominal_db,
+h_ps_nominal_lg_db, c3, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
+model_p1db_lg_in_dbm, p1db_lg_err_db, beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db,
+beyond_err_db, nf_db, nf_lg_db, wake_us, mode_fall_us, mode_rise_us, mode_idd_step_pct, ioff_ua,
+idd_ma.
 """
 
 import math
@@ -44,6 +58,7 @@ from pathlib import Path
 import numpy as np
 
 import compress
+import mode
 import noisefig
 import psr
 import sparams
@@ -55,7 +70,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 LIMITS = ROOT / "signoff" / "verlna.limits.toml"
-CELLS = ("lna_core", "bias_gm", "vcas_bias", "coil", "mixer_load")
+CELLS = ("lna_core", "bias_gm", "vcas_bias", "in_pad", "coil", "mixer_load")
 
 F_CENTRE = 2.44e9                # Hz
 Z_DM_IN, Z_DM_OUT = 100.0, 1000.0  # ohm
@@ -67,6 +82,8 @@ IOFF_SPAN = (10e-9, 45e-9)       # s, EN low from the start of the wake run
 FS_HZ = 1e9                      # Hz, the model's sample rate in the bench
 SEED = 1
 PARAMS_FILE = "verlna_params.svh"
+MODES = ("hg", "lg")
+MODEL_CSV = {"hg": "compression.csv", "lg": "compression_lg.csv"}    # in RUN_DIR/icarus
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                         r"Timestep too small|no such command|Unable to open|singular matrix",
@@ -260,10 +277,19 @@ def beyond_point(pin, gain, p1db):
     return float(pin[above[0]]), float(gain[above[0]])
 
 
+def p1db_error(model_p1db, p1db, name):
+    """model P1dB - transistor P1dB (dB) in the mode name; more than 1 dB either way fails."""
+    error = model_p1db - p1db
+    if not abs(error) <= P1DB_TOLERANCE:
+        raise MeasError(f"the model's P1dB in {name} {model_p1db:.3f} dBm is {error:+.3f} dB from "
+                        f"the transistors' {p1db:.3f} dBm (more than {P1DB_TOLERANCE:g} dB)")
+    return error
+
+
 def write_params(path, corner, p):
     """The parameter file that the model's benches include."""
     names = ["A1_RE", "A1_IM", "K_DD", "HPS_RE", "HPS_IM", "C3", "NF_DB", "WAKE_US", "IDD_MA",
-             "IOFF_UA"]
+             "IOFF_UA", "A1_LG_RE", "A1_LG_IM", "C3_LG", "NF_LG_DB", "MODE_FALL_US", "MODE_RISE_US"]
     missing = [n for n in names if n not in p or not math.isfinite(p[n])]
     if missing:
         raise MeasError(f"model parameters missing or not finite: {', '.join(missing)}")
@@ -275,8 +301,12 @@ def write_params(path, corner, p):
     return path
 
 
-def model_sweep(run_dir, params_dir):
-    """Run model/tb_compression.sv in Icarus on the parameter file; (pin_dbm, gain_db) arrays."""
+def model_sweeps(run_dir, params_dir):
+    """Run model/tb_compression.sv in Icarus on the parameter file in each mode.
+
+    Returns {mode: (pin_dbm, gain_db)}, read from RUN_DIR/icarus/compression.csv and
+    compression_lg.csv.
+    """
     folder = Path(run_dir) / "icarus"
     if folder.exists():
         shutil.rmtree(folder)
@@ -284,12 +314,14 @@ def model_sweep(run_dir, params_dir):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise MeasError(f"{tool} is not on PATH: the model cannot run")
-    print("modelbench: icarus: tb_compression", flush=True)
     build = ["iverilog", "-g2012", "-Wall", "-I", str(params_dir), "-o", str(folder / "tb.vvp"),
              str(MODEL / "verlna_model.sv"), str(MODEL / "tb_compression.sv")]
-    out_csv = folder / "compression.csv"
-    for cmd, log in ((build, "build.log"), (["vvp", "-n", str(folder / "tb.vvp"), f"+out={out_csv}"],
-                                            "run.log")):
+    runs = [(build, "build.log")]
+    for name in MODES:
+        runs.append((["vvp", "-n", str(folder / "tb.vvp"), f"+out={folder / MODEL_CSV[name]}",
+                      f"+mode={name}"], f"run_{name}.log"))
+    for cmd, log in runs:
+        print(f"modelbench: icarus: {log.removesuffix('.log')} of tb_compression", flush=True)
         with open(folder / log, "w") as f:
             proc = subprocess.run(cmd, cwd=folder, stdout=f, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL)
@@ -297,7 +329,7 @@ def model_sweep(run_dir, params_dir):
         if proc.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
             tail = " | ".join(text.strip().splitlines()[-3:])
             raise MeasError(f"icarus {log}: exit {proc.returncode}: {tail}")
-    return read_sweep(out_csv)
+    return {name: read_sweep(folder / MODEL_CSV[name]) for name in MODES}
 
 
 def read_sweep(path):
@@ -319,12 +351,15 @@ def measure(argv=None):
     env = environment()
     samples = psr_samples()
 
-    # transistor Sdd21, the row's reference
+    # transistor Sdd21, the references of the model row and of model_lg_err_db
     folder, _ = simulate(run_dir, "sp", BENCHES / "sp.sp", env)
     sp, _ = sparams.figures(*sparams.read_s4(folder / sparams.SWEEP_FILE),
                             *sparams.read_s4(folder / sparams.BAND_FILE))
+    lg_files = (sparams.LG_SWEEP_FILE, sparams.LG_BAND_FILE)
+    sp_lg, _ = sparams.figures(*sparams.read_s4(folder / lg_files[0]),
+                               *sparams.read_s4(folder / lg_files[1]), lg_files)
 
-    # gain and supply sensitivity
+    # gain and supply sensitivity, then the gain in lg
     folder, printed = simulate(run_dir, "ac", BENCHES / "model_ac.sp", env)
     for name in ("vdd_low", "vdd_high"):
         if name not in printed:
@@ -334,6 +369,8 @@ def measure(argv=None):
                               dm_gain(folder / "model_dm_high.txt"),
                               printed["vdd_low"], printed["vdd_high"])
     h_nominal = supply_gain(folder / "model_vdd.txt")
+    a1_lg = dm_gain(folder / "model_dm_lg.txt")
+    h_nominal_lg = supply_gain(folder / "model_vdd_lg.txt")
 
     # supply path of the mismatch runs
     gains = {}
@@ -345,6 +382,8 @@ def measure(argv=None):
     # noise
     folder, _ = simulate(run_dir, "noise", BENCHES / "noise.sp", env)
     nf_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_FILE))["nf_db"]
+    nf_lg_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_LG_FILE),
+                                noisefig.NOISE_LG_FILE)["nf_db"]
 
     # enable and wake
     folder, _ = simulate(run_dir, "wake", BENCHES / "wake.sp", env)
@@ -353,48 +392,71 @@ def measure(argv=None):
     wake_us = wake.figures(time, idd, vec["v(en)"])["wake_us"]
     ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
 
+    # mode changes
+    folder, _ = simulate(run_dir, "mode", BENCHES / "mode.sp", env)
+    mode_figures = mode.measure_dir(folder)
+
     # compression
     folder, _ = simulate(run_dir, "compress", BENCHES / "compress.sp", env)
-    table, p1db, _ = compress.measure_dir(folder)
-    compress.write_csv(folder / compress.CSV_FILE, table)
-    tr_pin, tr_gain = table["pin_dbm"], table["gain_db"]
-    c3 = cubic_coefficient(p1db)
+    transistors = {}
+    for name in MODES:
+        table, p1db, _ = compress.measure_dir(folder, mode=name)
+        compress.write_csv(folder / compress.MODES[name][2], table)
+        transistors[name] = (table["pin_dbm"], table["gain_db"], p1db)
+    p1db, p1db_lg = transistors["hg"][2], transistors["lg"][2]
 
     # model
     params = {"A1_RE": a1.real, "A1_IM": a1.imag, "K_DD": k_dd, "HPS_RE": h_ps.real,
-              "HPS_IM": h_ps.imag, "C3": c3, "NF_DB": nf_db, "WAKE_US": wake_us,
-              "IDD_MA": i_on * 1e3, "IOFF_UA": ioff * 1e6}
+              "HPS_IM": h_ps.imag, "C3": cubic_coefficient(p1db), "NF_DB": nf_db,
+              "WAKE_US": wake_us, "IDD_MA": i_on * 1e3, "IOFF_UA": ioff * 1e6,
+              "A1_LG_RE": a1_lg.real, "A1_LG_IM": a1_lg.imag, "C3_LG": cubic_coefficient(p1db_lg),
+              "NF_LG_DB": nf_lg_db, "MODE_FALL_US": mode_figures["settle_fall_us"],
+              "MODE_RISE_US": mode_figures["settle_rise_us"]}
     write_params(run_dir / PARAMS_FILE, env["corner"], params)
-    m_pin, m_gain = model_sweep(run_dir, run_dir)
-    model_sdd21 = float(m_gain[0])
-    model_p1db = compress.compression_point({"pin_dbm": m_pin, "gain_db": m_gain})[0]
-    if abs(model_p1db - p1db) > P1DB_TOLERANCE:
-        raise MeasError(f"the model's P1dB {model_p1db:.3f} dBm is {model_p1db - p1db:+.3f} dB from "
-                        f"the transistors' {p1db:.3f} dBm (more than {P1DB_TOLERANCE:g} dB)")
+    sweeps = model_sweeps(run_dir, run_dir)
+    model_p1db = {name: compress.compression_point({"pin_dbm": m_pin, "gain_db": m_gain})[0]
+                  for name, (m_pin, m_gain) in sweeps.items()}
+    errors = {name: p1db_error(model_p1db[name], transistors[name][2], name) for name in MODES}
+    model_sdd21, model_lg = float(sweeps["hg"][1][0]), float(sweeps["lg"][1][0])
+    tr_pin, tr_gain, _ = transistors["hg"]
     b_pin, b_gain = beyond_point(tr_pin, tr_gain, p1db)
-    b_model = gain_at(m_pin, m_gain, b_pin)
+    b_model = gain_at(*sweeps["hg"], b_pin)
 
     return {
         "sdd21_err_db": abs(model_sdd21 - sp["sdd21_db"]),
         "model_sdd21_db": model_sdd21,
         "sdd21_db": sp["sdd21_db"],
+        "model_lg_err_db": abs(model_lg - sp_lg["sdd21_db"]),
+        "model_lg_db": model_lg,
+        "sdd21_lg_db": sp_lg["sdd21_db"],
         "a1_db": float(db20(abs(a1))),
         "a1_phase_deg": math.degrees(np.angle(a1)),
+        "a1_lg_db": float(db20(abs(a1_lg))),
+        "a1_lg_phase_deg": math.degrees(np.angle(a1_lg)),
         "k_dd": k_dd,
         "h_ps_db": float(db20(abs(h_ps))),
         "h_ps_phase_deg": math.degrees(np.angle(h_ps)),
         "h_ps_seed": float(seed),
         "h_ps_nominal_db": float(db20(max(abs(h_nominal), 1e-30))),
-        "c3": c3,
+        "h_ps_nominal_lg_db": float(db20(max(abs(h_nominal_lg), 1e-30))),
+        "c3": params["C3"],
+        "c3_lg": params["C3_LG"],
         "p1db_in_dbm": p1db,
-        "model_p1db_in_dbm": model_p1db,
-        "p1db_err_db": model_p1db - p1db,
+        "model_p1db_in_dbm": model_p1db["hg"],
+        "p1db_err_db": errors["hg"],
+        "p1db_lg_in_dbm": p1db_lg,
+        "model_p1db_lg_in_dbm": model_p1db["lg"],
+        "p1db_lg_err_db": errors["lg"],
         "beyond_pin_dbm": b_pin,
         "beyond_gain_db": b_gain,
         "model_beyond_gain_db": b_model,
         "beyond_err_db": b_model - b_gain,
         "nf_db": nf_db,
+        "nf_lg_db": nf_lg_db,
         "wake_us": wake_us,
+        "mode_fall_us": mode_figures["settle_fall_us"],
+        "mode_rise_us": mode_figures["settle_rise_us"],
+        "mode_idd_step_pct": mode_figures["idd_step_pct"],
         "ioff_ua": ioff * 1e6,
         "idd_ma": i_on * 1e3,
     }

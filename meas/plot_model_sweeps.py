@@ -1,12 +1,14 @@
 """Plot and summary of the model's Icarus sweeps (make model-sweeps) at each corner.
 
-Reads compression.csv (pin_dbm, pout_dbm, gain_db) and blocker.csv (offset_mhz, blocker_dbm,
-gain_db, desense_db) from each folder, named by its corner, and draws the output power against
-input power and the wanted signal's desensitization against blocker power. Printed for each corner:
-p1db_CORNER_dbm (the model's input P1dB), pout_monotonic_CORNER (1 when the output power never falls
-as the input rises, else 0), blocker_1db_CORNER_dbm (the least blocker power over every offset that
-takes 1 dB off the wanted gain, linear in dB between points) and desense_spread_CORNER_db (the
-greatest difference between offsets at one blocker power).
+Reads compression.csv and compression_lg.csv (pin_dbm, pout_dbm, gain_db; hg and lg) and
+blocker.csv (offset_mhz, blocker_dbm, gain_db, desense_db; hg) from each folder, named by its
+corner, and draws the output power against input power in both modes and the wanted signal's
+desensitization against blocker power. Printed for each corner: p1db_CORNER_dbm and
+p1db_lg_CORNER_dbm (the model's input P1dB in hg and lg), pout_monotonic_CORNER and
+pout_monotonic_lg_CORNER (1 when the output power never falls as the input rises, else 0),
+blocker_1db_CORNER_dbm (the least blocker power over every offset that takes 1 dB off the wanted
+gain, linear in dB between points) and desense_spread_CORNER_db (the greatest difference between
+offsets at one blocker power).
 Command line: python meas/plot_model_sweeps.py FOLDER... --out FILE.png
 """
 
@@ -19,6 +21,8 @@ import compress
 from wrdata import ArgParser, MeasError, read_csv, run_cli
 
 DESENSE = 1.0                    # dB
+# mode: (compression table, figure tag, line style)
+MODES = {"hg": ("compression.csv", "", "-"), "lg": ("compression_lg.csv", "lg_", "--")}
 
 
 def blocker_1db(blocker):
@@ -66,15 +70,17 @@ def measure(argv=None):
     out = {}
     for k, folder in enumerate(Path(f) for f in args.folders):
         corner = folder.name
-        comp = read_csv(folder / "compression.csv", ["pin_dbm", "pout_dbm", "gain_db"])
+        colour = f"C{k}"
+        for name, (csv, tag, style) in MODES.items():
+            comp = read_csv(folder / csv, ["pin_dbm", "pout_dbm", "gain_db"])
+            out[f"p1db_{tag}{corner}_dbm"] = compress.compression_point(comp)[0]
+            out[f"pout_monotonic_{tag}{corner}"] = float(np.all(np.diff(comp["pout_dbm"]) >= 0))
+            ax1.plot(comp["pin_dbm"], comp["pout_dbm"], color=colour, ls=style,
+                     label=f"{corner} {name}")
+            ax1.axvline(out[f"p1db_{tag}{corner}_dbm"], color=colour, lw=0.6, ls=":")
         block = read_csv(folder / "blocker.csv", ["offset_mhz", "blocker_dbm", "gain_db", "desense_db"])
-        out[f"p1db_{corner}_dbm"] = compress.compression_point(comp)[0]
-        out[f"pout_monotonic_{corner}"] = float(np.all(np.diff(comp["pout_dbm"]) >= 0))
         out[f"blocker_1db_{corner}_dbm"] = blocker_1db(block)
         out[f"desense_spread_{corner}_db"] = desense_spread(block)
-        colour = f"C{k}"
-        ax1.plot(comp["pin_dbm"], comp["pout_dbm"], color=colour, label=corner)
-        ax1.axvline(out[f"p1db_{corner}_dbm"], color=colour, lw=0.6, ls=":")
         spread = out[f"desense_spread_{corner}_db"]
         for j, offset in enumerate(np.unique(block["offset_mhz"])):
             pick = block["offset_mhz"] == offset
@@ -82,11 +88,11 @@ def measure(argv=None):
                      label=f"{corner}, every offset (spread {spread:.2g} dB)" if j == 0 else None)
     ax1.set_xlabel("available input power (dBm)")
     ax1.set_ylabel("output power (dBm)")
-    ax1.set_title("model compression (dotted: P1dB)")
+    ax1.set_title("model compression, hg and lg (dotted: P1dB)")
     ax2.axhline(DESENSE, color="k", lw=0.6, ls=":")
     ax2.set_xlabel("blocker power (dBm)")
     ax2.set_ylabel("loss of wanted gain (dB)")
-    ax2.set_title("model desensitization, wanted -60 dBm")
+    ax2.set_title("desensitization in hg, wanted -60 dBm")
     for ax in (ax1, ax2):
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7)

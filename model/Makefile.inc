@@ -24,6 +24,7 @@ model-check:
 
 model-sweeps-run:
 	@mkdir -p $(MODEL_OUT)
-	@$(call model_run,tb_compression,+out=$(MODEL_OUT)/compression.csv,$(MODEL_OUT)/compression.log)
+	@$(call model_run,tb_compression,+out=$(MODEL_OUT)/compression.csv +mode=hg,$(MODEL_OUT)/compression.log)
+	@$(call model_run,tb_compression,+out=$(MODEL_OUT)/compression_lg.csv +mode=lg,$(MODEL_OUT)/compression_lg.log)
 	@$(call model_run,tb_blocker,+out=$(MODEL_OUT)/blocker.csv,$(MODEL_OUT)/blocker.log)
 	@echo "model-sweeps-run: CSV files and logs in $(MODEL_OUT)"

@@ -28,7 +28,7 @@ module tb_blocker;
   real offsets_mhz[6] = '{-200.0, -100.0, -50.0, 50.0, 100.0, 200.0};
 
   verlna_model #(`VERLNA_PARAMS, .FS_HZ(FS_HZ), .SEED(SEED)) dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .x_i(x_i), .x_q(x_q), .vdd_lf(0.0),
+    .clk(clk), .rst_n(rst_n), .en(en), .hg(1'b1), .x_i(x_i), .x_q(x_q), .vdd_lf(0.0),
     .vdd_rf_i(0.0), .vdd_rf_q(0.0), .y_i(y_i), .y_q(y_q), .idd_a(idd_a), .ready(ready));
 
   always #0.5 clk = ~clk;

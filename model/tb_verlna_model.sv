@@ -18,18 +18,20 @@ module tb_verlna_model;
   logic clk   = 1'b0;
   logic rst_n = 1'b0;
   logic en    = 1'b0;
+  logic hg    = 1'b1;
   real  x_i = 0.0, x_q = 0.0;
   real  vdd_lf = 0.0, vdd_rf_i = 0.0, vdd_rf_q = 0.0;
   real  y_i, y_q, idd_a;
   logic ready;
 
   real a1_re, a1_im, a1_mag, hps_re, hps_im, hps_mag, c3, noise_power;
-  int  wake_samples;
+  real a1_lg_re, a1_lg_im, a1_lg_mag, c3_lg;
+  int  wake_samples, fall_samples, rise_samples;
   int  samples_after_reset = 0;
   bit  measuring = 1'b0;
 
   verlna_model #(`VERLNA_PARAMS, .FS_HZ(FS_HZ), .SEED(SEED)) dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .x_i(x_i), .x_q(x_q), .vdd_lf(vdd_lf),
+    .clk(clk), .rst_n(rst_n), .en(en), .hg(hg), .x_i(x_i), .x_q(x_q), .vdd_lf(vdd_lf),
     .vdd_rf_i(vdd_rf_i), .vdd_rf_q(vdd_rf_q), .y_i(y_i), .y_q(y_q), .idd_a(idd_a), .ready(ready));
 
   always #0.5 clk = ~clk;
@@ -61,8 +63,9 @@ module tb_verlna_model;
     #0.25;
     if (rst_n) begin
       samples_after_reset++;
-      if ($isunknown(ready))
-        $fatal(1, "tb_verlna_model: FAIL: ready is %b at %t", ready, $realtime);
+      if ($isunknown(ready) || $isunknown(dut.high))
+        $fatal(1, "tb_verlna_model: FAIL: ready is %b, the mode %b at %t", ready, dut.high,
+               $realtime);
       if (y_i != y_i || y_q != y_q || idd_a != idd_a)
         $fatal(1, "tb_verlna_model: FAIL: NaN on an output at %t", $realtime);
       if (measuring && !ready)
@@ -133,6 +136,37 @@ module tb_verlna_model;
     x_i = 0.0;
   endtask
 
+  // Drive hg to level and count the samples that keep the old mode's gain
+  // Each sample's |y / x| is taken for the mode whose small-signal gain it lies nearer in dB. The
+  // count stops at the first sample of the new mode, and a later return to the old fails.
+  task automatic mode_edge(input logic level, input int span, output int count);
+    real gain_hg, gain_lg, gain, old_db, new_db;
+    bit  switched;
+    gain_hg   = a1_mag * (1.0 - c3 * SMALL_W);
+    gain_lg   = a1_lg_mag * (1.0 - c3_lg * SMALL_W);
+    old_db    = db20(level ? gain_lg : gain_hg);
+    new_db    = db20(level ? gain_hg : gain_lg);
+    count     = 0;
+    switched  = 1'b0;
+    hg        = level;
+    x_i       = $sqrt(SMALL_W);
+    measuring = 1'b1;
+    repeat (span) begin
+      step();
+      if (idd_a != dut.IDD_MA * 1e-3)
+        $fatal(1, "tb_verlna_model: FAIL: idd_a %g A after hg moved to %b", idd_a, level);
+      gain = db20(magnitude(y_i, y_q) / x_i);
+      if ((gain - new_db) ** 2 < (gain - old_db) ** 2)
+        switched = 1'b1;
+      else if (switched)
+        $fatal(1, "tb_verlna_model: FAIL: gain back to the old mode at %t", $realtime);
+      else
+        count++;
+    end
+    measuring = 1'b0;
+    x_i       = 0.0;
+  endtask
+
   real gain_re, gain_im, small_re, small_im, expected_re, expected_im, ratio_re, ratio_im;
   real power, nf_db, level, amplitude, output_dbm, previous_dbm, peak_dbm;
   real error_re, error_im;
@@ -149,16 +183,34 @@ module tb_verlna_model;
     hps_im       = dut.HPS_IM;
     hps_mag      = magnitude(hps_re, hps_im);
     c3           = dut.C3;
+    a1_lg_re     = dut.A1_LG_RE;
+    a1_lg_im     = dut.A1_LG_IM;
+    a1_lg_mag    = magnitude(a1_lg_re, a1_lg_im);
+    c3_lg        = dut.C3_LG;
     noise_power  = (10.0 ** (dut.NF_DB / 10.0) - 1.0) * K_BOLTZMANN * T0 * FS_HZ * a1_mag * a1_mag;
     wake_samples = $ceil(dut.WAKE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
+    fall_samples = $ceil(dut.MODE_FALL_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
+    rise_samples = $ceil(dut.MODE_RISE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
     $display("tb_verlna_model: corner %s, a1 %g%+gj, c3 %g /W, NF %g dB, h_ps %g%+gj, %s %0d %s",
              `VERLNA_CORNER, a1_re, a1_im, c3, dut.NF_DB, hps_re, hps_im, "wake", wake_samples,
              "samples");
+    $display("tb_verlna_model: lg a1 %g%+gj, c3 %g /W, NF %g dB, %s %0d and %0d samples",
+             a1_lg_re, a1_lg_im, c3_lg, dut.NF_LG_DB, "mode fall and rise", fall_samples,
+             rise_samples);
 
     // Refuse a dead amplifier
     if (a1_mag == 0.0 || c3 <= 0.0 || dut.NF_DB <= 0.0 || hps_mag == 0.0 || dut.IDD_MA <= 0.0)
       $fatal(1, "tb_verlna_model: FAIL: %s", {"the parameters give a dead amplifier ",
              "(a1, C3, NF_DB, h_ps or IDD_MA not set)"});
+    if (a1_lg_mag == 0.0 || c3_lg <= 0.0 || dut.NF_LG_DB <= 0.0 || dut.MODE_FALL_US < 0.0
+        || dut.MODE_RISE_US < 0.0)
+      $fatal(1, "tb_verlna_model: FAIL: %s", {"the parameters give a dead amplifier in lg ",
+             "(A1_LG, C3_LG or NF_LG_DB not set, or a mode time below 0)"});
+
+    // Refuse modes that the edge checks cannot tell apart
+    if ((db20(a1_mag) - db20(a1_lg_mag)) ** 2 < 1.0)
+      $fatal(1, "tb_verlna_model: FAIL: the gains of hg and lg lie within 1 dB: %g and %g dB",
+             db20(a1_mag), db20(a1_lg_mag));
 
     // Hold reset
     repeat (4) step();
@@ -279,6 +331,44 @@ module tb_verlna_model;
              "h_ps / sqrt(Z0_OUT):", gain_re, gain_im, expected_re, expected_im, amplitude);
     check("h_ps error", 100.0 * magnitude(error_re, error_im) / magnitude(expected_re, expected_im),
           0.0, 1.0, "%");
+
+    // 9. Low gain: gain, noise figure and compression against the lg parameters
+    hg = 1'b0;
+    restart();
+    tone(1'b0, $sqrt(SMALL_W), LONG, small_re, small_im);
+    expected_re = a1_lg_re * (1.0 - c3_lg * SMALL_W);
+    expected_im = a1_lg_im * (1.0 - c3_lg * SMALL_W);
+    ratio_re    = small_re * expected_re + small_im * expected_im;
+    ratio_im    = small_im * expected_re - small_re * expected_im;
+    check("lg gain", db20(magnitude(small_re, small_im)), db20(magnitude(expected_re, expected_im)),
+          0.05, "dB");
+    check("lg gain phase against a1", $atan2(ratio_im, ratio_re) * 180.0 / PI, 0.0, 0.5, "deg");
+    power = 0.0;
+    measuring = 1'b1;
+    repeat (LONG) begin
+      step();
+      power += y_i * y_i + y_q * y_q;
+    end
+    measuring = 1'b0;
+    nf_db = 10.0 * $log10(1.0 + power / LONG / (K_BOLTZMANN * T0 * FS_HZ * a1_lg_mag * a1_lg_mag));
+    check("lg noise figure", nf_db, dut.NF_LG_DB, 0.1, "dB");
+    restart();
+    tone(1'b0, $sqrt(0.109 / c3_lg), SHORT, gain_re, gain_im);
+    check("lg compression at 0.109/c3", db20(a1_lg_mag / magnitude(gain_re, gain_im)), 1.0, 0.05,
+          "dB");
+
+    // 10. Mode changes: the old gain for exactly the delay of each edge, a short pulse ignored
+    hg = 1'b1;
+    restart();
+    mode_edge(1'b1, 16, count);
+    check("hg held", count, 0.0, 0.0, "samples of lg");
+    mode_edge(1'b0, fall_samples + 64, count);
+    check("mode fall", count, fall_samples, 0.0, "samples");
+    mode_edge(1'b1, rise_samples + 64, count);
+    check("mode rise", count, rise_samples, 0.0, "samples");
+    mode_edge(1'b0, fall_samples > 0 ? fall_samples - 1 : 0, count);
+    mode_edge(1'b1, fall_samples + 64, count);
+    check("hg pulse under the fall", count, 0.0, 0.0, "samples of lg");
 
     // Reseed at reset
     restart();

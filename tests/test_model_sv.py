@@ -17,19 +17,29 @@ PASS_LINE = "tb_verlna_model: PASS"
 CHECKS = ["enable low |y|^2", "enable low idd_a", "wake", "enable high idd_a", "en fall ready",
           "wake again", "wake after reset", "gain", "gain phase against a1", "noise figure",
           "compression at 0.109/c3", "held, 100 x peak input", "held output falls", "k_dd at 0.1 V",
-          "h_ps error", "noise after reset", "X, Z or NaN"]
+          "h_ps error", "lg gain", "lg gain phase against a1", "lg noise figure",
+          "lg compression at 0.109/c3", "hg held", "mode fall", "mode rise", "hg pulse under the fall",
+          "noise after reset", "X, Z or NaN"]
 MARK = "/* deliberate test bug */"
 
 # name: (text in the model, its replacement, occurrences, first check that must fail)
 BUGS = {
-    "noise_doubled": ("NOISE_SIGMA = $sqrt(NOISE_POWER / 2.0);",
-                      f"NOISE_SIGMA = 2.0 * $sqrt(NOISE_POWER / 2.0); {MARK}", 1, "noise figure"),
+    "noise_doubled": ("NOISE_SIGMA    = $sqrt(NOISE_POWER / 2.0);",
+                      f"NOISE_SIGMA    = 2.0 * $sqrt(NOISE_POWER / 2.0); {MARK}", 1, "noise figure"),
     "wake_one_short": ("wake_count >= WAKE_SAMPLES", f"wake_count >= WAKE_SAMPLES - 1 {MARK}", 1,
                        "wake"),
     "gain_sign": ("= (1.0 + K_DD * vdd_lf)", f"= -(1.0 + K_DD * vdd_lf) {MARK}", 2,
                   "gain phase against a1"),
     "k_dd_sign": ("(1.0 + K_DD * vdd_lf)", f"(1.0 - K_DD * vdd_lf {MARK})", 2, "k_dd at 0.1 V"),
-    "fold_back": ("C3 > 0.0 && 3.0 * C3 * power_in > 1.0", f"1'b0 {MARK}", 1, "held, 1.21 x"),
+    "fold_back": ("c3 > 0.0 && 3.0 * c3 * power_in > 1.0", f"1'b0 {MARK}", 1, "held, 1.21 x"),
+    "lg_gain_of_hg": ("high ? A1_IM : A1_LG_IM", f"A1_IM {MARK}", 1, "lg gain"),
+    "lg_noise_of_hg": ("high ? NOISE_SIGMA : NOISE_SIGMA_LG", f"NOISE_SIGMA {MARK}", 1,
+                       "lg noise figure"),
+    "lg_c3_of_hg": ("high ? C3 : C3_LG", f"C3 {MARK}", 1, "lg compression at 0.109/c3"),
+    "mode_edges_swapped": ("hg ? MODE_RISE_SAMPLES : MODE_FALL_SAMPLES",
+                           f"hg ? MODE_FALL_SAMPLES : MODE_RISE_SAMPLES {MARK}", 1, "mode fall"),
+    "mode_no_delay": ("mode_count >= mode_delay", f"1'b1 {MARK}", 1, "mode fall"),
+    "mode_one_late": ("mode_count >= mode_delay", f"mode_count > mode_delay {MARK}", 1, "mode fall"),
 }
 
 
@@ -83,15 +93,20 @@ def test_case_passes(tmp_path):
     assert measured(output, "wake") == 300
     assert measured(output, "noise figure") == pytest.approx(3.0, abs=0.1)
     assert measured(output, "gain") == pytest.approx(20 * math.log10(4 * math.sqrt(2)), abs=0.01)
+    assert measured(output, "lg gain") == pytest.approx(20 * math.log10(1.5), abs=0.01)
+    assert measured(output, "lg noise figure") == pytest.approx(14.0, abs=0.1)
+    assert measured(output, "mode fall") == 200 and measured(output, "mode rise") == 450
 
 
-def test_wake_count_is_exact(tmp_path):
+def test_wake_and_mode_counts_are_exact(tmp_path):
     """0.562 us at 1 GHz is 562.0000000000001 in floating point; the model must still wait 562."""
     text = CASE.read_text().replace(".WAKE_US(0.3)", ".WAKE_US(0.562)")
-    assert ".WAKE_US(0.562)" in text
+    text = text.replace(".MODE_RISE_US(0.45)", ".MODE_RISE_US(0.562)")
+    assert ".WAKE_US(0.562)" in text and ".MODE_RISE_US(0.562)" in text
     code, output = run_bench(tmp_path, text)
     assert code == 0, output
     assert measured(output, "wake") == math.ceil(Fraction("0.562") * 1000)
+    assert measured(output, "mode rise") == math.ceil(Fraction("0.562") * 1000)
 
 
 @pytest.mark.parametrize("bug", sorted(BUGS))
@@ -108,6 +123,24 @@ def test_dead_parameters_fail(tmp_path):
     assert ".A1_RE(0.0)" in text
     code, output = run_bench(tmp_path, text)
     assert code != 0 and "dead amplifier" in output, output
+
+
+@pytest.mark.parametrize("spoil", ["no_lg", "lg_as_hg", "negative_time"])
+def test_bad_lg_parameters_fail(tmp_path, spoil):
+    text = CASE.read_text()
+    if spoil == "no_lg":
+        text = text.replace(", \\\n  .A1_LG_RE(0.9), .A1_LG_IM(-1.2), .C3_LG(2e2), .NF_LG_DB(14.0), "
+                            ".MODE_FALL_US(0.2), .MODE_RISE_US(0.45)", "")
+        expected = "dead amplifier in lg"
+    elif spoil == "lg_as_hg":
+        text = text.replace(".A1_LG_RE(0.9), .A1_LG_IM(-1.2)", ".A1_LG_RE(4.0), .A1_LG_IM(-4.0)")
+        expected = "within 1 dB"
+    else:
+        text = text.replace(".MODE_FALL_US(0.2)", ".MODE_FALL_US(-0.2)")
+        expected = "mode time below 0"
+    assert text != CASE.read_text()
+    code, output = run_bench(tmp_path, text)
+    assert code != 0 and expected in output and PASS_LINE not in output, output
 
 
 def test_missing_macro_fails(tmp_path):

@@ -1,22 +1,18 @@
 """meas/modelbench.py: its decks, parameters and comparisons on inputs of known answer.
 
-The ngspice and Icarus runs themselves are the model bench's, under signoff; these tests feed the
-functions between them.
+The ngspice runs themselves are the model bench's, under signoff; these tests feed the functions
+between them, and run the model's compression sweeps in Icarus on the test case.
 """
 
 import math
-import types
+import shutil
 
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+from conftest import CASES, write_wrdata
 
-try:
-    import compress  # noqa: F401
-except ImportError:   # the bench imports it; these tests do not use it
-    import sys
-    sys.modules["compress"] = types.ModuleType("compress")
+import compress
 import modelbench as mb
 from wrdata import MeasError
 
@@ -202,15 +198,35 @@ def test_beyond_point_and_gain_at():
         mb.gain_at([-40, -39], [15.0, 14.0], -38.0)
 
 
+def test_p1db_error_sign_and_limit():
+    assert mb.p1db_error(-8.0, -8.6, "hg") == pytest.approx(0.6)
+    assert mb.p1db_error(2.0, 2.9, "lg") == pytest.approx(-0.9)
+    with pytest.raises(MeasError, match="in lg .* -1.200 dB"):
+        mb.p1db_error(1.0, 2.2, "lg")
+    with pytest.raises(MeasError, match="in hg .* \\+1.100 dB"):
+        mb.p1db_error(-7.0, -8.1, "hg")
+    with pytest.raises(MeasError):
+        mb.p1db_error(float("nan"), -8.0, "hg")
+
+
+PARAMS = {"A1_RE": 1.096, "A1_IM": 5.442, "K_DD": 0.119, "HPS_RE": 1e-3, "HPS_IM": -2e-3,
+          "C3": 2.0e4, "NF_DB": 2.87, "WAKE_US": 0.3, "IDD_MA": 4.9, "IOFF_UA": 0.02,
+          "A1_LG_RE": 0.35, "A1_LG_IM": 1.71, "C3_LG": 2.1e3, "NF_LG_DB": 12.9,
+          "MODE_FALL_US": 0.12, "MODE_RISE_US": 0.31}
+
+
 def test_write_params_and_read_sweep(tmp_path):
-    p = {"A1_RE": 1.096, "A1_IM": 5.442, "K_DD": 0.119, "HPS_RE": 1e-3, "HPS_IM": -2e-3,
-         "C3": 2.0e4, "NF_DB": 2.87, "WAKE_US": 0.3, "IDD_MA": 4.9, "IOFF_UA": 0.02}
-    text = mb.write_params(tmp_path / "p.svh", "ss_hot", p).read_text()
+    text = mb.write_params(tmp_path / "p.svh", "ss_hot", PARAMS).read_text()
     assert text.splitlines()[0].startswith("// ")
     assert '`define VERLNA_CORNER "ss_hot"' in text
     assert ".A1_IM(5.442)" in text and ".C3(20000)" in text and ".IOFF_UA(0.02)" in text
+    assert ".A1_LG_IM(1.71)" in text and ".C3_LG(2100)" in text and ".NF_LG_DB(12.9)" in text
+    assert ".MODE_FALL_US(0.12)" in text and ".MODE_RISE_US(0.31)" in text
     with pytest.raises(MeasError, match="C3"):
-        mb.write_params(tmp_path / "q.svh", "tt", {**p, "C3": float("nan")})
+        mb.write_params(tmp_path / "q.svh", "tt", {**PARAMS, "C3": float("nan")})
+    lacking = {k: v for k, v in PARAMS.items() if k != "MODE_RISE_US"}
+    with pytest.raises(MeasError, match="MODE_RISE_US"):
+        mb.write_params(tmp_path / "r.svh", "tt", lacking)
     csv = tmp_path / "c.csv"
     csv.write_text("pin_dbm,pout_dbm,gain_db\n-40,-25,15\n-39.5,-24.5,15\n-39,-24,15\n-38.5,-23.5,15\n")
     pin, gain = mb.read_sweep(csv)
@@ -220,3 +236,28 @@ def test_write_params_and_read_sweep(tmp_path):
         mb.read_sweep(csv)
     with pytest.raises(MeasError, match="missing"):
         mb.read_sweep(tmp_path / "none.csv")
+
+
+def test_model_sweeps_in_both_modes(tmp_path):
+    """The case parameters: |a1| 15.05 dB, |a1_lg| 3.52 dB; P1dB 10 log10(0.109 / c3 / 1 mW)."""
+    (tmp_path / "params").mkdir()
+    shutil.copy(CASES / "verlna_params_case.svh", tmp_path / "params" / mb.PARAMS_FILE)
+    print("model_sweeps on the test case, hg and lg")
+    sweeps = mb.model_sweeps(tmp_path, tmp_path / "params")
+    assert sorted(sweeps) == ["hg", "lg"]
+    (pin, gain), (pin_lg, gain_lg) = sweeps["hg"], sweeps["lg"]
+    assert (pin[0], pin[-1], pin_lg[0], pin_lg[-1]) == (-40.0, 0.0, -30.0, 15.0)
+    assert gain[0] == pytest.approx(20 * math.log10(4 * math.sqrt(2)), abs=0.02)
+    assert gain_lg[0] == pytest.approx(20 * math.log10(1.5), abs=0.02)
+    for (p, g), c3 in ((sweeps["hg"], 2e3), (sweeps["lg"], 2e2)):
+        p1db = 10 * math.log10(mb.C3_DROP / c3 / 1e-3)
+        assert compress.compression_point({"pin_dbm": p, "gain_db": g})[0] == pytest.approx(p1db, abs=0.1)
+    assert (tmp_path / "icarus" / "compression_lg.csv").is_file()
+
+
+def test_model_sweeps_fail_without_lg(tmp_path):
+    (tmp_path / "params").mkdir()
+    text = (CASES / "verlna_params_case.svh").read_text().replace(".C3_LG(2e2)", ".C3_LG(0.0)")
+    (tmp_path / "params" / mb.PARAMS_FILE).write_text(text)
+    with pytest.raises(MeasError, match="run_lg.log"):
+        mb.model_sweeps(tmp_path, tmp_path / "params")

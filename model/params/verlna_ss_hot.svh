@@ -2,13 +2,19 @@
 // copied by make model-params from a signoff run folder; regenerate it, do not edit it
 `define VERLNA_CORNER "ss_hot"
 `define VERLNA_PARAMS \
-    .A1_RE(1.40735076), \
-    .A1_IM(4.11263515), \
-    .K_DD(0.105160128), \
-    .HPS_RE(-0.000570281324), \
-    .HPS_IM(0.00336020395), \
-    .C3(768.646566), \
-    .NF_DB(4.23995122), \
-    .WAKE_US(0.482214582), \
-    .IDD_MA(4.49477173), \
-    .IOFF_UA(0.00206830628)
+    .A1_RE(1.58596466), \
+    .A1_IM(3.87121297), \
+    .K_DD(0.154391833), \
+    .HPS_RE(0.000896511163), \
+    .HPS_IM(-0.00648666984), \
+    .C3(710.578722), \
+    .NF_DB(4.63328446), \
+    .WAKE_US(0.71047953), \
+    .IDD_MA(4.38732009), \
+    .IOFF_UA(0.00366274681), \
+    .A1_LG_RE(0.493007911), \
+    .A1_LG_IM(1.32189436), \
+    .C3_LG(81.2709643), \
+    .NF_LG_DB(14.2529685), \
+    .MODE_FALL_US(0.086615814), \
+    .MODE_RISE_US(0.094101606)

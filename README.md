@@ -6,32 +6,43 @@ inductively degenerated cascode halves, so ripple on VDD reaches both outputs al
 halves' mismatch turns it into a differential signal. The load coils take their supply through an RC
 filter, which the halves' signal currents leave alone because they cancel at its node. A constant-gm
 reference with a start-up that acts at DC and an enable pin biases both halves. A mirror feeds the
-input gates through res_high_po resistors, and a diode stack sets the cascode gates. The coils are
-lumped models of the kit's spirals (Q = 10 at 2.44 GHz, 27 C, with the spirals' own capacitance)
-outside the core. The core (the two halves and the bias mirror) is drawn in Magic, and every locked row
-is judged on its extraction.
+input gates through res_high_po resistors, and a diode stack sets the cascode gates. A low-gain mode
+for strong signals, selected by the pin hg (high gain when high), switches a resistive pad of about
+10 dB in ahead of the input transistors, where the amplifier compresses. The coils are lumped models
+of the kit's spirals (Q = 10 at 2.44 GHz, 27 C, with the spirals' own capacitance) outside the core.
+The core (the two halves and the bias mirror) is drawn in Magic, and every row is judged on its
+extraction, the locked ones in hg.
 
 ```
- one half (p; the n half is its mirror image)                shared by both halves
-                       VDD                                  ┌─────────────────────────────┐
-                        │                                   │ bias_gm   (en)              │
-                      RF 20 ohm ── vdl ── CF 20 pF ── VSS   │ constant-gm, K = 8,         │
-                        │                                   │ start-up acting at DC,      │
-                       Ld 9.5 nH (coil, both halves on vdl) │ PMOS mirrors, pull-downs    │
-                        ├── d_p ──Cout 1.5 pF── rfout_p     └──┬────────────────────┬─────┘
-                       M2a  (gate cg_p: vcas feed, MIM)       ib_core              ib_cas
-                        │                                      │                    │
- rfin_p ─Cin 3.9 pF─Lg 5.9 nH─┬─Rwg─ M1a 300 um              Mb (7.5:1 to M1a,     vcas_bias
-                              │       │ (Cex 0.2 pF g-s)      M1b), Mr, Ms -> vb    (diodes) -> cg_p, cg_n
-            vb ──Rb 10 kohm───┘      Ls 0.9 nH
-                                      │              drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
-                                     VSS
+ one half (p; the n half is its mirror image)
+
+                                                          VDD
+                                                           │
+                                                         RF 20 ohm ── vdl ── CF 20 pF ── VSS
+                                                           │
+                                                         Ld 9.5 nH (coil, both halves on vdl)
+                                                           ├── d_p ──Cout 1.5 pF── rfout_p
+                                                         M2a  (gate cg_p: vcas feed, MIM)
+                                                           │
+ rfin_p ─Cin 7.9 pF─ in_pad ─Cpo 11.2 pF─Lg 5.5 nH─┬─Rwg─ M1a 300 um (Cex 0.2 pF g-s)
+                                                   │       │
+                              vb ──Rb 10 kohm──────┘   Ls 0.9 nH
+                                                           │
+                                                          VSS
+
+ shared by both halves
+   bias_gm (en)       constant-gm, K = 8, start-up acting at DC, PMOS mirrors, pull-downs
+                      -> ib_core -> Mb (7.5:1 to M1a, M1b), Mr, Ms -> vb
+                      -> ib_cas  -> vcas_bias (diodes) -> cg_p, cg_n
+   in_pad (hg, en)    a T pad of 10 dB a half, its bypass switch on in hg, its shunt arms on in lg;
+                      its nodes sit at vdd/4 behind Cin and Cpo
+   drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
  rfout_p, rfout_n: 500 ohm port each to the mixer's bias, in parallel with mixer_load
 ```
 
-Files: `circuits/` (lna_core, bias_gm, vcas_bias, coil, mixer_load, and the top level verlna.sp),
-`layout/` (lna_core.tcl, the Magic script that draws the core, and its plot script), `benches/`
-(plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op, compress, model_ac and
+Files: `circuits/` (lna_core, bias_gm, vcas_bias, in_pad, coil, mixer_load, and the top level
+verlna.sp), `layout/` (lna_core.tcl, the Magic script that draws the core, and its plot script), `benches/`
+(plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op, compress, mode, model_ac and
 noise_devices on a common harness, and core_mirror for the core alone), `meas/` (Python measurements
 run by each bench's post, the model bench and the plot scripts), `model/` (the SystemVerilog model,
 its Icarus benches and the parameter files of each corner), `tests/` (pytest, and the planted
@@ -40,28 +51,36 @@ datasheet, review table, design notes, run records, plots).
 
 ## Results
 
-Every row is met at all five corners on the extracted core: `signoff run signoff/verlna.toml -j 6`
-(run M, 2026-12-24, commit ac09766, signoff 1.6c) ends SIGNOFF PASS, and
-`signoff run signoff/lna_core.toml` passes the drawn core's DRC, LVS and mirror-ratio row. The planted
-faults (the start-up kick, Ls typed as 9 nH in one half, a layout slip that joins the two halves'
-drains) are caught. The worst corner of each main row in run M:
+Every row is met at all five corners on the extracted core, the locked ones in hg and the low-gain
+mode's own in lg: `signoff run signoff/verlna.toml -j 8` (run P, 2026-12-24, circuits of commit
+f86fe38, signoff 1.6c) ends SIGNOFF PASS, and `signoff run signoff/lna_core.toml` passes the drawn
+core's DRC, LVS and mirror-ratio row. The planted faults (the start-up kick, Ls typed as 9 nH in one
+half, a pad switch driven by the wrong phase of hg, a layout slip that joins the two halves' drains)
+are caught. The worst corner of each main row in run P:
 
-| Row | Limit | tt | Worst (corner) |
-|---|---|---|---|
-| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | >= 10 dB | 14.89 dB | 12.76 dB (ss_hot) |
-| NF at 2.44 GHz (.noise) | <= 5 dB | 2.87 dB | 4.24 dB (ss_hot) |
-| Sdd11, 2.40 to 2.48 GHz | <= -8 dB | -19.19 dB | -15.27 dB (ss_cold) |
-| PSR, worst of 20 mismatch samples | >= 30 dB | 60.24 dB | 59.19 dB (ff_cold) |
-| model Sdd21 error | <= 1 dB | 0.0011 dB | 0.0020 dB (ff_hot) |
+| Row | Mode | Limit | tt | Worst (corner) |
+|---|---|---|---|---|
+| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | hg | >= 10 dB | 14.65 dB | 12.43 dB (ss_hot) |
+| NF at 2.44 GHz (.noise) | hg | <= 5 dB | 3.13 dB | 4.63 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | hg | <= -8 dB | -15.57 dB | -12.52 dB (ff_cold) |
+| PSR, worst of 20 mismatch samples | hg | >= 30 dB | 54.04 dB | 52.82 dB (ff_cold) |
+| model Sdd21 error | hg | <= 1 dB | 0.0011 dB | 0.0015 dB (ss_hot) |
+| gain step, Sdd21 in hg less Sdd21 in lg | both | 8 to 14 dB | 9.80 dB | 9.44 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | lg | <= -8 dB | -16.96 dB | -14.62 dB (ff_cold) |
+| input P1dB | lg | >= -5 dBm | 1.83 dBm | -0.19 dBm (ff_hot) |
+| PSR, worst of 20 mismatch samples | lg | >= 30 dB | 44.29 dB | 42.84 dB (ff_cold) |
+| gain settled after an hg edge | both | <= 1 us | 0.082 us | 0.105 us (ss_cold) |
+| supply current step at a mode change | both | <= 5 % | 1.38 % | 1.56 % (ss_cold) |
+| model gain error in lg | lg | <= 1 dB | 0.0014 dB | 0.0017 dB (ss_hot) |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every figure with its source (model,
 schematic or extracted), the run that made it, the limit and the margin, the figures beyond the
 locked rows (isolation, mode conversion, GA, noise by device, P1dB, supply current with EN low), the
-plots and the model's parameters and limits. The review table is doc/design_review.rst, the design
+plots, the low-gain mode's figures, and the model's parameters and limits. The review table is doc/design_review.rst, the design
 notes are in doc/notes/ and the run records in doc/runs/.
 
-verlna has no digital logic: EN is a CMOS input buffered inside bias_gm, so there is no synthesized
-part, no OpenROAD flow and no logic fault.
+verlna has no digital logic: EN and hg are CMOS inputs buffered inside the macro, so there is no
+synthesized part, no OpenROAD flow and no logic fault.
 
 ## Use
 

@@ -3,7 +3,7 @@
 verlna is a 2.4 GHz low-noise amplifier hard macro for the receiver of a wireless microcontroller,
 in SKY130 with its 1.8 V devices. It amplifies the differential signal from the antenna's balun or
 matching network and drives the gates of the following mixer. Its main figure is supply rejection:
-ripple from the microcontroller's digital core on VDD appears at the differential output about 60 dB
+ripple from the microcontroller's digital core on VDD appears at the differential output at least 52.8 dB
 below the wanted signal's gain, in the worst of 20 mismatch samples at every corner.
 
 The amplifier is pseudo-differential. Two matched halves, each an inductively degenerated
@@ -13,30 +13,47 @@ halves' mismatch turns it into a differential signal. The load coils take their 
 filter (20 ohm, 20 pF), which the halves' signal currents leave alone because they cancel at its
 node. A constant-gm reference with a start-up that acts at DC and an enable pin biases both halves.
 A mirror feeds the input gates through 10 kohm res_high_po resistors, and a diode stack sets the
-cascode gates. verlna has no digital logic: EN is a CMOS input buffered by two inverters inside the
-bias block, so the macro has no synthesized part, no OpenROAD flow and no logic fault.
+cascode gates. verlna has no digital logic: EN and hg are CMOS inputs buffered by inverters inside
+the macro, so it has no synthesized part, no OpenROAD flow and no logic fault.
+
+For strong signals your receiver's gain control can select a low-gain mode (lg) by taking hg low.
+The amplifier compresses at its input transistors' gates, so the mode attenuates ahead of them: a
+resistive T pad of about 10 dB a half (in_pad), matched to 50 ohm, sits between the input DC blocks
+and is bypassed by a series switch in high gain (hg). The pad's nodes are held at vdd/4 behind the DC
+blocks, so that the pins' swing at the lg compression point takes no switch terminal or junction
+below vss. The pad draws no signal current from the supply, so a mode change leaves the bias alone.
 
 ```
- one half (p; the n half is its mirror image)                shared by both halves
-                       VDD                                  ┌─────────────────────────────┐
-                        │                                   │ bias_gm   (en)              │
-                      RF 20 ohm ── vdl ── CF 20 pF ── VSS   │ constant-gm, K = 8,         │
-                        │                                   │ start-up acting at DC,      │
-                       Ld 9.5 nH (coil, both halves on vdl) │ PMOS mirrors, pull-downs    │
-                        ├── d_p ──Cout 1.5 pF── rfout_p     └──┬────────────────────┬─────┘
-                       M2a  (gate cg_p: vcas feed, MIM)       ib_core              ib_cas
-                        │                                      │                    │
- rfin_p ─Cin 3.9 pF─Lg 5.9 nH─┬─Rwg─ M1a 300 um              Mb (7.5:1 to M1a,     vcas_bias
-                              │       │ (Cex 0.2 pF g-s)      M1b), Mr, Ms -> vb    (diodes) -> cg_p, cg_n
-            vb ──Rb 10 kohm───┘      Ls 0.9 nH
-                                      │              drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
-                                     VSS
+ one half (p; the n half is its mirror image)
+
+                                                          VDD
+                                                           │
+                                                         RF 20 ohm ── vdl ── CF 20 pF ── VSS
+                                                           │
+                                                         Ld 9.5 nH (coil, both halves on vdl)
+                                                           ├── d_p ──Cout 1.5 pF── rfout_p
+                                                         M2a  (gate cg_p: vcas feed, MIM)
+                                                           │
+ rfin_p ─Cin 7.9 pF─ in_pad ─Cpo 11.2 pF─Lg 5.5 nH─┬─Rwg─ M1a 300 um (Cex 0.2 pF g-s)
+                                                   │       │
+                              vb ──Rb 10 kohm──────┘   Ls 0.9 nH
+                                                           │
+                                                          VSS
+
+ shared by both halves
+   bias_gm (en)       constant-gm, K = 8, start-up acting at DC, PMOS mirrors, pull-downs
+                      -> ib_core -> Mb (7.5:1 to M1a, M1b), Mr, Ms -> vb
+                      -> ib_cas  -> vcas_bias (diodes) -> cg_p, cg_n
+   in_pad (hg, en)    a T pad of 10 dB a half, its bypass switch on in hg, its shunt arms on in lg;
+                      its nodes sit at vdd/4 behind Cin and Cpo
+   drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
+ rfout_p, rfout_n: 500 ohm port each to the mixer's bias, in parallel with mixer_load
 ```
 
 The core (M1a/b, M2a/b and the bias mirror Mb, Mr, Ms) is drawn in Magic, 81.5 x 19.8 um
 (1634.8 um2). The coils are lumped models of the kit's spirals with Q = 10 at 2.44 GHz and their
-own capacitance. The coils, the bias blocks and the MIM capacitors are simulated from their
-schematics and are not drawn yet.
+own capacitance. The coils, the bias blocks, the input pad and the MIM capacitors are simulated from
+their schematics and are not drawn yet.
 
 ![The drawn core](lna_core_layout.png)
 
@@ -44,10 +61,11 @@ schematics and are not drawn yet.
 
 | Pin | Direction | Level | Connect it to |
 |---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | the receiver's 1.8 V analog supply; about 60 dB of the ripple on it is rejected at the differential output |
+| vdd | supply | 1.62 to 1.98 V | the receiver's 1.8 V analog supply; at least 52.8 dB of the ripple on it is rejected at the differential output in hg (42.8 dB in lg) |
 | vss | ground | 0 V | the receiver's analog ground |
 | en | input | CMOS, 0 or VDD | high enables the amplifier; low turns the bias off (nanoamperes drawn) |
-| rfin_p, rfin_n | RF input | AC-coupled (3.9 pF inside) | a 100 ohm differential source, 50 ohm a side (balun or matching network) |
+| hg | input | CMOS, 0 or VDD | high gain when high; low switches the 10 dB input pad in (lg). With EN low it draws no current either way |
+| rfin_p, rfin_n | RF input | AC-coupled (7.9 pF inside) | a 100 ohm differential source, 50 ohm a side (balun or matching network) |
 | rfout_p, rfout_n | RF output | AC-coupled (1.5 pF inside) | the mixer's gates, with 500 ohm a side to the mixer's gate bias (0.55 V) |
 
 ## Operating conditions
@@ -65,80 +83,118 @@ The five corners of every figure below are tt (1.8 V, 27 C), ss_cold (1.62 V, -4
 
 ## Results
 
-The figures come from three runs, all on the tree of commit ac09766 (its circuits unchanged since
-724ba5a) with signoff 1.6c and ngspice in hsa mode, on 2026-12-24:
+The figures come from three runs on the circuits of commit f86fe38 with signoff 1.6c and ngspice in
+hsa mode, on 2026-12-24:
 
-- **Run M** (extracted): `signoff run signoff/verlna.toml -j 6`. The core comes from its layout
-  (Magic, capacitance only) and the other blocks from their schematics. Verdict: every row met.
+- **Run P** (extracted): `signoff run signoff/verlna.toml -j 8`. The core comes from its layout
+  (Magic, capacitance only) and the other blocks, the input pad among them, from their schematics.
+  Verdict: SIGNOFF PASS, every row met in both modes and every planted fault caught.
 - **Run L** (layout): `signoff run signoff/lna_core.toml -j 2`, the drawn core alone at tt, ss_cold
   and ff_hot. Zero DRC errors, an LVS match, and its own row (the mirror ratio, 7.68 to 8.49, limit 7
   to 9). Verdict: SIGNOFF PASS.
 - **Run N** (schematic): `make noise-devices`, the noise by device and NF from 1.5 to 3.5 GHz at tt and
   ss_hot on the schematic, because the extraction renames the core's transistors.
 
-The model's figures are from run M's model bench (doc/runs/model-bench.md). NF is always from
-ngspice's .noise analysis with the source at 290 K. The margin is taken at the worst corner.
+The model's figures are from run P's model bench. NF is always from ngspice's .noise analysis with
+the source at 290 K. The margin is taken at the worst corner. The locked rows are judged in high
+gain (hg high).
 
 | Figure | Source | Run | Limit | tt | Worst (corner) | Margin |
 |---|---|---|---|---|---|---|
-| Sdd21 at 2.44 GHz | extracted | M | >= 10 dB | 14.89 dB | 12.76 dB (ss_hot) | 2.76 dB |
-| NF at 2.44 GHz (.noise) | extracted | M | <= 5 dB | 2.87 dB | 4.24 dB (ss_hot) | 0.76 dB |
-| Sdd11, 2.40 to 2.48 GHz | extracted | M | <= -8 dB | -19.19 dB | -15.27 dB (ss_cold) | 7.27 dB |
-| PSR, worst of 20 mismatch samples, 1 MHz to 3 GHz | extracted | M | >= 30 dB | 60.24 dB | 59.19 dB (ff_cold) | 29.19 dB |
-| K_dd, 0.1 to 10 GHz | extracted | M | > 1 | 6.26 | 3.56 (ff_cold) | 2.56 |
-| K_cc, 0.1 to 10 GHz | extracted | M | > 1 | 5.50 | 3.26 (ff_cold) | 2.26 |
-| \|delta\|_dd, 0.1 to 10 GHz | extracted | M | < 1 | 0.977 | 0.982 (ff_cold) | 0.018 |
-| \|delta\|_cc, 0.1 to 10 GHz | extracted | M | < 1 | 0.952 | 0.964 (ff_cold) | 0.036 |
-| start-up settling error, 2 us after a 10 us ramp | extracted | M | <= 5 % | 1.0e-5 % | 1.5e-5 % (ff_cold) | 5.0 % |
-| supply power, enabled, no signal | extracted | M | <= 10.8 mW | 8.81 mW | (tt only) | 1.99 mW |
-| transient gain, enabled from its pin | extracted | M | >= 10 dB | 14.89 dB | 12.76 dB (ss_hot) | 2.76 dB |
-| \|model Sdd21 - transistor Sdd21\| | model | M | <= 1 dB | 0.0011 dB | 0.0020 dB (ff_hot) | 0.998 dB |
-| IIP3, two tones at 2.40 and 2.44 GHz (stretch) | extracted | M | >= -10 dBm | 1.63 dBm | -1.95 dBm (ff_cold) | 8.05 dB |
-| PSR (stretch) | extracted | M | >= 40 dB | 60.24 dB | 59.19 dB (ff_cold) | 19.19 dB |
-| wake_peak_ratio, peak over settled IDD after EN rises | extracted | M | <= 1.5 | 1.080 | 1.285 (ss_cold) | 0.215 |
+| Sdd21 at 2.44 GHz | extracted | P | >= 10 dB | 14.65 dB | 12.43 dB (ss_hot) | 2.43 dB |
+| NF at 2.44 GHz (.noise) | extracted | P | <= 5 dB | 3.13 dB | 4.63 dB (ss_hot) | 0.37 dB |
+| Sdd11, 2.40 to 2.48 GHz | extracted | P | <= -8 dB | -15.57 dB | -12.52 dB (ff_cold) | 4.52 dB |
+| PSR, worst of 20 mismatch samples, 1 MHz to 3 GHz | extracted | P | >= 30 dB | 54.04 dB | 52.82 dB (ff_cold) | 22.82 dB |
+| K_dd, 0.1 to 10 GHz | extracted | P | > 1 | 6.51 | 3.66 (ff_cold) | 2.66 |
+| K_cc, 0.1 to 10 GHz | extracted | P | > 1 | 5.69 | 3.34 (ff_cold) | 2.34 |
+| \|delta\|_dd, 0.1 to 10 GHz | extracted | P | < 1 | 0.970 | 0.974 (ff_cold) | 0.026 |
+| \|delta\|_cc, 0.1 to 10 GHz | extracted | P | < 1 | 0.946 | 0.957 (ff_cold) | 0.043 |
+| start-up settling error, 2 us after a 10 us ramp | extracted | P | <= 5 % | 0.85 % | 1.00 % (ss_hot) | 4.0 % |
+| supply power, enabled, no signal | extracted | P | <= 10.8 mW | 8.85 mW | (tt only) | 1.95 mW |
+| transient gain, enabled from its pin | extracted | P | >= 10 dB | 14.66 dB | 12.26 dB (ss_hot) | 2.26 dB |
+| \|model Sdd21 - transistor Sdd21\| | model | P | <= 1 dB | 0.0011 dB | 0.0015 dB (ss_hot) | 0.998 dB |
+| IIP3, two tones at 2.40 and 2.44 GHz (stretch) | extracted | P | >= -10 dBm | 2.14 dBm | -1.28 dBm (ff_cold) | 8.72 dB |
+| PSR (stretch) | extracted | P | >= 40 dB | 54.04 dB | 52.82 dB (ff_cold) | 12.82 dB |
+| wake_peak_ratio, peak over settled IDD after EN rises | extracted | P | <= 1.5 | 1.002 | 1.067 (ff_cold) | 0.433 |
 | mirror ratio, one half's current over the bias current | extracted core | L | 7 to 9 | 7.85 | 8.49 (ff_hot) | 0.51 |
-| Sdd12 (reverse isolation) at 2.44 GHz | extracted | M | | -37.80 dB | -35.32 dB (ff_hot) | |
-| Scc21 (common-mode gain) at 2.44 GHz | extracted | M | | 14.59 dB | 12.59 to 16.86 dB | |
-| Sdc21 (common mode in to differential out) at 2.44 GHz | extracted | M | | -29.58 dB | -26.86 dB (ff_cold) | |
-| Scd21 (differential in to common mode out) at 2.44 GHz | extracted | M | | -35.67 dB | -31.77 dB (ff_cold) | |
-| Sdd22 at 2.44 GHz | extracted | M | | -10.08 dB | -7.81 dB (ff_cold) | |
-| GT (transducer gain) at 2.44 GHz | extracted | M | | 14.89 dB | 12.76 dB (ss_hot) | |
-| GA (available gain) at 2.44 GHz | extracted | M | | 15.34 dB | 13.03 dB (ss_hot) | |
-| frequency of greatest Sdd21 | extracted | M | | 2.435 GHz | 2.415 (ss_hot) to 2.475 GHz (ff_cold) | |
-| input P1dB, transistors | extracted | M | | -8.23 dBm | -10.31 dBm (ff_cold) | |
-| input P1dB, model | model | M | | -8.23 dBm | -10.31 dBm (ff_cold) | |
-| supply current, enabled | extracted | M | | 4.90 mA | 3.55 (ss_cold) to 7.30 mA (ff_hot) | |
-| supply current, EN low | extracted | M | | 0.50 nA | 41.1 nA (ff_hot) | |
-| wake time from EN | extracted | M | | 0.35 us | 0.54 us (ss_cold) | |
-| NF at 2.44 GHz (.noise) | schematic | N | | 2.66 dB | 3.90 dB (ss_hot) | |
+| Sdd12 (reverse isolation) at 2.44 GHz | extracted | P | | -38.03 dB | -35.60 dB (ff_hot) | |
+| Scc21 (common-mode gain) at 2.44 GHz | extracted | P | | 14.29 dB | 12.19 to 16.52 dB | |
+| Sdd22 at 2.44 GHz | extracted | P | | -9.77 dB | -7.41 dB (ff_cold) | |
+| GA (available gain) at 2.44 GHz | extracted | P | | 15.14 dB | 12.71 dB (ss_hot) | |
+| input P1dB, transistors | extracted | P | | -7.99 dBm | -9.90 dBm (ff_hot) | |
+| input P1dB, model | model | P | | -7.98 dBm | -9.90 dBm (ff_hot) | |
+| supply current, enabled | extracted | P | | 4.92 mA | 3.57 (ss_cold) to 7.33 mA (ff_hot) | |
+| supply current, EN low | extracted | P | | 1.17 nA | 172 nA (ff_hot) | |
+| wake time from EN | extracted | P | | 0.32 us | 1.02 us (ss_cold) | |
+| NF at 2.44 GHz (.noise) | schematic | N | | 3.01 dB | 4.40 dB (ss_hot) | |
+
+### Low-gain mode (hg low)
+
+These rows are the project's own, in signoff/verlna.toml beside the locked file, and judged in lg
+unless named otherwise.
+
+| Figure | Source | Run | Limit | tt | Worst (corner) | Margin |
+|---|---|---|---|---|---|---|
+| gain step, Sdd21 in hg less Sdd21 in lg, 2.44 GHz | extracted | P | 8 to 14 dB | 9.80 dB | 9.44 (ss_hot) to 10.12 dB (ff_cold) | 1.44 dB |
+| Sdd21 at 2.44 GHz | extracted | P | | 4.85 dB | 2.99 dB (ss_hot) | |
+| Sdd11, 2.40 to 2.48 GHz | extracted | P | <= -8 dB | -16.96 dB | -14.62 dB (ff_cold) | 6.62 dB |
+| K_dd, 0.1 to 10 GHz | extracted | P | > 1 | 62.3 | 37.3 (ff_cold) | 36.3 |
+| K_cc, 0.1 to 10 GHz | extracted | P | > 1 | 40.2 | 19.6 (ff_cold) | 18.6 |
+| \|delta\|_dd, 0.1 to 10 GHz | extracted | P | < 1 | 0.871 | 0.915 (ff_cold) | 0.085 |
+| \|delta\|_cc, 0.1 to 10 GHz | extracted | P | < 1 | 0.944 | 0.959 (ff_cold) | 0.041 |
+| input P1dB, single tone 2.44 GHz | extracted | P | >= -5 dBm | 1.83 dBm | -0.19 dBm (ff_hot) | 4.81 dB |
+| PSR, worst of 20 mismatch samples | extracted | P | >= 30 dB | 44.29 dB | 42.84 dB (ff_cold) | 12.84 dB |
+| gain settled within 0.5 dB after an hg edge, worse edge | extracted | P | <= 1 us | 0.082 us | 0.105 us (ss_cold) | 0.895 us |
+| supply current step at a mode change | extracted | P | <= 5 % | 1.38 % | 1.56 % (ss_cold) | 3.44 % |
+| \|model gain - transistor Sdd21\| in lg | model | P | <= 1 dB | 0.0014 dB | 0.0017 dB (ss_hot) | 0.998 dB |
+| NF at 2.44 GHz (.noise) | extracted | P | | 12.98 dB | 14.25 dB (ss_hot) | |
+| IIP3, two tones at 2.40 and 2.44 GHz | extracted | P | | 12.01 dBm | 8.75 dBm (ff_cold) | |
+| lowest pad node at the first level above P1dB | extracted | P | | 0.169 V | 0.078 V (ss_cold) | |
+| off bypass switch's Vgs there, greatest | extracted | P | | -0.280 V | -0.200 V (ss_cold) | |
+
+The lg P1dB of -0.19 to 2.17 dBm keeps the Bluetooth Low Energy maximum usable input level (-10 dBm,
+the Bluetooth Core Specification, Low Energy radio, receiver characteristics) at least 9.8 dB below
+compression. The output P1dB is the same in both modes, since the compression is at M1's gate. In lg
+the pad adds its own 9.4 to 10.1 dB to the noise figure, and the supply rejection falls by the gain
+step, less the halves' mismatch in the pad.
+
+After each hg edge the pad switches within about 15 ns (the hg buffer and the 20 kohm gate
+resistors), and the charge that the switches' gates inject moves the input gates for some tens of
+nanoseconds: the supply current dips by up to 30 % after hg falls and rises by up to 41 % after it
+rises (ff_cold, run P's mode runs), and the gain overshoots by about 1 dB, before it settles within 0.5 dB in at most 0.105 us.
+A slow tail of about 0.6 us (the pad's level through its 20 kohm feeds) moves the gain by under
+0.1 dB. With EN low, hg changes no current.
 
 Sdd21 is GT here, as the source and load are the reference impedances. The common-mode gain Scc21 is
 as large as the differential gain, as in any pseudo-differential stage, so the common-mode
 rejection must come from the mixer that follows. Common-mode ripple is not rejected either: the
 VDD-to-common-mode gain reaches -4.5 dB near 0.29 GHz (the dashed curve in the PSR plot below).
 
-### Noise by device at 2.44 GHz (run N, schematic, .noise)
+### Noise by device at 2.44 GHz (run N, schematic, .noise, hg)
 
 | Device | tt | ss_hot |
 |---|---|---|
-| M1 (input transistors) | 42.9 % | 44.9 % |
-| Lg (gate coils) | 38.1 % | 35.6 % |
-| M2 (cascodes) | 7.9 % | 9.8 % |
-| Rb (gate feeds) | 3.0 % | 2.0 % |
-| Rwg (gate resistance) | 2.7 % | 1.7 % |
-| Ls (degeneration coils) | 2.7 % | 2.6 % |
-| Ld (load coils) | 2.6 % | 3.3 % |
+| M1 (input transistors) | 41.8 % | 42.7 % |
+| Lg (gate coils) | 32.7 % | 30.7 % |
+| in_pad (bypass switches, pad resistors) | 7.9 % | 8.4 % |
+| M2 (cascodes) | 6.8 % | 8.6 % |
+| Rb (gate feeds) | 2.2 % | 1.4 % |
+| Rwg (gate resistance) | 3.1 % | 2.0 % |
+| Ls (degeneration coils) | 3.1 % | 3.0 % |
+| Ld (load coils) | 2.5 % | 3.2 % |
 | bias, supply filter, mixer | < 0.01 % | < 0.01 % |
-| NF | 2.66 dB | 3.90 dB |
+| NF | 3.01 dB | 4.40 dB |
 
 The shares are of the output noise in excess of the source's own. The gate coils' loss (Q = 10
-assumed) is the second source after M1. The schematic's NF differs from the extracted one (2.66
-against 2.87 dB at tt), as the schematic's core carries none of the wiring capacitance that the
+assumed) is the second source after M1. The pad costs 0.50 dB of NF in hg at ss_hot on the schematic
+and 0.39 dB extracted (doc/runs/low-gain-mode.md). The schematic's NF differs from the extracted one
+(3.01 against 3.13 dB at tt), as the schematic's core carries none of the wiring capacitance that the
 extraction adds.
 
 ### Plots
 
-Mixed-mode S-parameters, K and |delta| at tt (run M, written by meas/sparams.py in the sp run):
+Mixed-mode S-parameters, K and |delta| at tt in hg (run P, written by meas/sparams.py in the sp run,
+which writes the lg plot and Touchstone file beside it):
 
 ![S-parameters at tt](sparams_tt.png)
 
@@ -146,18 +202,21 @@ NF against frequency at tt and ss_hot (run N, meas/plot_datasheet.py):
 
 ![NF](nf.png)
 
-VDD to differential output of the 20 mismatch samples against frequency at tt (run M,
-meas/plot_psr.py). The worst sample peaks at 2.61 GHz, -45.2 dB. The coils' assumed 0.5 % mismatch
-sets it (doc/runs/r2-psr-coil-mismatch.md).
+VDD to differential output of the 20 mismatch samples against frequency at tt in hg (run P,
+meas/plot_psr.py). The worst sample peaks at 2.55 GHz, -39.7 dB. The coils' assumed 0.5 % mismatch
+set it before the pad came in (doc/runs/r2-psr-coil-mismatch.md). With the pad, sample 17 is the
+worst at every corner and the worst PSR fell from 59.19 dB (run M, commit ac09766) to 52.82 dB. The
+pad's devices are what changed between the two runs; which of them sets sample 17 was not run down.
 
 ![PSR at tt](psr_tt.png)
 
-The rows against corner, each mismatch sample shown for PSR (run M, meas/plot_datasheet.py):
+The locked rows against corner, each mismatch sample shown for PSR (run P, meas/plot_datasheet.py):
 
 ![Rows against corner](rows_by_corner.png)
 
-Single-tone compression at 2.44 GHz, the transistors' points and the model's curve, at tt and at the
-corners of least gain (ss_hot) and least P1dB (ff_cold) (run M, meas/plot_compression.py):
+Single-tone compression at 2.44 GHz in both modes, the transistors' points and the model's curve, at
+tt and at the corners of least gain (ss_hot) and most gain (ff_cold) (run P's model bench,
+meas/plot_compression.py):
 
 ![Compression](compression.png)
 
@@ -169,17 +228,21 @@ corners of least gain (ss_hot) and least P1dB (ff_cold) (run M, meas/plot_compre
 model/verlna_model.sv is a complex-baseband model of the amplifier for your chip-level simulation,
 with I and Q as real pairs at the sample rate FS_HZ. Each sample it computes
 
-    y = a1 (1 + k_dd v_dd,lf) f(x) + h_ps v_dd,rf + n
+    y = a1,m (1 + k_dd v_dd,lf) f_m(x) + h_ps v_dd,rf + n_m
 
-    f(x) = x (1 - c3 |x|^2)                       for |x|^2 <= 1 / (3 c3)
-    f(x) = x (2/3) / sqrt(3 c3 |x|^2)             above, held at the cubic's peak
+    f_m(x) = x (1 - c3,m |x|^2)                   for |x|^2 <= 1 / (3 c3,m)
+    f_m(x) = x (2/3) / sqrt(3 c3,m |x|^2)         above, held at the cubic's peak
 
-so the output never folds back as the input rises. The signals are power waves in sqrt(W): |x|^2 is
+so the output never folds back as the input rises. m is the mode: a1, c3 and the noise have a set
+for hg and one for lg, while k_dd and h_ps, the supply's paths, are one set (the nominal supply path
+differs by under 1 dB between the modes). After an edge of hg the old mode's set is held for
+MODE_FALL_US (hg falling) or MODE_RISE_US (hg rising), the transistors' settling times from the mode
+run, and the new set then takes over at once. The signals are power waves in sqrt(W): |x|^2 is
 the available power of the differential source (RMS) and |y|^2 the power delivered to the 1000 ohm
 differential load, so a1 is Sdd21 at 2.44 GHz and the differential output voltage is y sqrt(1000 ohm).
 v_dd,lf is the slow deviation of VDD from its nominal value (V), and v_dd,rf the complex envelope of
 supply ripple near the carrier (V). n is white complex Gaussian noise with
-E|n|^2 = (F - 1) k T0 FS_HZ |a1|^2, F being the NF at the corner from .noise, drawn by a seeded
+E|n_m|^2 = (F_m - 1) k T0 FS_HZ |a1,m|^2, F_m being the mode's NF at the corner from .noise, drawn by a seeded
 generator (xorshift with Box-Muller), so a run repeats exactly for one SEED.
 
 | Port | Direction | Meaning |
@@ -187,6 +250,7 @@ generator (xorshift with Box-Muller), so a run repeats exactly for one SEED.
 | clk | input | sample clock at FS_HZ |
 | rst_n | input | synchronous reset, active low; clears the outputs and reseeds the noise |
 | en | input | the EN pin; the output is zero until WAKE_US after en rises |
+| hg | input | the hg pin; selects the parameter set, after MODE_FALL_US or MODE_RISE_US |
 | x_i, x_q | input (real) | input power wave, sqrt(W) |
 | vdd_lf | input (real) | slow supply deviation, V |
 | vdd_rf_i, vdd_rf_q | input (real) | supply ripple envelope near the carrier, V |
@@ -199,24 +263,31 @@ transistor runs on the extracted core. a1 and k_dd (the relative gain change per
 from Sdd21 at VDD - 50 mV and + 50 mV) come from .ac, h_ps from the 20 fixed-seed mismatch runs
 (the sample of greatest magnitude, as a part without mismatch would show almost none), c3 from the
 transistors' 1 dB compression point as c3 = 0.109 / P1dB (W), NF from .noise, and wake_us, IDD and
-IOFF from an EN transient. It then runs the model in Icarus and holds its gain to within 1 dB of
-the transistors' Sdd21 (the model row) and its P1dB to within 1 dB of theirs.
+IOFF from an EN transient. The lg set comes from the same runs with hg low, and the mode times from
+the mode run. It then runs the model in Icarus and holds its gain to within 1 dB of the transistors'
+Sdd21 in each mode (the model row in hg, model_lg in lg) and its P1dB to within 1 dB of theirs.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| \|a1\| (dB), phase | 14.89, 78.6 deg | 14.69, 73.6 deg | 12.76, 71.1 deg | 17.34, 88.9 deg | 15.19, 84.7 deg |
-| k_dd (1/V) | 0.119 | 0.127 | 0.105 | 0.137 | 0.151 |
-| \|h_ps\| (dB), phase | -45.9, -84.9 deg | -46.9, 104.9 deg | -49.3, 99.6 deg | -42.1, -78.5 deg | -44.5, -83.4 deg |
-| c3 (1/W) | 724 | 672 | 769 | 1167 | 1158 |
-| NF (dB) | 2.87 | 2.42 | 4.24 | 1.60 | 3.12 |
-| wake (us) | 0.355 | 0.535 | 0.482 | 0.286 | 0.211 |
-| IDD (mA) | 4.90 | 3.55 | 4.49 | 5.51 | 7.30 |
-| IOFF (nA) | 0.50 | 0.12 | 2.07 | 0.35 | 41.1 |
+| \|a1\| (dB), phase | 14.65, 76.4 deg | 14.50, 71.1 deg | 12.43, 67.7 deg | 17.08, 87.9 deg | 14.91, 83.2 deg |
+| \|a1\| in lg (dB), phase | 4.85, 78.2 deg | 4.58, 72.8 deg | 2.99, 69.5 deg | 6.96, 89.8 deg | 5.18, 84.9 deg |
+| k_dd (1/V) | 0.137 | 0.164 | 0.154 | 0.137 | 0.158 |
+| \|h_ps\| (dB), phase | -40.0, -79.8 deg | -41.1, -80.5 deg | -43.7, -82.1 deg | -36.5, -74.3 deg | -38.7, -78.9 deg |
+| c3 (1/W) | 684 | 650 | 711 | 1059 | 1062 |
+| c3 in lg (1/W) | 71.4 | 65.9 | 81.3 | 102.1 | 113.6 |
+| NF (dB) | 3.13 | 2.63 | 4.63 | 1.75 | 3.39 |
+| NF in lg (dB) | 12.98 | 12.03 | 14.25 | 11.47 | 13.58 |
+| wake (us) | 0.317 | 1.022 | 0.710 | 0.819 | 0.468 |
+| mode time, hg falling / rising (us) | 0.073 / 0.082 | 0.093 / 0.105 | 0.087 / 0.094 | 0.052 / 0.059 | 0.042 / 0.042 |
+| IDD (mA) | 4.91 | 3.40 | 4.39 | 5.63 | 7.40 |
+| IOFF (nA) | 1.17 | 0.13 | 3.66 | 0.51 | 172.09 |
+
+The parameters are from run P's model bench.
 
 ### Using it
 
 The parameter file of each corner is in model/params/ (verlna_tt.svh and the others, copied from
-run M by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
+run P by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
 corner's file as verlna_params.svh into a folder on your include path (`iverilog -I`), include it,
 and instantiate the model:
 
@@ -224,13 +295,14 @@ and instantiate the model:
 `include "verlna_params.svh"
 
 verlna_model #(`VERLNA_PARAMS, .FS_HZ(1e9), .SEED(7)) lna (
-  .clk(clk), .rst_n(rst_n), .en(rx_en),
+  .clk(clk), .rst_n(rst_n), .en(rx_en), .hg(rx_high_gain),
   .x_i(ant_i), .x_q(ant_q),
   .vdd_lf(vdd_slow), .vdd_rf_i(ripple_i), .vdd_rf_q(ripple_q),
   .y_i(lna_i), .y_q(lna_q), .idd_a(lna_idd), .ready(lna_ready));
 ```
 
-Run it in Icarus Verilog with `iverilog -g2012`. Hold rst_n low for at least one clock at the start.
+Run it in Icarus Verilog with `iverilog -g2012`. Hold rst_n low for at least one clock at the start,
+and drive hg (at reset the model takes the mode that hg shows).
 Choose FS_HZ wide enough for your signal and blockers, because the noise power scales with it.
 `make model-check PARAMS=model/params/verlna_ss_hot.svh` runs the self-checking bench (gain, NF,
 enable, wake, and no X or Z after reset) on a parameter file, and `make model-sweeps` runs the
@@ -240,18 +312,22 @@ compression and blocker sweeps at tt, ss_cold and ff_hot (doc/runs/model-sweeps.
 
 ### Limits of the model
 
-The transistor figures in this list are from run M (extracted), the model's from its sweeps.
+The transistor figures in this list are from run P (extracted), the model's from its sweeps.
 
-- It is memoryless and flat in frequency. The transistors' gain peaks at 2.415 to 2.475 GHz and
+- It is memoryless and flat in frequency. The transistors' gain peaks at 2.455 to 2.51 GHz and
   falls away from it, so the model passes out-of-band blockers at full gain and its blocker
   desensitization is the same at every offset (about 1 dB at a blocker 3 dB below P1dB).
-- The cubic is fitted at the 1 dB point. Three decibels past it the model holds up to 1.1 dB more gain
-  than the transistors (ss_cold), so it is optimistic in deep compression.
+- The cubic is fitted at the 1 dB point. Three decibels past it the model holds up to 1.04 dB more gain
+  than the transistors in hg (ss_cold), so it is optimistic in deep compression.
 - It has no AM-to-PM conversion. The transistors' output phase moves by about 5 degrees between
   -30 dBm and -6 dBm at tt.
 - h_ps is the worst of 20 mismatch samples, not a typical part, and it is one complex number: supply
   ripple far from the carrier (the transistors' PSR curve above) is not modelled beyond the k_dd term.
 - The wake time is a fixed delay. The output is zero until then and the supply current steps to IDD
-  with no peak (the transistors' peak is up to 1.29 times IDD, wake_peak_ratio).
-- The input match is not modelled: the source is taken as matched (Sdd11 is below -15 dB in band).
+  with no peak (the transistors' peak is up to 1.07 times IDD, wake_peak_ratio).
+- The input match is not modelled: the source is taken as matched (Sdd11 is below -12.5 dB in band in
+  hg and below -14.6 dB in lg).
+- A mode change is a switch of the whole parameter set after the mode time. The transistors' gain
+  overshoots by about 1 dB and their supply current moves by up to 41 % for some tens of nanoseconds
+  after each hg edge, which the model does not show.
 - Parameters exist at the five corners only and are not interpolated between them.
