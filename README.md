@@ -109,7 +109,10 @@ This project needs, on the machine: ngspice, Magic, netgen, KLayout, Icarus Veri
 vvp, -g2012), the SKY130 kit under `$PDK_ROOT`, Python 3.11 or later, and **signoff**, the project's sign-off command. signoff runs every bench at
 every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to the locked
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
-means that all that failed is on the pending list, which is now empty). CI runs `.ci/run`, which
-installs what is missing and runs `make check`. On a clean clone with an empty HOME and 8 cores it
-took 7 min 44 s on commit ac09766 (the tests 72 s, the drawn core's sign-off about 20 s, the rows
-5 min 13 s with the faults, the model's Icarus checks 30 s).
+means that all that failed is on the pending list, which now holds only a 'tool:' row: signoff labels
+rows "met on the schematic" that ran on the extracted core, and meas/netlists.py checks every run
+folder in its place). CI runs `.ci/run`, which installs what is missing and runs `make check`. On a
+clean clone with an empty HOME and 8 cores it took 47 min 24 s on commit 39040b8 (the tests 5 min
+41 s, the rows about 39 min with the faults), over the 30 min that CI aims at: the model bench runs
+the compress bench in both modes (66 transients) and the 2.35 us mode run at every corner, and
+those two decks set the length.
