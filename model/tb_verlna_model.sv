@@ -167,12 +167,53 @@ module tb_verlna_model;
     x_i       = 0.0;
   endtask
 
-  real gain_re, gain_im, small_re, small_im, expected_re, expected_im, ratio_re, ratio_im;
-  real power, nf_db, level, amplitude, output_dbm, previous_dbm, peak_dbm;
+  real gain_re, gain_im, small_re, small_im, expected_re, expected_im;
+  real power, level, amplitude, output_dbm, previous_dbm, peak_dbm;
   real error_re, error_im;
   real first_noise[16];
   real levels[9] = '{0.25, 0.5, 0.81, 1.0, 1.21, 2.0, 4.0, 16.0, 100.0};
   int  count, held_misses;
+
+  // Gain, noise figure and 1 dB compression of one mode against its parameters
+  // The gain is taken at -40 dBm, the cubic's own small drop included. With NF up to 5 dB the tone is
+  // over 40 dB above the output noise, so 2^16 samples give the gain to about 3e-4 dB and 0.002 deg.
+  // The noise is taken at x = 0: the mean of |y|^2 over 2^16 samples has a 0.4 % standard deviation,
+  // at most 0.017 dB of NF. The checks' names start with prefix; small_re, small_im return the gain.
+  task automatic mode_checks(input string prefix, input real a_re, input real a_im, input real c,
+                             input real nf_expected, output real small_re, output real small_im);
+    real expected_re, expected_im, ratio_re, ratio_im, a_mag, power, gain_re, gain_im;
+    a_mag = magnitude(a_re, a_im);
+
+    // Gain and its phase
+    restart();
+    tone(1'b0, $sqrt(SMALL_W), LONG, small_re, small_im);
+    expected_re = a_re * (1.0 - c * SMALL_W);
+    expected_im = a_im * (1.0 - c * SMALL_W);
+    ratio_re    = small_re * expected_re + small_im * expected_im;
+    ratio_im    = small_im * expected_re - small_re * expected_im;
+    check({prefix, "gain"}, db20(magnitude(small_re, small_im)),
+          db20(magnitude(expected_re, expected_im)), 0.05, "dB");
+    check({prefix, "gain phase against a1"}, $atan2(ratio_im, ratio_re) * 180.0 / PI, 0.0, 0.5,
+          "deg");
+
+    // Noise figure
+    power = 0.0;
+    measuring = 1'b1;
+    repeat (LONG) begin
+      step();
+      power += y_i * y_i + y_q * y_q;
+    end
+    measuring = 1'b0;
+    check({prefix, "noise figure"},
+          10.0 * $log10(1.0 + power / LONG / (K_BOLTZMANN * T0 * FS_HZ * a_mag * a_mag)),
+          nf_expected, 0.1, "dB");
+
+    // Compression at the 1 dB point
+    restart();
+    tone(1'b0, $sqrt(0.109 / c), SHORT, gain_re, gain_im);
+    check({prefix, "compression at 0.109/c3"}, db20(a_mag / magnitude(gain_re, gain_im)), 1.0, 0.05,
+          "dB");
+  endtask
 
   initial begin
     $timeformat(-9, 2, " ns", 0);
@@ -256,35 +297,8 @@ module tb_verlna_model;
     wake(count);
     check("wake after reset", count, wake_samples, 0.0, "samples");
 
-    // 4. Gain at -40 dBm, the cubic's own small drop included
-    // With NF up to 5 dB the tone is over 40 dB above the output noise, so 2^16 samples give the
-    // gain to about 3e-4 dB and 0.002 deg.
-    restart();
-    tone(1'b0, $sqrt(SMALL_W), LONG, small_re, small_im);
-    expected_re = a1_re * (1.0 - c3 * SMALL_W);
-    expected_im = a1_im * (1.0 - c3 * SMALL_W);
-    ratio_re    = small_re * expected_re + small_im * expected_im;
-    ratio_im    = small_im * expected_re - small_re * expected_im;
-    check("gain", db20(magnitude(small_re, small_im)), db20(magnitude(expected_re, expected_im)),
-          0.05, "dB");
-    check("gain phase against a1", $atan2(ratio_im, ratio_re) * 180.0 / PI, 0.0, 0.5, "deg");
-
-    // 5. Noise figure at x = 0
-    // The mean of |y|^2 over 2^16 samples has a 0.4 % standard deviation, at most 0.017 dB of NF.
-    power = 0.0;
-    measuring = 1'b1;
-    repeat (LONG) begin
-      step();
-      power += y_i * y_i + y_q * y_q;
-    end
-    measuring = 1'b0;
-    nf_db = 10.0 * $log10(1.0 + power / LONG / (K_BOLTZMANN * T0 * FS_HZ * a1_mag * a1_mag));
-    check("noise figure", nf_db, dut.NF_DB, 0.1, "dB");
-
-    // 6. Compression at the 1 dB point, then held above the peak
-    restart();
-    tone(1'b0, $sqrt(0.109 / c3), SHORT, gain_re, gain_im);
-    check("compression at 0.109/c3", db20(a1_mag / magnitude(gain_re, gain_im)), 1.0, 0.05, "dB");
+    // 4 to 6. Gain, noise figure and compression at the 1 dB point in hg, then held above the peak
+    mode_checks("", a1_re, a1_im, c3, dut.NF_DB, small_re, small_im);
 
     // Step through the peak
     // Restart before every level so that each sees the same noise. The held levels then differ only
@@ -334,28 +348,7 @@ module tb_verlna_model;
 
     // 9. Low gain: gain, noise figure and compression against the lg parameters
     hg = 1'b0;
-    restart();
-    tone(1'b0, $sqrt(SMALL_W), LONG, small_re, small_im);
-    expected_re = a1_lg_re * (1.0 - c3_lg * SMALL_W);
-    expected_im = a1_lg_im * (1.0 - c3_lg * SMALL_W);
-    ratio_re    = small_re * expected_re + small_im * expected_im;
-    ratio_im    = small_im * expected_re - small_re * expected_im;
-    check("lg gain", db20(magnitude(small_re, small_im)), db20(magnitude(expected_re, expected_im)),
-          0.05, "dB");
-    check("lg gain phase against a1", $atan2(ratio_im, ratio_re) * 180.0 / PI, 0.0, 0.5, "deg");
-    power = 0.0;
-    measuring = 1'b1;
-    repeat (LONG) begin
-      step();
-      power += y_i * y_i + y_q * y_q;
-    end
-    measuring = 1'b0;
-    nf_db = 10.0 * $log10(1.0 + power / LONG / (K_BOLTZMANN * T0 * FS_HZ * a1_lg_mag * a1_lg_mag));
-    check("lg noise figure", nf_db, dut.NF_LG_DB, 0.1, "dB");
-    restart();
-    tone(1'b0, $sqrt(0.109 / c3_lg), SHORT, gain_re, gain_im);
-    check("lg compression at 0.109/c3", db20(a1_lg_mag / magnitude(gain_re, gain_im)), 1.0, 0.05,
-          "dB");
+    mode_checks("lg ", a1_lg_re, a1_lg_im, c3_lg, dut.NF_LG_DB, gain_re, gain_im);
 
     // 10. Mode changes: the old gain for exactly the delay of each edge, a short pulse ignored
     hg = 1'b1;
