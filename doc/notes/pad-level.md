@@ -17,9 +17,9 @@ bypass switches' outer junctions were forward-biased at the top of the lg range.
 Cause: the swing at pi is the pin's, about half the source EMF, 0.28 V peak at +1.5 dBm, and ss_hot
 has both the lowest supply (so the lowest vpad) and the highest lg P1dB.
 
-Fix: vpad at vdd/4 (a 60 and 20 kohm divider, 22 uA). At the first level above the lg P1dB the
-lowest pad node is 95 mV above vss at ss_hot (P1dB 1.26 dBm, read at +2 dBm) and 0.27 V at ff_cold
-(P1dB 0.27 dBm, read at +1 dBm). The bypass gates follow about 40 % of their channel's swing through
+Fix: vpad at vdd/4 (a 60 and 20 kohm divider, 22 uA). In run P (extracted), at the first level above
+the lg P1dB the lowest pad node is 95 mV above vss at ss_hot (P1dB 1.26 dBm, read at +2 dBm), 78 mV
+at ss_cold (the least of the five corners) and 0.27 V at ff_cold (P1dB 0.27 dBm, read at +1 dBm). The bypass gates follow about 40 % of their channel's swing through
 the 20 kohm gate resistors, so the off bypass switches see at most -0.22 V (ss_hot) and -0.36 V
 (ff_cold) from gate to source, well below their threshold. The shunt switches are on in lg, and their
 drains k move by 0.05 V at most. The price in hg is the bypass's drive, 1.2 V at 1.62 V instead of

@@ -15,5 +15,6 @@ capacitance faster than it removes resistance. Lg's own loss (Q = 10) is the oth
 about a third of the output noise, so a larger Lg costs more than the match gains.
 
 Fix: a 300 um bypass, Lg down to 5.5 nH and the DC block behind the pad up to 11.2 pF, which centre
-the match in band again. NF at ss_hot is 4.63 dB extracted (4.40 dB on the schematic, against 3.90 dB
-without the pad), Sdd11 at most -12.3 dB at ff_cold. doc/runs/pad-nf.md has the runs.
+the match in band again. In run P (doc/datasheet.md) NF at ss_hot is 4.63 dB extracted, and Sdd11 is
+at most -12.52 dB (ff_cold). On the schematic it is 4.40 dB, against 3.90 dB without the pad
+(doc/runs/low-gain-mode.md).
