@@ -1,6 +1,6 @@
 * switched input pad
 
-.subckt in_pad vdd vss en hg in_p in_n out_p out_n vpad
+.subckt in_pad vdd vss en hg in_p in_n out_p out_n vpad pw_p pw_n dnw
 
 * hg buffer
 XMH1N hgb hg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ min size, drives gate resistors only
@@ -22,8 +22,11 @@ XRB vpad vss vss sky130_fd_pr__res_high_po w=0.69 l=40                          
 
 * pad, p half
 * T pad of 10 dB in 50 ohm: 26 ohm arms, 35 ohm shunt with its switch. Gates fed through 20 kohm
-* follow the channel at RF, so the switches load the pins with little capacitance.
-XMBP_p in_p gbp_p out_p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98   $ bypass: 2.9 ohm at tt, 4.4 ohm at ss_hot; wider loads the match more than it saves
+* follow the channel at RF, so the switches load the pins with little capacitance. Each bypass sits
+* in an isolated p-well over the deep n-well dnw, its body fed from vpad through 50 kohm: the well
+* follows the channel at RF too, so the junctions and the substrate's resistance leave the signal
+* path, and the channel sees no body bias. The well diodes sit in the top level.
+XMBP_p in_p gbp_p out_p pw_p sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78   $ bypass: 2.0 ohm at tt, 3.3 ohm at ss_hot; 500 um saves 0.04 dB of NF
 XR1A_p in_p m_p sky130_fd_pr__res_generic_po w=6 l=3.25                                            $ 26 ohm
 XR1B_p m_p out_p sky130_fd_pr__res_generic_po w=6 l=3.25                                           $ 26 ohm
 XR2_p m_p k_p sky130_fd_pr__res_generic_po w=6 l=3.1                                               $ 25 ohm, 35 with the switch
@@ -31,9 +34,10 @@ XMSH_p k_p gsh_p vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5
 XRGB_p hg_i gbp_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                         $ 20 kohm
 XRGS_p hgb gsh_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                          $ 20 kohm
 XRD_p vpad m_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                            $ 20 kohm: the pad's DC level in hg
+XRW_p pw_p vpad vss sky130_fd_pr__res_high_po w=0.69 l=100                                         $ 50 kohm: the well floats above some 10 MHz
 
 * pad, n half
-XMBP_n in_n gbp_n out_n vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98   $ = XMBP_p
+XMBP_n in_n gbp_n out_n pw_n sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78   $ = XMBP_p
 XR1A_n in_n m_n sky130_fd_pr__res_generic_po w=6 l=3.25
 XR1B_n m_n out_n sky130_fd_pr__res_generic_po w=6 l=3.25
 XR2_n m_n k_n sky130_fd_pr__res_generic_po w=6 l=3.1
@@ -41,6 +45,7 @@ XMSH_n k_n gsh_n vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5
 XRGB_n hg_i gbp_n vss sky130_fd_pr__res_high_po w=0.69 l=40
 XRGS_n hgb gsh_n vss sky130_fd_pr__res_high_po w=0.69 l=40
 XRD_n vpad m_n vss sky130_fd_pr__res_high_po w=0.69 l=40
+XRW_n pw_n vpad vss sky130_fd_pr__res_high_po w=0.69 l=100
 
 * wire loads
 Cwin_p in_p vss 10f       $ bypass and arm, side by side

@@ -13,25 +13,39 @@ Xcas ib_cas vss cg_p cg_n vcas_bias
 Xcore g_p g_n s_p s_n d_p d_n cg_p cg_n vb vss lna_core
 
 * input coupling
-XCin_p1 rfin_p pi_p sky130_fd_pr__cap_mim_m3_1 w=44 l=44       $ 7.9 pF a side: DC block, the pad's level off the pins
-XCin_p2 rfin_p pi_p sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XCin_n1 rfin_n pi_n sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XCin_n2 rfin_n pi_n sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCin_p1 rfin_p pi_p sky130_fd_pr__cap_mim_m3_1 w=64 l=64       $ 16.5 pF a side: DC block, the pad's level off the pins; its split with Cpo balances the wake
+XCin_p2 rfin_p pi_p sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCin_n1 rfin_n pi_n sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCin_n2 rfin_n pi_n sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * low-gain pad
-Xpad vdd vss en hg pi_p pi_n po_p po_n vpad in_pad
+Xpad vdd vss en hg pi_p pi_n po_p po_n vpad pw_p pw_n vdl in_pad
 XCpad1 vpad vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35         $ 2 x 2.5 pF: the shunt arms' common mode
 XCpad2 vpad vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
+* pad wells
+* The kit's diode_pw2dn gives its series resistance as 900e-12 ohm over the area in um2, some 2e-12 ohm
+* here, which leaves the p-well singular at DC in ngspice. pw2dn is that diode's junction, with the
+* kit's corner parameters and without the series resistance.
+.model pw2dn d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
+* Sized from the bypass drawn with its tap ring (40.1 x 7.1 um): each p-well 41 x 8.1 um, each deep
+* n-well 45 x 12.1 um with its n-well ring. The deep n-well takes the load coils' filtered supply.
+Dpw_p pw_p vdl pw2dn area=333 pj=98
+Dpw_n pw_n vdl pw2dn area=333 pj=98
+XDdn_p vss vdl sky130_fd_pr__model__parasitic__diode_ps2dn area=545 perim=114
+XDdn_n vss vdl sky130_fd_pr__model__parasitic__diode_ps2dn area=545 perim=114
+
 * pad to gate coil
-XCpo_p1 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=53 l=53        $ 11.2 pF a side: DC block to vb; with Cin 4.6 pF, -14 ohm in the match
-XCpo_p2 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=53 l=53
-XCpo_n1 po_n a_n sky130_fd_pr__cap_mim_m3_1 w=53 l=53
-XCpo_n2 po_n a_n sky130_fd_pr__cap_mim_m3_1 w=53 l=53
+XCpo_p1 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=68 l=68        $ 18.6 pF a side: DC block to vb; with Cin, -7.5 ohm in the match
+XCpo_p2 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+XCpo_n1 po_n a_n sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+XCpo_n2 po_n a_n sky130_fd_pr__cap_mim_m3_1 w=68 l=68
 
 * gate coils
-XLg_p a_p gx_p vss coil l=5.5n                                 $ with its own C, resonates Cgs,t, Cin, Cpo and the pad's C
-XLg_n a_n gx_n vss coil l=5.5n
+XLg_p a_p gx_p vss coil l=5.4n                                 $ with its own C, resonates Cgs,t, Cin, Cpo and the pad's C
+XLg_n a_n gx_n vss coil l=5.4n
 
 * gate feeds
 XRb_p vb gx_p vss sky130_fd_pr__res_high_po w=1.41 l=42.2      $ 10 kohm: < 0.1 dB NF; Rb (Cin + Cgs,t) 45 ns
