@@ -32,7 +32,14 @@ if idd_ma < 2.35
   echo Error: supply current below half the planned 4.7 mA, the bias has not started
 end
 
-* level sweep, -30 to +2 dBm available in 1 dB steps
+* input levels, dBm available
+* Three low levels 3 dB apart give the small-signal gain. 1 dB steps run through each knee (hg P1dB
+* near -8 to -10.5 dBm, lg near -0.2 to +2 dBm) and in hg on to the point 3 dB above the knee that the
+* model bench compares. meas/compress.py holds the same two lists.
+set hg_levels = ( -36 -33 -30 -23 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 )
+set lg_levels = ( -26 -23 -20 -13 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 )
+
+* hg sweep
 * Each level runs 50 ns from its own operating point and keeps the last 40 ns, two Fourier windows
 * of 48 cycles. The input's 45 ns bias time constant (Rb with Cin and Cgs) sets the length. At tt
 * the gains of the two windows agreed within 0.009 dB at every level, and only within 0.03 dB in
@@ -44,8 +51,8 @@ save v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n)
 * Keep the loop's vectors in the const plot, which destroy all leaves alone.
 setplot const
 let k = 0
-while k < 33
-  let pin_dbm = -30 + k
+foreach level_dbm $hg_levels
+  let pin_dbm = $level_dbm
   let amp = sqrt(8*100*1e-3*10^(pin_dbm/10)) / 2
   alter @vemfp[sin] = [ 0 $&amp 2.44g 0 ]
   alter @vemfn[sin] = [ 0 -$&amp 2.44g 0 ]
@@ -56,13 +63,13 @@ while k < 33
   let k = k + 1
 end
 
-* lg sweep, -20 to +12 dBm available
+* lg sweep
 * The pad's junction nodes and the bypass gates go to files of their own, for the swing at P1dB.
 alter rhgu 1e12
 alter rhgd 1k
 let k = 0
-while k < 33
-  let pin_dbm = -20 + k
+foreach level_dbm $lg_levels
+  let pin_dbm = $level_dbm
   let amp = sqrt(8*100*1e-3*10^(pin_dbm/10)) / 2
   alter @vemfp[sin] = [ 0 $&amp 2.44g 0 ]
   alter @vemfn[sin] = [ 0 -$&amp 2.44g 0 ]

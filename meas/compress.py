@@ -1,10 +1,15 @@
 """Input 1 dB compression point of verlna from the compress bench.
 
 The deck holds VDD steady with EN tied to it through 1 kohm, and drives a 2.44 GHz tone in antiphase
-on the EMFs emf_p, emf_n, each behind 50 ohm, at available differential powers Pin from -30 to
-+2 dBm in 1 dB steps with hg high, then from -20 to +12 dBm with hg low (lg, the input pad in). Each
-level is a transient of its own from the operating point, 50 ns long, of which the last 40 ns are
-written.
+on the EMFs emf_p, emf_n, each behind 50 ohm, at the available differential powers Pin of LEVELS,
+first with hg high, then with hg low (lg, the input pad in). Each list has three low levels 3 dB
+apart for the small-signal gain and a fourth below 1 dB steps through the knee:
+
+    hg   -36, -33, -30, -23 dBm, then -16 to -3 dBm
+    lg   -26, -23, -20, -13 dBm, then -7 to +6 dBm
+
+Each level is a transient of its own from the operating point, 50 ns long, of which the last 40 ns
+are written.
 
 For each level the transducer gain is that of meas/tgain.py:
 
@@ -13,9 +18,10 @@ For each level the transducer gain is that of meas/tgain.py:
 
 with V_od (of v(rfout_p) - v(rfout_n)) and E_d (of v(emf_p) - v(emf_n)) the 2.44 GHz phasors over
 the last 48 whole cycles. Pin is read from E_d and must lie within 0.01 dB of the level's nominal
-value. The small-signal gain G0 is the mean gain of the three lowest levels, which must agree within
-0.05 dB. P1dB is the first level whose gain lies 1 dB or more below G0, interpolated linearly in dB
-between it and the level below; no gain before it may exceed G0 + 0.5 dB.
+value, and the deck must write no level beyond the list. The small-signal gain G0 is the mean gain of
+the three lowest levels, which must agree within 0.05 dB. P1dB is the first level whose gain lies
+1 dB or more below G0, interpolated linearly in dB between it and the level below, which must lie at
+most 1 dB under it; no gain before it may exceed G0 + 0.5 dB.
 
 Control lines of the bench, one file a level:
 
@@ -23,9 +29,11 @@ Control lines of the bench, one file a level:
     set wr_singlescale
     set wr_vecnames
     ...
+    set hg_levels = ( -36 -33 -30 -23 -16 -15 ... -3 )
+    ...
     let k = 0
-    while k < 33
-      let pin_dbm = -30 + k
+    foreach level_dbm $hg_levels
+      let pin_dbm = $level_dbm
       ...
       tran 10p 50n 10n 24p
       set level = "$&k"
@@ -35,8 +43,8 @@ Control lines of the bench, one file a level:
     end
     .endc
 
-Files read: compress_0.txt to compress_32.txt, level k at Pin = -30 + k dBm in hg, and with --lg
-compress_lg_0.txt to compress_lg_32.txt, level k at Pin = -20 + k dBm in lg (time, v(rfout_p),
+Files read: compress_0.txt to compress_17.txt, level k at the k-th Pin of the hg list, and with
+--lg compress_lg_0.txt to compress_lg_17.txt, the same of the lg list (time, v(rfout_p),
 v(rfout_n), v(emf_p), v(emf_n); each at least 19.7 ns long, the time step within it at most
 1/(16 f) = 25.6 ps).
 Files written: compress.csv and with --lg compress_lg.csv (pin_dbm, gain_db, pout_dbm, phase_deg),
@@ -66,8 +74,10 @@ import numpy as np
 from tgain import F_TONE, TRAN_FILE, Z_DM_IN, Z_DM_OUT, phasor, transducer_gain_db
 from wrdata import ArgParser, MeasError, read_table, run_cli
 
-PIN_STEP = 1.0                   # dB
-LEVELS = 33                      # hg: -30 to +2 dBm, lg: -20 to +12 dBm
+# input levels (dBm available), as the deck's hg_levels and lg_levels
+LEVELS = {"hg": (-36, -33, -30, -23, -16, -15, -14, -13, -12, -11, -10, -9, -8, -7, -6, -5, -4, -3),
+          "lg": (-26, -23, -20, -13, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6)}
+KNEE_STEP = 1.0                  # dB, the widest step allowed either side of P1dB
 PIN_TOLERANCE = 0.01             # dB, read against nominal
 SMALL_SIGNAL_LEVELS = 3
 SMALL_SIGNAL_SPREAD = 0.05       # dB
@@ -75,9 +85,9 @@ COMPRESSION = 1.0                # dB
 EXPANSION = 0.5                  # dB
 LEVEL_FILE = "compress_{}.txt"
 CSV_FILE = "compress.csv"
-# mode: (first level in dBm, level file pattern, table written)
-MODES = {"hg": (-30.0, LEVEL_FILE, CSV_FILE),
-         "lg": (-20.0, "compress_lg_{}.txt", "compress_lg.csv")}
+# mode: (levels, level file pattern, table written)
+MODES = {"hg": (LEVELS["hg"], LEVEL_FILE, CSV_FILE),
+         "lg": (LEVELS["lg"], "compress_lg_{}.txt", "compress_lg.csv")}
 COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "phase_deg"]
 VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(emf_p)", "v(emf_n)"]
 PAD_FILE = "pad_lg_{}.txt"
@@ -92,7 +102,7 @@ def dbm(power):
 
 def nominal_levels(mode="hg"):
     """Nominal Pin (dBm) of each level file of a mode, in the deck's order."""
-    return MODES[mode][0] + PIN_STEP * np.arange(LEVELS)
+    return np.array(MODES[mode][0], dtype=float)
 
 
 def level_row(path, pin_nominal, f=F_TONE):
@@ -120,12 +130,19 @@ def read_levels(run_dir, f=F_TONE, report=False, mode="hg"):
     """The table {column: array} of every level of a mode, lowest first; report prints each row."""
     if report:
         print(f"{mode}: " + " ".join(f"{name:>10}" for name in COLUMNS))
+    levels = nominal_levels(mode)
     rows = []
-    for k, pin_nominal in enumerate(nominal_levels(mode)):
+    for k, pin_nominal in enumerate(levels):
         row = level_row(Path(run_dir) / MODES[mode][1].format(k), pin_nominal, f)
         if report:
             print("    " + " ".join(f"{value:10.4f}" for value in row))
         rows.append(row)
+
+    # a level file past the list means the deck and the list disagree
+    extra = Path(run_dir) / MODES[mode][1].format(len(levels))
+    if extra.exists():
+        raise MeasError(f"{extra.name}: the deck wrote more {mode} levels than the {len(levels)} "
+                        "listed in compress.py")
     data = np.array(rows)
     return {name: data[:, j] for j, name in enumerate(COLUMNS)}
 
@@ -156,7 +173,11 @@ def compression_point(table):
         raise MeasError(f"the gain expands to {gain[peak]:.4g} dB at {pin[peak]:.3g} dBm, more than "
                         f"{EXPANSION:g} dB above {g0:.4g} dB, before it compresses")
 
-    # interpolate in dB
+    # interpolate in dB, between levels of the knee's steps
+    if pin[k] - pin[k - 1] > KNEE_STEP + 2 * PIN_TOLERANCE:
+        raise MeasError(f"the gain falls {COMPRESSION:g} dB between {pin[k - 1]:.3g} and {pin[k]:.3g} "
+                        f"dBm, levels more than {KNEE_STEP:g} dB apart (the knee lies outside the "
+                        "level list's 1 dB steps)")
     fraction = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
     return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1])), g0
 

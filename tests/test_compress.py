@@ -5,18 +5,20 @@ level's available differential power from 100 ohm, E_d = sqrt(8 * 100 ohm * Pin)
 level's gain G (dB) and lags E_d by its phase, so |V_od| / |E_d| = sqrt(2.5 * 10^(G / 10)). An
 output common mode of 0.55 V and a third harmonic are added to be rejected.
 
-In the table case the gains are 15.02, 14.98 and 15.00 dB at -30 to -28 dBm (G0 = 15.00 dB), flat
-to -12 dBm, then 14.8, 14.5, 13.7 dB at -11, -10, -9 dBm and 0.8 dB less at every further level.
-The gain falls through 14.0 dB between -10 and -9 dBm, so P1dB = -10 + 0.5 / 0.8 = -9.375 dBm and
+The levels are the bench's: hg -36, -33, -30, -23 dBm, then -16 to -3 dBm in 1 dB steps. In the table
+case the gains are 15.02, 14.98 and 15.00 dB at -36, -33 and -30 dBm (G0 = 15.00 dB), flat to -12 dBm,
+then 14.8, 14.5, 13.7 dB at -11, -10, -9 dBm and 0.8 dB less at every further level. The gain falls
+through 14.0 dB between -10 and -9 dBm, so P1dB = -10 + 0.5 / 0.8 = -9.375 dBm and
 OP1dB = -9.375 + 14.0 = 4.625 dBm.
 """
 
 import math
+import re
 
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+from conftest import ROOT, write_wrdata
 import compress
 
 F = 2.44e9
@@ -101,7 +103,7 @@ def test_measure_dir(tmp_path, capsys):
     write_case(tmp_path)
     table, p1db, g0 = compress.measure_dir(tmp_path)
     assert capsys.readouterr().out == ""
-    assert sorted(table) == sorted(compress.COLUMNS) and len(table["gain_db"]) == 33
+    assert sorted(table) == sorted(compress.COLUMNS) and len(table["gain_db"]) == len(PINS) == 18
     assert p1db == pytest.approx(-9.375, abs=0.005) and g0 == pytest.approx(15.0, abs=0.002)
     assert not (tmp_path / compress.CSV_FILE).exists()
 
@@ -197,12 +199,12 @@ def test_missing_level_fails(tmp_path, main_runner):
 
 def test_garbled_level_fails(tmp_path, main_runner):
     write_case(tmp_path)
-    path = tmp_path / compress.LEVEL_FILE.format(20)
+    path = tmp_path / compress.LEVEL_FILE.format(12)
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e-", "x-", 1)
     path.write_text("\n".join(lines) + "\n")
     code, out, _ = main_runner(compress, [tmp_path])
-    assert code == 1 and out[-1].startswith("Error:") and "compress_20.txt line 41" in out[-1]
+    assert code == 1 and out[-1].startswith("Error:") and "compress_12.txt line 41" in out[-1]
 
 
 def test_truncated_level_fails(tmp_path, main_runner):
@@ -225,6 +227,43 @@ def test_coarse_steps_fail(tmp_path, main_runner):
 def test_missing_folder_fails(tmp_path, main_runner):
     code, lines, _ = main_runner(compress, [tmp_path / "absent"])
     assert code == 1 and lines[-1].startswith("Error:") and "missing file" in lines[-1]
+
+
+def test_extra_level_file_fails(tmp_path, main_runner):
+    """A level past the list: the deck and compress.py disagree."""
+    write_case(tmp_path)
+    extra = tmp_path / compress.LEVEL_FILE.format(len(PINS))
+    extra.write_text((tmp_path / compress.LEVEL_FILE.format(len(PINS) - 1)).read_text())
+    code, lines, fig = main_runner(compress, [tmp_path])
+    assert code == 1 and lines[-1].startswith("Error:") and "compress_18.txt" in lines[-1]
+    assert "more hg levels" in lines[-1] and not fig
+
+
+def test_knee_between_wide_levels_fails(tmp_path, main_runner):
+    """The gain 1.2 dB down at -23 dBm, 7 dB above the level below: no 1 dB steps at the knee."""
+    gains = np.full(len(PINS), 15.0)
+    gains[PINS >= -23] = 13.8
+    write_case(tmp_path, gains=gains)
+    code, lines, fig = main_runner(compress, [tmp_path])
+    assert code == 1 and lines[-1].startswith("Error:") and "-30 and -23 dBm" in lines[-1], lines
+    assert not fig
+
+
+def deck_levels(mode):
+    """The level list that benches/compress.sp sets for a mode."""
+    text = (ROOT / "benches" / "compress.sp").read_text()
+    found = re.findall(rf"^set {mode}_levels = \(([^)]*)\)\s*$", text, flags=re.M)
+    assert len(found) == 1, f"benches/compress.sp sets {mode}_levels {len(found)} times"
+    return tuple(int(word) for word in found[0].split())
+
+
+@pytest.mark.parametrize("mode, knee", [("hg", (-16, -4)), ("lg", (-7, 6))])
+def test_level_lists(mode, knee):
+    """The deck's list is compress.py's, rises, and steps by 1 dB across the knee."""
+    levels = compress.LEVELS[mode]
+    assert deck_levels(mode) == levels
+    assert all(b > a for a, b in zip(levels, levels[1:]))
+    assert set(range(knee[0], knee[1] + 1)) <= set(levels)
 
 
 def write_lg_case(run, shift_db=10.0, gain_drop_db=11.0, seed=5):
@@ -257,7 +296,7 @@ def write_pad(run, k, t, wt):
 
 
 def test_lg_sweep(tmp_path, main_runner):
-    """lg levels run from -20 dBm: P1dB -9.375 + 10 = 0.625 dBm, G0 4 dB; hg as the table case."""
+    """lg levels 10 dB above hg's: P1dB -9.375 + 10 = 0.625 dBm, G0 4 dB; hg as the table case."""
     write_case(tmp_path)
     write_lg_case(tmp_path)
     code, lines, fig = main_runner(compress, [tmp_path, "--lg"])
@@ -269,25 +308,25 @@ def test_lg_sweep(tmp_path, main_runner):
     csv = np.genfromtxt(tmp_path / compress.MODES["lg"][2], delimiter=",", names=True)
     assert np.allclose(csv["pin_dbm"], compress.nominal_levels("lg"), atol=0.002)
 
-    # pad at the level above P1dB, +1 dBm (k = 21): n swings 0.252 V, p 0.21 V
+    # pad at the level above P1dB, +1 dBm (k = 12): n swings 0.144 V, p 0.12 V
     assert fig["pad_level_lg_dbm"] == 1.0
-    assert fig["pad_min_lg_v"] == pytest.approx(0.3 - 0.252, abs=0.004)
-    assert fig["bypass_vgs_lg_v"] == pytest.approx(-0.3 + 0.252 - 0.05, abs=0.004)
+    assert fig["pad_min_lg_v"] == pytest.approx(0.3 - 0.144, abs=0.004)
+    assert fig["bypass_vgs_lg_v"] == pytest.approx(-0.3 + 0.144 - 0.05, abs=0.004)
 
 
 def test_pad_file_missing_fails(tmp_path, main_runner):
     write_case(tmp_path)
     write_lg_case(tmp_path)
-    (tmp_path / compress.PAD_FILE.format(21)).unlink()
+    (tmp_path / compress.PAD_FILE.format(12)).unlink()
     code, lines, fig = main_runner(compress, [tmp_path, "--lg"])
-    assert code == 1 and lines[-1].startswith("Error:") and "pad_lg_21.txt" in lines[-1]
+    assert code == 1 and lines[-1].startswith("Error:") and "pad_lg_12.txt" in lines[-1]
     assert not fig
 
 
 def test_lg_levels_in_hg_files_fail(tmp_path, main_runner):
     """lg levels written under the hg names read 10 dB off their nominal levels."""
     write_lg_case(tmp_path)
-    for k in range(compress.LEVELS):
+    for k in range(len(compress.LEVELS["lg"])):
         (tmp_path / compress.MODES["lg"][1].format(k)).rename(tmp_path / compress.LEVEL_FILE.format(k))
     code, lines, _ = main_runner(compress, [tmp_path])
     assert code == 1 and lines[-1].startswith("Error:") and "compress_0.txt" in lines[-1]
