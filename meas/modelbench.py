@@ -7,7 +7,7 @@ compress decks measure hg and then lg:
 
     sp        benches/sp.sp         Sdd21 of the transistors at 2.44 GHz (meas/sparams.py)
     ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
-    mm_N      benches/model_ac.sp   the same deck with mismatch, seeds 1 to the psr row's samples
+    mm_N      benches/model_mm.sp   v_od / v(vdd) in hg with mismatch, seeds 1 to the psr row's samples
     noise     benches/noise.sp      NF at 2.44 GHz from .noise (meas/noisefig.py)
     wake      benches/wake.sp       wake_us (meas/wake.py); IDD and IOFF from the same transient
     mode      benches/mode.sp       the gain's settling after each edge of hg (meas/mode.py)
@@ -211,7 +211,7 @@ def dm_gain(path):
 
 
 def supply_gain(path):
-    """v_od / v(vdd) (complex, V/V) at 2.44 GHz from the VDD .ac file of model_ac.sp."""
+    """v_od / v(vdd) (complex, V/V) at 2.44 GHz from the VDD .ac file of model_ac.sp or model_mm.sp."""
     freq, vec = read_table(path, "frequency", ["v(rfout_p)", "v(rfout_n)", "v(vdd)"],
                            complex_values=True)
     vdd = value_at(freq, vec["v(vdd)"], F_CENTRE, Path(path).name)
@@ -375,7 +375,7 @@ def measure(argv=None):
     # supply path of the mismatch runs
     gains = {}
     for seed in range(1, samples + 1):
-        folder, _ = simulate(run_dir, f"mm_{seed}", BENCHES / "model_ac.sp", env, seed=seed)
+        folder, _ = simulate(run_dir, f"mm_{seed}", BENCHES / "model_mm.sp", env, seed=seed)
         gains[seed] = supply_gain(folder / "model_vdd.txt")
     seed, h_ps = worst_supply_gain(gains)
 

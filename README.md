@@ -42,7 +42,7 @@ extraction, the locked ones in hg.
 
 Files: `circuits/` (lna_core, bias_gm, vcas_bias, in_pad, coil, mixer_load, and the top level
 verlna.sp), `layout/` (lna_core.tcl, the Magic script that draws the core, and its plot script), `benches/`
-(plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op, compress, mode, model_ac and
+(plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op, compress, mode, model_ac, model_mm and
 noise_devices on a common harness, and core_mirror for the core alone), `meas/` (Python measurements
 run by each bench's post, the model bench and the plot scripts), `model/` (the SystemVerilog model,
 its Icarus benches and the parameter files of each corner), `tests/` (pytest, and the planted
