@@ -5,10 +5,11 @@
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
 
-* hg through 1 kohm, 1 ns edges: high, low from 0.15 us, high again from 1.25 us
-* Each period runs 1.1 us after its edge, the 1 us settling limit and the 100 ns over which the final
-* gain and current are taken. Every 25 ps step costs the same, so a longer run only adds time.
-Vhg hg_src 0 pwl(0 {vdd} 0.15u {vdd} 0.151u 0 1.25u 0 1.251u {vdd} 2.35u {vdd})
+* hg through 1 kohm, 1 ns edges: high, low from 0.15 us, high again from 0.75 us
+* Each period runs 0.6 us after its edge: up to 0.5 us of settling, then the 100 ns over which the
+* final gain and current are taken. The gain settles in 0.08 to 0.11 us over the corners (run P).
+* Every 25 ps step costs the same, so a longer run only adds time.
+Vhg hg_src 0 pwl(0 {vdd} 0.15u {vdd} 0.151u 0 0.75u 0 0.751u {vdd} 1.35u {vdd})
 Rhg hg_src hg 1k
 
 * differential tone from the start, 50 ohm a side
@@ -37,7 +38,7 @@ end
 
 * mode changes
 save v(rfout_p) v(rfout_n) v(emf_p) v(emf_n) i(vdd) v(hg)
-tran 25p 2.35u 0 25p
+tran 25p 1.35u 0 25p
 wrdata mode.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n) i(vdd) v(hg)
 .endc
 .end

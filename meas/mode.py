@@ -3,7 +3,10 @@
 The deck holds VDD steady with EN tied to VDD through 1 kohm, so the run starts biased. From the
 start it drives a -40 dBm (available, differential) 2.44 GHz tone in antiphase on the EMFs emf_p,
 emf_n, each behind 50 ohm, and it drives hg through 1 kohm with 1 ns edges: high, low from 0.15 us,
-high again from 1.25 us, to the end of the run at 2.35 us.
+high again from 0.75 us, to the end of the run at 1.35 us. Each period after an edge lasts 0.6 us,
+so the run resolves a settling time of up to 0.5 us: the gain must be back in its band before the
+last 100 ns of the period, where its final value is taken. A later return, which the run cannot tell
+from a settling longer than the run, fails, and so does a period that ends unsettled.
 
 The run must hold exactly one falling and one rising crossing of v(hg) through half its high level,
 in either order. The period after an edge ends at the other edge or at the end of the run, and the
@@ -17,7 +20,7 @@ period before it starts at the other edge or at the start of the run. For each e
                     every one of them must lie within 0.5 dB of it
     settle_us     = from hg's crossing to the last time G lies more than 0.5 dB from gain_final, the
                     return into the band interpolated linearly between window centres; 0 when G
-                    never leaves the band
+                    never leaves the band; the return must come before the last 100 ns of the period
     idd_step_pct  = 100 (I_after - I_before) / I_before, with I_after and I_before the time-weighted
                     means of |Idd| over the last 100 ns of the periods after and before the edge,
                     each at least half the planned 4.7 mA
@@ -28,7 +31,7 @@ Control lines of the bench:
     set wr_singlescale
     set wr_vecnames
     op
-    tran 25p 2.35u 0 25p
+    tran 25p 1.35u 0 25p
     wrdata mode.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n) i(vdd) v(hg)
     .endc
 
@@ -144,8 +147,12 @@ def final_gain(centres, gain, t_end, what, f=F_TONE):
     return final
 
 
-def settle_time(centres, gain, final, t_edge):
-    """Time (s) from t_edge until the gain (dB) last lies more than 0.5 dB from final."""
+def settle_time(centres, gain, final, t_edge, t_end, what):
+    """Time (s) from t_edge until the gain (dB) last lies more than 0.5 dB from final.
+
+    Fails when the gain comes back into the band only within the last 100 ns before t_end, the span
+    of final: the run then cannot resolve the settling.
+    """
     deviation = np.abs(gain - final)
     outside = np.nonzero(~(deviation <= GAIN_BAND_DB))[0]
     if outside.size == 0:
@@ -153,6 +160,11 @@ def settle_time(centres, gain, final, t_edge):
     k = int(outside[-1])
     t_back = float(np.interp(GAIN_BAND_DB, [deviation[k + 1], deviation[k]],
                              [centres[k + 1], centres[k]]))
+    if t_back >= t_end - FINAL_SPAN:
+        raise MeasError(f"{MODE_FILE}: the gain after {what} has not settled before the last "
+                        f"{FINAL_SPAN * 1e9:g} ns of its period (back within {GAIN_BAND_DB:g} dB at "
+                        f"{(t_back - t_edge) * 1e6:.4g} us): the run resolves settling up to "
+                        f"{(t_end - FINAL_SPAN - t_edge) * 1e6:.4g} us")
     return t_back - t_edge
 
 
@@ -181,7 +193,7 @@ def figures(time, vec, f=F_TONE, i_planned=IDD_PLANNED):
         what = f"the {edge} of v(hg) at {t_edge * 1e6:.5g} us"
         centres, gain = gain_envelope(time, v_od, e_d, t_edge, t_after, f)
         gains[edge] = final_gain(centres, gain, t_after, what, f)
-        out[f"settle_{edge}_us"] = settle_time(centres, gain, gains[edge], t_edge) * 1e6
+        out[f"settle_{edge}_us"] = settle_time(centres, gain, gains[edge], t_edge, t_after, what) * 1e6
         i_before = mean_current(time, idd, t_edge, f"before {what}", i_planned)
         i_after = mean_current(time, idd, t_after, f"after {what}", i_planned)
         out[f"idd_step_{edge}_pct"] = current_step_pct(i_before, i_after)

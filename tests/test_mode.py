@@ -1,12 +1,12 @@
 """meas/mode.py on synthetic mode runs of known answer.
 
-hg follows the bench (1.8 V, 1 ns edges at 0.15 and 1.25 us, run to 2.35 us), so it crosses half
-its high level at 0.1505 and 1.2505 us. The 2.44 GHz tone's voltage gain V_od / E_d is sqrt(2.5 G), for
+hg follows the bench (1.8 V, 1 ns edges at 0.15 and 0.75 us, run to 1.35 us), so it crosses half
+its high level at 0.1505 and 0.7505 us. The 2.44 GHz tone's voltage gain V_od / E_d is sqrt(2.5 G), for
 a transducer gain G of 12 dB in hg and 2 dB in lg, at -70 degrees. From each crossing it moves from
-its value there to the new mode's value as exp(-x / tau), tau 50 ns after the fall and 120 ns after
+its value there to the new mode's value as exp(-x / tau), tau 35 ns after the fall and 60 ns after
 the rise. Approached from above, the gain enters the 0.5 dB band at x = tau ln((r - 1) /
 (10^(0.5/20) - 1)), from below at x = tau ln((1 - 1/r) / (1 - 10^(-0.5/20))), r the voltage-gain
-ratio 10^(10/20): 0.1799 us after the fall, 0.3004 us after the rise. |Idd| steps at each crossing,
+ratio 10^(10/20): 0.1259 us after the fall, 0.1502 us after the rise. |Idd| steps at each crossing,
 settling with a 20 ns time constant, by +4 % (4.7 to 4.888 mA) and then by -1.5 %. An output common
 mode of 0.55 V, a 2nd harmonic, a ripple of the tone on |Idd| and non-uniform time steps are added
 to be rejected. The other edge order (low, high, low) gives the same figures with the edges swapped.
@@ -24,10 +24,10 @@ import mode
 
 F = 2.44e9
 VDD = 1.8
-RUN = 2.35e-6
-EDGE_STARTS = (0.15e-6, 1.25e-6)
+RUN = 1.35e-6
+EDGE_STARTS = (0.15e-6, 0.75e-6)
 GAIN_DB = {"hg": 12.0, "lg": 2.0}
-TAU = {"fall": 50e-9, "rise": 120e-9}
+TAU = {"fall": 35e-9, "rise": 60e-9}
 IDD_START = 4.7e-3
 IDD_STEPS = (0.04, -0.015)
 IDD_TAU = 20e-9
@@ -54,13 +54,15 @@ def time_grid(seed, end=RUN, max_step=25e-12):
     return np.append(t[t < end], end)
 
 
-def write_case(run, first="fall", edge_starts=EDGE_STARTS, extra_edges=(), tau=TAU,
+def write_case(run, first="fall", edge_starts=EDGE_STARTS, extra_edges=(), tau=TAU, delay=None,
                idd_start=IDD_START, wobble=0.0, max_step=25e-12, seed=4):
     """mode.txt for hg starting in the mode that the edge `first` leaves.
 
-    extra_edges: (start, level) pairs added to hg's waveform after the first edge; wobble: a
-    relative 10 MHz modulation of the tone's output after the second crossing.
+    extra_edges: (start, level) pairs added to hg's waveform after the first edge; delay: {edge: s}
+    for which the gain holds still after that crossing before it moves; wobble: a relative 10 MHz
+    modulation of the tone's output after the second crossing.
     """
+    delay = delay or {}
     t = time_grid(seed, max_step=max_step)
     order = ["fall", "rise"] if first == "fall" else ["rise", "fall"]
     start_level = VDD if first == "fall" else 0.0
@@ -82,7 +84,8 @@ def write_case(run, first="fall", edge_starts=EDGE_STARTS, extra_edges=(), tau=T
         x = t[after] - crossing
         target = voltage_gain("lg" if edge == "fall" else "hg")
         begin = np.interp(crossing, t, gain)
-        gain[after] = target + (begin - target) * np.exp(-x / tau[edge])
+        held = np.maximum(x - delay.get(edge, 0.0), 0.0)
+        gain[after] = target + (begin - target) * np.exp(-held / tau[edge])
         new_idd = level_idd * (1 + step)
         idd[after] = new_idd + (level_idd - new_idd) * np.exp(-x / IDD_TAU)
         level_idd = new_idd
@@ -110,8 +113,8 @@ def test_known_answer(first, tmp_path, main_runner):
     write_case(tmp_path, first)
     code, lines, fig = main_runner(mode, [tmp_path])
     assert code == 0, lines
-    assert fig["settle_fall_us"] == pytest.approx(closed_form_settle_us("fall"), abs=0.001)  # 0.1799
-    assert fig["settle_rise_us"] == pytest.approx(closed_form_settle_us("rise"), abs=0.001)  # 0.3004
+    assert fig["settle_fall_us"] == pytest.approx(closed_form_settle_us("fall"), abs=0.001)  # 0.1259
+    assert fig["settle_rise_us"] == pytest.approx(closed_form_settle_us("rise"), abs=0.001)  # 0.1502
     assert fig["settle_us"] == pytest.approx(closed_form_settle_us("rise"), abs=0.002)
     steps = expected_steps(first)
     assert fig["idd_step_fall_pct"] == pytest.approx(steps["fall"], abs=0.02)
@@ -163,8 +166,8 @@ def test_missing_file_fails(tmp_path, main_runner):
 
 
 def test_three_edges_fail(tmp_path, main_runner):
-    """A 50 ns low pulse at 1.8 us adds a second fall."""
-    dip = [(1.8e-6, VDD), (1.801e-6, 0.0), (1.85e-6, 0.0), (1.851e-6, VDD)]
+    """A 50 ns low pulse at 1.0 us adds a second fall."""
+    dip = [(1.0e-6, VDD), (1.001e-6, 0.0), (1.05e-6, 0.0), (1.051e-6, VDD)]
     write_case(tmp_path, extra_edges=dip)
     code, lines, fig = main_runner(mode, [tmp_path])
     assert code == 1 and lines[0].startswith("Error:") and "edges of v(hg)" in lines[0], lines
@@ -179,10 +182,42 @@ def test_unsettled_end_fails(tmp_path, main_runner):
     assert "rise" in lines[0] and not fig
 
 
-@pytest.mark.parametrize("edge_starts", [(0.05e-6, 1.25e-6), (0.15e-6, 2.25e-6)],
+@pytest.mark.parametrize("first", ["fall", "rise"], ids=["high_low_high", "low_high_low"])
+def test_settling_past_the_resolved_span_fails(first, tmp_path, main_runner):
+    """The gain holds for 492 ns after the rise, then moves with a 4 ns time constant: back in its
+    band some 505 ns after the crossing, inside the last 100 ns of its period of about 0.6 us."""
+    write_case(tmp_path, first, tau={"fall": 35e-9, "rise": 4e-9}, delay={"rise": 492e-9})
+    code, lines, fig = main_runner(mode, [tmp_path])
+    assert code == 1 and lines[0].startswith("Error:") and "has not settled before" in lines[0], lines
+    assert "rise" in lines[0] and "resolves settling up to" in lines[0] and not fig
+
+
+def test_settling_within_the_resolved_span_passes(tmp_path, main_runner):
+    """The same hold of 380 ns: 0.38 us plus 4 ln(12.22) ns = 0.390 us."""
+    write_case(tmp_path, tau={"fall": 35e-9, "rise": 4e-9}, delay={"rise": 380e-9})
+    code, lines, fig = main_runner(mode, [tmp_path])
+    assert code == 0, lines
+    assert fig["settle_rise_us"] == pytest.approx(0.380 + 0.004 * math.log(12.223), abs=0.006)
+    assert fig["settle_us"] == fig["settle_rise_us"]
+
+
+def test_settle_time_at_the_final_span_fails():
+    """Windows 1 dB off up to the one centred 2.8 ns before the final span, on it after: the
+    return, interpolated half-way, lies 2.1 ns inside the span."""
+    t_edge, t_end = 0.0, 599.5e-9
+    centres = t_edge + (np.arange(60) + 0.5) * 9.836e-9
+    gain = np.where(centres < 497e-9, 13.0, 12.0)
+    with pytest.raises(mode.MeasError, match="has not settled before the last 100 ns"):
+        mode.settle_time(centres, gain, 12.0, t_edge, t_end, "the test edge")
+    gain = np.where(centres < 480e-9, 13.0, 12.0)
+    assert mode.settle_time(centres, gain, 12.0, t_edge, t_end, "the test edge") == pytest.approx(
+        (centres[48] + centres[49]) / 2)
+
+
+@pytest.mark.parametrize("edge_starts", [(0.05e-6, 0.75e-6), (0.15e-6, 1.25e-6)],
                          ids=["near_start", "near_end"])
 def test_edge_near_the_run_ends_fails(edge_starts, tmp_path, main_runner):
-    """An edge at 0.05 us leaves 50.5 ns before it, one at 2.25 us 99.5 ns after it."""
+    """An edge at 0.05 us leaves 50.5 ns before it, one at 1.25 us 99.5 ns after it."""
     write_case(tmp_path, edge_starts=edge_starts)
     code, lines, fig = main_runner(mode, [tmp_path])
     assert code == 1 and lines[0].startswith("Error:") and "shorter than" in lines[0], lines
