@@ -4,7 +4,7 @@
 #   make sp EXTRACTED=0             the schematics in place of the drawn core -> build/sp/tt_27_1.8/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
 #   make psr VDD=1.7                TEMP, VDD: default the configuration corner's; EXTRACTED: 1 (default) or 0
-#   make startup | tran | iip3 | wake | model | op     the other benches, with the same settings
+#   make startup | tran | iip3 | model | op     the other benches, with the same settings
 #   make model-check PARAMS=FILE    the model's self-checking Icarus bench on a parameter file
 #   make model-sweeps               compression and blocker sweeps of the model at three corners
 #   make model-params               model/params/ from the last `signoff run` of the configuration
@@ -26,7 +26,7 @@ MAKEFLAGS += --no-builtin-rules
 
 CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
-BENCHES := sp noise psr startup tran iip3 wake model op
+BENCHES := sp noise psr startup tran iip3 model op
 CORE    := lna_core
 GDS     := build/layout/$(CORE).gds
 

@@ -9,9 +9,11 @@ compress decks measure hg and then lg:
     ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
     mm_N      benches/model_mm.sp   v_od / v(vdd) in hg with mismatch, seeds 1 to the psr row's samples
     noise     benches/noise.sp      NF at 2.44 GHz from .noise (meas/noisefig.py)
-    wake      benches/wake.sp       wake_us (meas/wake.py); IDD and IOFF from the same transient
-    mode      benches/mode.sp       the gain's settling after each edge of hg (meas/mode.py)
-    compress  benches/compress.sp   the single-tone 1 dB compression point (meas/compress.py)
+    wake      benches/wake.sp       wake_us, wake_peak_ratio (meas/wake.py); IDD and IOFF
+    mode      benches/mode.sp       the gain's settling and the supply step at each edge of hg
+                                    (meas/mode.py)
+    compress  benches/compress.sp   the single-tone 1 dB compression point, and in lg the pad's
+                                    swing at it (meas/compress.py)
 
     a1      = Sdd21 at 2.44 GHz = 2 v_od / e_d sqrt(100 / 1000) (complex), a1_lg the same in lg
     k_dd    = (|a1(VDD + 50 mV)| - |a1(VDD - 50 mV)|) / (|a1(VDD)| (V_high - V_low))    (1/V)
@@ -28,6 +30,11 @@ k_dd and h_ps belong to the supply path and are taken in hg only. h_ps_nominal_l
 supply path in lg, is printed beside h_ps_nominal_db for comparison. The model's supply current does
 not depend on the mode, and mode_idd_step_pct (idd_step_pct of the mode run) is printed beside it.
 
+The wake, mode and compress decks run only here, so the rows on them read this bench's figures:
+wake_peak_ratio, mode_settle_us (settle_us of the mode run), mode_idd_step_pct and p1db_lg_in_dbm.
+The lg P1dB comes with the pad's swing at the first lg level at or above it, as compress.py prints it
+(pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v).
+
 The parameters go into RUN_DIR/verlna_params.svh. The model then runs in Icarus (model/
 tb_compression.sv, -40 to 0 dBm in hg, -30 to +15 dBm in lg) and is compared with the transistors:
 
@@ -41,9 +48,9 @@ Command line: python meas/modelbench.py RUN_DIR (with signoff's environment)
 Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, sdd21_lg_db, a1_db,
 a1_phase_deg, a1_lg_db, a1_lg_phase_deg, k_dd, h_ps_db, h_ps_phase_deg, h_ps_seed, h_ps_nominal_db,
 h_ps_nominal_lg_db, c3, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
-model_p1db_lg_in_dbm, p1db_lg_err_db, beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db,
-beyond_err_db, nf_db, nf_lg_db, wake_us, mode_fall_us, mode_rise_us, mode_idd_step_pct, ioff_ua,
-idd_ma.
+model_p1db_lg_in_dbm, p1db_lg_err_db, pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v,
+beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us,
+wake_peak_ratio, mode_fall_us, mode_rise_us, mode_settle_us, mode_idd_step_pct, ioff_ua, idd_ma.
 """
 
 import math
@@ -389,7 +396,8 @@ def measure(argv=None):
     folder, _ = simulate(run_dir, "wake", BENCHES / "wake.sp", env)
     time, vec = read_table(folder / wake.WAKE_FILE, "time", wake.VECTORS, complex_values=False)
     idd = np.abs(vec["i(vdd)"])
-    wake_us = wake.figures(time, idd, vec["v(en)"])["wake_us"]
+    wake_figures = wake.figures(time, idd, vec["v(en)"])
+    wake_us = wake_figures["wake_us"]
     ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
 
     # mode changes
@@ -404,6 +412,7 @@ def measure(argv=None):
         compress.write_csv(folder / compress.MODES[name][2], table)
         transistors[name] = (table["pin_dbm"], table["gain_db"], p1db)
     p1db, p1db_lg = transistors["hg"][2], transistors["lg"][2]
+    pad_level, pad_min, bypass_vgs = compress.pad_swing(folder, p1db_lg)
 
     # model
     params = {"A1_RE": a1.real, "A1_IM": a1.imag, "K_DD": k_dd, "HPS_RE": h_ps.real,
@@ -447,6 +456,9 @@ def measure(argv=None):
         "p1db_lg_in_dbm": p1db_lg,
         "model_p1db_lg_in_dbm": model_p1db["lg"],
         "p1db_lg_err_db": errors["lg"],
+        "pad_level_lg_dbm": pad_level,
+        "pad_min_lg_v": pad_min,
+        "bypass_vgs_lg_v": bypass_vgs,
         "beyond_pin_dbm": b_pin,
         "beyond_gain_db": b_gain,
         "model_beyond_gain_db": b_model,
@@ -454,8 +466,10 @@ def measure(argv=None):
         "nf_db": nf_db,
         "nf_lg_db": nf_lg_db,
         "wake_us": wake_us,
+        "wake_peak_ratio": wake_figures["wake_peak_ratio"],
         "mode_fall_us": mode_figures["settle_fall_us"],
         "mode_rise_us": mode_figures["settle_rise_us"],
+        "mode_settle_us": mode_figures["settle_us"],
         "mode_idd_step_pct": mode_figures["idd_step_pct"],
         "ioff_ua": ioff * 1e6,
         "idd_ma": i_on * 1e3,

@@ -101,7 +101,7 @@ missing or older than layout/lna_core.tcl. Its results go to build/BENCH/CORNER_
 (for example build/sp/tt_27_1.8_extracted/), and to the same folder without the suffix for
 EXTRACTED=0.
 
-`make help` lists the other targets (noise, psr, startup, tran, iip3, wake, op, model-check,
+`make help` lists the other targets (noise, psr, startup, tran, iip3, op, model-check,
 model-params, noise-devices, datasheet-plots). The first target that needs Python makes its venv under
 build/ from requirements.txt.
 
