@@ -2,8 +2,11 @@
 
 signoff runs this once a corner as the command of the model bench. Each step below is a plain
 ngspice deck of benches/, assembled with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the
-listed cells, the drawn core extracted) in its own folder of RUN_DIR. The sp, ac, noise and
-compress decks measure hg and then lg:
+listed cells, the drawn core extracted) in its own folder of RUN_DIR. The decks are independent and
+run two at a time, each ngspice single-threaded, the longest first: compress alone outlasts mode and
+all the others together, so a third worker would not shorten the corner. Any failed run fails the
+bench once the runs under way have ended. The sp, ac, noise and compress decks measure hg and then
+lg:
 
     sp        benches/sp.sp         Sdd21 of the transistors at 2.44 GHz (meas/sparams.py)
     ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
@@ -60,7 +63,9 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -88,6 +93,7 @@ H_PS_ZERO = 1e-12                # V/V: below this the mismatch runs gave nothin
 IOFF_SPAN = (10e-9, 45e-9)       # s, EN low from the start of the wake run
 FS_HZ = 1e9                      # Hz, the model's sample rate in the bench
 SEED = 1
+WORKERS = 2                      # decks at once in a corner
 PARAMS_FILE = "verlna_params.svh"
 MODES = ("hg", "lg")
 MODEL_CSV = {"hg": "compression.csv", "lg": "compression_lg.csv"}    # in RUN_DIR/icarus
@@ -175,6 +181,7 @@ def simulate(run_dir, step, body, env, seed=None):
     (folder / "run.sp").write_text(deck)
     print(f"modelbench: {step}: ngspice {Path(body).name}" + (f" seed {seed}" if seed else ""),
           flush=True)
+    start = monotonic()
     with open(folder / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -182,7 +189,28 @@ def simulate(run_dir, step, body, env, seed=None):
     if proc.returncode != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
         raise MeasError(f"{step}: ngspice exited {proc.returncode}: {tail}")
-    return folder, log_figures(text, step)
+    figures = log_figures(text, step)
+    print(f"modelbench: {step}: done in {monotonic() - start:.1f} s", flush=True)
+    return folder, figures
+
+
+def simulate_all(run_dir, steps, env, workers=WORKERS):
+    """Run each (step, deck, seed) of steps, workers at a time in that order; {step: (folder, figures)}.
+
+    The first failure cancels the steps not yet started and is raised once the running ones end.
+    """
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(simulate, run_dir, step, deck, env, seed): step
+                   for step, deck, seed in steps}
+        for future in as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except BaseException:
+                for other in futures:
+                    other.cancel()
+                raise
+    return results
 
 
 def environment():
@@ -358,8 +386,15 @@ def measure(argv=None):
     env = environment()
     samples = psr_samples()
 
+    # every deck, the longest first
+    steps = [("compress", BENCHES / "compress.sp", None), ("mode", BENCHES / "mode.sp", None),
+             ("wake", BENCHES / "wake.sp", None), ("sp", BENCHES / "sp.sp", None),
+             ("ac", BENCHES / "model_ac.sp", None), ("noise", BENCHES / "noise.sp", None)]
+    steps += [(f"mm_{seed}", BENCHES / "model_mm.sp", seed) for seed in range(1, samples + 1)]
+    runs = simulate_all(run_dir, steps, env)
+
     # transistor Sdd21, the references of the model row and of model_lg_err_db
-    folder, _ = simulate(run_dir, "sp", BENCHES / "sp.sp", env)
+    folder, _ = runs["sp"]
     sp, _ = sparams.figures(*sparams.read_s4(folder / sparams.SWEEP_FILE),
                             *sparams.read_s4(folder / sparams.BAND_FILE))
     lg_files = (sparams.LG_SWEEP_FILE, sparams.LG_BAND_FILE)
@@ -367,7 +402,7 @@ def measure(argv=None):
                                *sparams.read_s4(folder / lg_files[1]), lg_files)
 
     # gain and supply sensitivity, then the gain in lg
-    folder, printed = simulate(run_dir, "ac", BENCHES / "model_ac.sp", env)
+    folder, printed = runs["ac"]
     for name in ("vdd_low", "vdd_high"):
         if name not in printed:
             raise MeasError(f"ac: the deck printed no {name}")
@@ -380,20 +415,18 @@ def measure(argv=None):
     h_nominal_lg = supply_gain(folder / "model_vdd_lg.txt")
 
     # supply path of the mismatch runs
-    gains = {}
-    for seed in range(1, samples + 1):
-        folder, _ = simulate(run_dir, f"mm_{seed}", BENCHES / "model_mm.sp", env, seed=seed)
-        gains[seed] = supply_gain(folder / "model_vdd.txt")
+    gains = {seed: supply_gain(runs[f"mm_{seed}"][0] / "model_vdd.txt")
+             for seed in range(1, samples + 1)}
     seed, h_ps = worst_supply_gain(gains)
 
     # noise
-    folder, _ = simulate(run_dir, "noise", BENCHES / "noise.sp", env)
+    folder, _ = runs["noise"]
     nf_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_FILE))["nf_db"]
     nf_lg_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_LG_FILE),
                                 noisefig.NOISE_LG_FILE)["nf_db"]
 
     # enable and wake
-    folder, _ = simulate(run_dir, "wake", BENCHES / "wake.sp", env)
+    folder, _ = runs["wake"]
     time, vec = read_table(folder / wake.WAKE_FILE, "time", wake.VECTORS, complex_values=False)
     idd = np.abs(vec["i(vdd)"])
     wake_figures = wake.figures(time, idd, vec["v(en)"])
@@ -401,11 +434,10 @@ def measure(argv=None):
     ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
 
     # mode changes
-    folder, _ = simulate(run_dir, "mode", BENCHES / "mode.sp", env)
-    mode_figures = mode.measure_dir(folder)
+    mode_figures = mode.measure_dir(runs["mode"][0])
 
     # compression
-    folder, _ = simulate(run_dir, "compress", BENCHES / "compress.sp", env)
+    folder, _ = runs["compress"]
     transistors = {}
     for name in MODES:
         table, p1db, _ = compress.measure_dir(folder, mode=name)

@@ -6,6 +6,9 @@ between them, and run the model's compression sweeps in Icarus on the test case.
 
 import math
 import shutil
+import threading
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -85,6 +88,50 @@ def test_log_figures_reads_values_and_fails_on_error_lines():
         mb.log_figures(log + "Error: supply current below half, the bias has not started\n", "ac")
     with pytest.raises(MeasError, match="Timestep too small"):
         mb.log_figures("doAnalyses: TRAN:  Timestep too small\n", "wake")
+
+
+class FakeRuns:
+    """Stands in for simulate: records the order and overlap of the steps; fails the step named."""
+
+    def __init__(self, failing=None):
+        self.lock = threading.Lock()
+        self.started, self.running, self.most = [], 0, 0
+        self.failing = failing
+
+    def __call__(self, run_dir, step, body, env, seed=None):
+        with self.lock:
+            self.started.append(step)
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(0.05)
+        with self.lock:
+            self.running -= 1
+        if step == self.failing:
+            raise MeasError(f"{step}: ngspice exited 1")
+        return Path(run_dir) / step, {"seed": float(seed or 0)}
+
+
+@pytest.mark.parametrize("workers", [1, 2, 3])
+def test_simulate_all_runs_each_step_in_order_within_the_workers(workers, tmp_path, monkeypatch):
+    fake = FakeRuns()
+    monkeypatch.setattr(mb, "simulate", fake)
+    steps = [("compress", "c.sp", None), ("mode", "m.sp", None)]
+    steps += [(f"mm_{seed}", "mm.sp", seed) for seed in range(1, 6)]
+    runs = mb.simulate_all(tmp_path, steps, {}, workers)
+    assert sorted(runs) == sorted(step for step, _, _ in steps)
+    assert runs["mm_4"] == (tmp_path / "mm_4", {"seed": 4.0})
+    assert fake.started[:workers] == [step for step, _, _ in steps][:workers]
+    assert fake.most == workers
+
+
+def test_simulate_all_fails_on_a_failed_run_and_starts_no_more(tmp_path, monkeypatch):
+    fake = FakeRuns(failing="mode")
+    monkeypatch.setattr(mb, "simulate", fake)
+    steps = [("compress", "c.sp", None), ("mode", "m.sp", None)]
+    steps += [(f"mm_{seed}", "mm.sp", seed) for seed in range(1, 21)]
+    with pytest.raises(MeasError, match="mode: ngspice exited 1"):
+        mb.simulate_all(tmp_path, steps, {}, 2)
+    assert len(fake.started) < len(steps) and fake.running == 0
 
 
 def test_psr_samples_from_the_limits_file(tmp_path):
