@@ -44,7 +44,9 @@ PYTHON3 ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
-PYTEST  := $(PY) -m pytest -q -o cache_dir=$(CURDIR)/build/cache/pytest tests/
+# The tests run on JOBS workers; worksteal moves waiting tests off a worker held by the Icarus ones
+# (10 to 20 s each).
+PYTEST  := $(PY) -m pytest -q -n $(JOBS) --dist worksteal -o cache_dir=$(CURDIR)/build/cache/pytest tests/
 # Caches stay in the build folder, so nothing needs a HOME.
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR  := $(CURDIR)/build/cache/matplotlib
