@@ -217,20 +217,23 @@ test: $(STAMP) layout
 	@mkdir -p $(MPLCONFIGDIR)
 	$(PYTEST)
 
-# Every step runs; check fails if any did, and closes with each step's last line.
+# Every step runs; check fails if any did, and closes with each step's time and last line.
 check: $(STAMP)
 	@mkdir -p build/check
 	rm -f build/check/*.log
 	steps=()
 	fails=0
+	minutes() { printf '%d min %02d s' $$(($$1 / 60)) $$(($$1 % 60)); }
 	step() {
 	  local name=$$1; shift
-	  local log=build/check/$${name//[^A-Za-z0-9._-]/_}.log rc=0
+	  local log=build/check/$${name//[^A-Za-z0-9._-]/_}.log rc=0 start=$$SECONDS
 	  echo "=== $$name: $$*"
 	  "$$@" 2>&1 | tee "$$log" || rc=$$?
+	  local took; took=$$(minutes $$((SECONDS - start)))
 	  local last; last=$$(grep -v '^[[:space:]]*$$' "$$log" | tail -n 1 || true)
 	  if [ $$rc -ne 0 ]; then fails=$$((fails + 1)); last="FAILED (exit $$rc): $$last"; fi
-	  steps+=("$$name: $$last")
+	  echo "=== $$name: $$took"
+	  steps+=("$$name ($$took): $$last")
 	}
 	show_pending() {
 	  if [ ! -f signoff/pending ]; then
@@ -260,8 +263,8 @@ check: $(STAMP)
 	step pending show_pending
 	echo "=== check"
 	printf '  %s\n' "$${steps[@]}"
-	if [ $$fails -ne 0 ]; then echo "check: $$fails step(s) failed"; exit 1; fi
-	echo "check: every step passed"
+	if [ $$fails -ne 0 ]; then echo "check: $$fails step(s) failed in $$(minutes $$SECONDS)"; exit 1; fi
+	echo "check: every step passed in $$(minutes $$SECONDS)"
 
 clean:
 	rm -rf $(addprefix build/,$(BENCHES)) build/check build/signoff build/layout build/cache/pytest \
