@@ -220,20 +220,25 @@ test: $(STAMP) layout
 # Every step runs; check fails if any did, and closes with each step's time and last line.
 check: $(STAMP)
 	@mkdir -p build/check
-	rm -f build/check/*.log
+	rm -f build/check/*.log build/check/*.log.end
 	steps=()
 	fails=0
 	minutes() { printf '%d min %02d s' $$(($$1 / 60)) $$(($$1 % 60)); }
-	step() {
-	  local name=$$1; shift
-	  local log=build/check/$${name//[^A-Za-z0-9._-]/_}.log rc=0 start=$$SECONDS
-	  echo "=== $$name: $$*"
-	  "$$@" 2>&1 | tee "$$log" || rc=$$?
-	  local took; took=$$(minutes $$((SECONDS - start)))
+	logname() { echo "build/check/$${1//[^A-Za-z0-9._-]/_}.log"; }
+	finish() {
+	  local name=$$1 log=$$2 rc=$$3 took; took=$$(minutes $$4)
 	  local last; last=$$(grep -v '^[[:space:]]*$$' "$$log" | tail -n 1 || true)
 	  if [ $$rc -ne 0 ]; then fails=$$((fails + 1)); last="FAILED (exit $$rc): $$last"; fi
 	  echo "=== $$name: $$took"
 	  steps+=("$$name ($$took): $$last")
+	}
+	step() {
+	  local name=$$1; shift
+	  local log; log=$$(logname "$$name")
+	  local rc=0 start=$$SECONDS
+	  echo "=== $$name: $$*"
+	  "$$@" 2>&1 | tee "$$log" || rc=$$?
+	  finish "$$name" "$$log" $$rc $$((SECONDS - start))
 	}
 	show_pending() {
 	  if [ ! -f signoff/pending ]; then
@@ -257,8 +262,22 @@ check: $(STAMP)
 	if [ $${#params[@]} -eq 0 ]; then
 	  fails=$$((fails + 1)); steps+=("model-check: FAILED: no $(RUN_SPEC)/model/*/verlna_params.svh from the run")
 	fi
+	# Run the corners' model checks side by side, each into its own log, and report them in order.
 	for p in "$${params[@]}"; do
-	  step "model-check $$(basename $$(dirname $$p))" $(MAKE) --no-print-directory model-check PARAMS="$$p"
+	  name="model-check $$(basename $$(dirname $$p))"
+	  log=$$(logname "$$name")
+	  ( start=$$SECONDS rc=0
+	    $(MAKE) --no-print-directory model-check PARAMS="$$p" > "$$log" 2>&1 || rc=$$?
+	    echo "$$rc $$((SECONDS - start))" > "$$log.end" ) &
+	done
+	wait
+	for p in "$${params[@]}"; do
+	  name="model-check $$(basename $$(dirname $$p))"
+	  log=$$(logname "$$name")
+	  echo "=== $$name: $(MAKE) --no-print-directory model-check PARAMS=$$p"
+	  cat "$$log"
+	  read -r rc took < "$$log.end"
+	  finish "$$name" "$$log" "$$rc" "$$took"
 	done
 	step pending show_pending
 	echo "=== check"
