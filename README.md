@@ -111,8 +111,9 @@ every corner and mismatch sample, checks the drawn core's DRC and LVS, holds eac
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
 means that all that failed is on the pending list, which now holds only a 'tool:' row: signoff labels
 rows "met on the schematic" that ran on the extracted core, and meas/netlists.py checks every run
-folder in its place). CI runs `.ci/run`, which installs what is missing and runs `make check`. On a
-clean clone with an empty HOME and 8 cores it took 47 min 24 s on commit 39040b8 (the tests 5 min
-41 s, the rows about 39 min with the faults), over the 30 min that CI aims at: the model bench runs
-the compress bench in both modes (66 transients) and the 2.35 us mode run at every corner, and
-those two decks set the length.
+folder in its place). CI runs `.ci/run`, which installs what is missing and runs `make check`; both
+print each stage's time as it ends. CI must take at most 15 min on an idle 8-core machine and at
+most 30 min on the machine it runs on. Each transistor deck runs once a corner (the rows on the wake,
+mode and compress decks read the model bench, which runs them two decks at a time), and the tests
+run in parallel. [doc/runs/ci-time.md](doc/runs/ci-time.md) holds the stage times and what each
+change saved.

@@ -1,0 +1,122 @@
+# CI time
+
+CI runs `.ci/run`, which checks the tools, makes the venv and runs `make check`: the layout, the
+tests, `signoff run` on each configuration, the netlist check, the model's Icarus check on each
+corner's parameters and the pending list. It must take at most 15 min on an idle 8-core machine and
+at most 30 min on the machine that CI runs on. On commit 8a2436d a clean clone took 21.3 min idle,
+almost all of it in the rows of signoff/verlna.toml (955 s) and the tests (196 s). The rows' time
+was set by the model bench, which ran the two-mode compress deck and the 2.35 us mode run one after
+the other at every corner, while the compress and mode benches ran the same decks again for their
+rows.
+
+Both `make check` and `.ci/run` print each stage's time as it ends, and `make check` repeats them in
+its closing summary, so you can read a run's stage times from its log.
+
+## How the figures were taken
+
+Every figure below was measured on an 8-core machine (`nproc` 8, `/proc/loadavg` 0.01 0.04 0.05 at
+the start) with signoff 1.6c and ngspice 45, on 2026-12-24. Each bench ran at tt on its own, one
+ngspice at a time:
+
+    signoff sim signoff/verlna.toml BENCH --corner tt -j 1 --out /tmp/ci_t/NAME
+
+psr ran with `--samples 20`. Up to four such runs went side by side, so that no more than four cores
+were busy. The model bench's steps are timed from its run folders (each step's run.sp is written as
+it starts, its run.log closes as it ends); from commit 870e507 on, the bench prints each step's time
+itself. The whole `.ci/run` and the whole `signoff run` were not run here. Their stage times on the
+final circuits come from that run and are not in this record.
+
+## Benches at tt
+
+| bench | before (8a2436d) | after | commit of the after figure |
+|---|---|---|---|
+| sp | 7.6 s | unchanged | |
+| noise | 4.8 s | unchanged | |
+| psr, 20 samples | 48.6 s | unchanged | |
+| startup | 9.6 s | unchanged | |
+| op (no row reads it) | 4.4 s | unchanged | |
+| tran | 152.4 s | unchanged | |
+| iip3 | 65.9 s | unchanged | |
+| compress | 338.6 s | removed (the deck alone: 167.7 s) | e9e0b8c |
+| mode | 185.1 s | removed (the deck alone: 100.4 s) | 3373862 |
+| wake | 9.4 s | removed | b9e52f5 |
+| model | 581.0 s | 185.2 s | 870e507 |
+
+The model bench takes 198.9 s at ss_cold (commit 870e507). Its steps at tt:
+
+| step | before (8a2436d) | after (870e507) |
+|---|---|---|
+| sp | 1.4 s | 1.5 s |
+| ac (model_ac.sp) | 1.3 s | 1.4 s |
+| mm_1 to mm_20 | 37.4 s | 17.6 s (model_mm.sp) |
+| noise | 1.2 s | 1.4 s |
+| wake | 4.8 s | 4.4 s |
+| mode | 184.8 s | 91.0 s |
+| compress | 328.2 s | 161.7 s |
+| Icarus, after the decks | 17.2 s | 20.4 s |
+| the corner, one deck at a time | 581.0 s | 321.1 s (b9e52f5) |
+| the corner, two decks at a time | | 185.2 s |
+| the corner, three decks at a time | | 202.1 s |
+
+With two workers the compress deck runs from the start to the end of the decks, and the other
+worker runs mode and then the short decks, done after 118 s. A third worker cannot shorten the
+corner below the compress deck, and with three workers compress took 180 s against 162 s with two,
+so the bench uses two.
+
+## Stages
+
+| stage | before | after | command and commit |
+|---|---|---|---|
+| install check | | 0.8 s | the tool and kit check of `.ci/run`, 1bd9dca |
+| venv, empty pip cache | | 34.4 s | `make venv` after removing build/venv and build/cache/pip, 186f7d2 |
+| layout | | 1.4 s | `make layout`, 1bd9dca |
+| test | 198 s (one process) | 59 to 66 s (4 workers) | `pytest -q tests/`, 8a2436d; `make test JOBS=4`, 186f7d2 |
+| signoff run signoff/verlna.toml | 955 s (clean-clone run of 8a2436d) | about 431 s, estimated | see below |
+| netlists | | 0.7 s for 20 run folders | `meas/netlists.py` on a psr run, 8a2436d |
+| model-check, five corners | 13 s each, one after another | 11 s for four at once | `make model-check PARAMS=...`, 8a2436d; `make check` with a stand-in signoff, 1bd9dca |
+
+A blank is a figure not measured here. The install check, the venv, the layout and the netlist
+check were not changed. CI runs the tests on `nproc` workers, eight here, but the tests were not run
+on more than four workers for this record. The signoff run of signoff/lna_core.toml was not timed.
+
+The time of the rows stage is an estimate from the run times above. signoff starts runs in the
+order of the rows, eight at a time, and the estimate shares the eight cores among all ngspice
+processes that run at once. It gives 963 s for commit 8a2436d, against the 955 s measured on the
+clean clone, and for the present tree:
+
+| model bench | rows stage, estimated |
+|---|---|
+| one deck at a time | 508 s |
+| two decks at a time | 431 s |
+| three decks at a time | 459 s |
+
+The CPU time of the rows fell from 7015 s to 3050 s (877 s and 381 s on eight cores), so the stage now
+lies close to the bound that the total work sets. The tran bench (152 s a corner) is the longest run
+after the model bench.
+
+## What was changed
+
+| change | saving, measured at tt |
+|---|---|
+| The compress, mode and wake benches go; their rows read the model bench, which runs those decks | 533 s of runs a corner |
+| The compress deck runs 18 levels a mode instead of 33: three low levels for the small-signal gain, a fourth, then 1 dB steps through the knee | 328 s to 162 s |
+| The mode run gives each period after an hg edge 0.6 us instead of 1.1 us | 185 s to 91 s |
+| The mismatch runs use model_mm.sp, which runs only the supply path in hg that is read | 37.4 s to 17.6 s |
+| The model bench runs its decks two at a time | 321 s to 185 s a corner |
+| The tests run on pytest-xdist with work stealing | 198 s to 59 to 66 s on 4 workers |
+| make check runs the five model checks side by side | about 65 s to 13 s |
+
+The sp and noise decks still run in their own benches and again in the model bench. The locked rows
+name sp.* and noise.*, signoff's benches share no results, and each deck takes seconds.
+
+Some figures move with the shorter runs. G0 now comes from -36, -33 and -30 dBm (-26, -23 and
+-20 dBm in lg), so P1dB reads 0.004 dB lower in both modes at tt. The settling after an hg edge reads
+0.085 us at tt and 0.108 us at ss_cold, and the run resolves up to 0.5 us. The supply current still
+drifts slowly 0.6 us after an edge, so the current step reads 2.23 % at tt and 2.24 % at ss_cold,
+against 1.38 % and 1.56 % at 1.1 us. The mismatch runs give the same supply gain for every seed as
+before.
+
+The new row wake_us reads tran's own wake time, which tran printed at every corner: 0.317 us at tt,
+0.780 us at ss_cold, 0.530 us at ss_hot, 0.667 us at ff_cold and 0.228 us at ff_hot. tran takes the
+settled current over 1.15 to 1.25 us, before its tone. The wake deck takes it over the last 100 ns
+of a 1.5 us period and reads 1.02 us at ss_cold, so the two figures differ.
