@@ -4,7 +4,7 @@
 #   make sp EXTRACTED=0             the schematics in place of the drawn core -> build/sp/tt_27_1.8/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
 #   make psr VDD=1.7                TEMP, VDD: default the configuration corner's; EXTRACTED: 1 (default) or 0
-#   make startup | tran | iip3 | wake | model | op     the other benches, with the same settings
+#   make startup | tran | iip3 | model | op     the other benches, with the same settings
 #   make model-check PARAMS=FILE    the model's self-checking Icarus bench on a parameter file
 #   make model-sweeps               compression and blocker sweeps of the model at three corners
 #   make model-params               model/params/ from the last `signoff run` of the configuration
@@ -26,7 +26,7 @@ MAKEFLAGS += --no-builtin-rules
 
 CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
-BENCHES := sp noise psr startup tran iip3 wake model op
+BENCHES := sp noise psr startup tran iip3 model op
 CORE    := lna_core
 GDS     := build/layout/$(CORE).gds
 
@@ -44,7 +44,9 @@ PYTHON3 ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
-PYTEST  := $(PY) -m pytest -q -o cache_dir=$(CURDIR)/build/cache/pytest tests/
+# The tests run on JOBS workers; worksteal moves waiting tests off a worker held by the Icarus ones
+# (10 to 20 s each).
+PYTEST  := $(PY) -m pytest -q -n $(JOBS) --dist worksteal -o cache_dir=$(CURDIR)/build/cache/pytest tests/
 # Caches stay in the build folder, so nothing needs a HOME.
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR  := $(CURDIR)/build/cache/matplotlib
@@ -215,20 +217,28 @@ test: $(STAMP) layout
 	@mkdir -p $(MPLCONFIGDIR)
 	$(PYTEST)
 
-# Every step runs; check fails if any did, and closes with each step's last line.
+# Every step runs; check fails if any did, and closes with each step's time and last line.
 check: $(STAMP)
 	@mkdir -p build/check
-	rm -f build/check/*.log
+	rm -f build/check/*.log build/check/*.log.end
 	steps=()
 	fails=0
-	step() {
-	  local name=$$1; shift
-	  local log=build/check/$${name//[^A-Za-z0-9._-]/_}.log rc=0
-	  echo "=== $$name: $$*"
-	  "$$@" 2>&1 | tee "$$log" || rc=$$?
+	minutes() { printf '%d min %02d s' $$(($$1 / 60)) $$(($$1 % 60)); }
+	logname() { echo "build/check/$${1//[^A-Za-z0-9._-]/_}.log"; }
+	finish() {
+	  local name=$$1 log=$$2 rc=$$3 took; took=$$(minutes $$4)
 	  local last; last=$$(grep -v '^[[:space:]]*$$' "$$log" | tail -n 1 || true)
 	  if [ $$rc -ne 0 ]; then fails=$$((fails + 1)); last="FAILED (exit $$rc): $$last"; fi
-	  steps+=("$$name: $$last")
+	  echo "=== $$name: $$took"
+	  steps+=("$$name ($$took): $$last")
+	}
+	step() {
+	  local name=$$1; shift
+	  local log; log=$$(logname "$$name")
+	  local rc=0 start=$$SECONDS
+	  echo "=== $$name: $$*"
+	  "$$@" 2>&1 | tee "$$log" || rc=$$?
+	  finish "$$name" "$$log" $$rc $$((SECONDS - start))
 	}
 	show_pending() {
 	  if [ ! -f signoff/pending ]; then
@@ -252,14 +262,28 @@ check: $(STAMP)
 	if [ $${#params[@]} -eq 0 ]; then
 	  fails=$$((fails + 1)); steps+=("model-check: FAILED: no $(RUN_SPEC)/model/*/verlna_params.svh from the run")
 	fi
+	# Run the corners' model checks side by side, each into its own log, and report them in order.
 	for p in "$${params[@]}"; do
-	  step "model-check $$(basename $$(dirname $$p))" $(MAKE) --no-print-directory model-check PARAMS="$$p"
+	  name="model-check $$(basename $$(dirname $$p))"
+	  log=$$(logname "$$name")
+	  ( start=$$SECONDS rc=0
+	    $(MAKE) --no-print-directory model-check PARAMS="$$p" > "$$log" 2>&1 || rc=$$?
+	    echo "$$rc $$((SECONDS - start))" > "$$log.end" ) &
+	done
+	wait
+	for p in "$${params[@]}"; do
+	  name="model-check $$(basename $$(dirname $$p))"
+	  log=$$(logname "$$name")
+	  echo "=== $$name: $(MAKE) --no-print-directory model-check PARAMS=$$p"
+	  cat "$$log"
+	  read -r rc took < "$$log.end"
+	  finish "$$name" "$$log" "$$rc" "$$took"
 	done
 	step pending show_pending
 	echo "=== check"
 	printf '  %s\n' "$${steps[@]}"
-	if [ $$fails -ne 0 ]; then echo "check: $$fails step(s) failed"; exit 1; fi
-	echo "check: every step passed"
+	if [ $$fails -ne 0 ]; then echo "check: $$fails step(s) failed in $$(minutes $$SECONDS)"; exit 1; fi
+	echo "check: every step passed in $$(minutes $$SECONDS)"
 
 clean:
 	rm -rf $(addprefix build/,$(BENCHES)) build/check build/signoff build/layout build/cache/pytest \

@@ -2,16 +2,21 @@
 
 signoff runs this once a corner as the command of the model bench. Each step below is a plain
 ngspice deck of benches/, assembled with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the
-listed cells, the drawn core extracted) in its own folder of RUN_DIR. The sp, ac, noise and
-compress decks measure hg and then lg:
+listed cells, the drawn core extracted) in its own folder of RUN_DIR. The decks are independent and
+run two at a time, each ngspice single-threaded, the longest first: compress alone outlasts mode and
+all the others together, so a third worker would not shorten the corner. Any failed run fails the
+bench once the runs under way have ended. The sp, ac, noise and compress decks measure hg and then
+lg:
 
     sp        benches/sp.sp         Sdd21 of the transistors at 2.44 GHz (meas/sparams.py)
     ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
-    mm_N      benches/model_ac.sp   the same deck with mismatch, seeds 1 to the psr row's samples
+    mm_N      benches/model_mm.sp   v_od / v(vdd) in hg with mismatch, seeds 1 to the psr row's samples
     noise     benches/noise.sp      NF at 2.44 GHz from .noise (meas/noisefig.py)
-    wake      benches/wake.sp       wake_us (meas/wake.py); IDD and IOFF from the same transient
-    mode      benches/mode.sp       the gain's settling after each edge of hg (meas/mode.py)
-    compress  benches/compress.sp   the single-tone 1 dB compression point (meas/compress.py)
+    wake      benches/wake.sp       wake_us, wake_peak_ratio (meas/wake.py); IDD and IOFF
+    mode      benches/mode.sp       the gain's settling and the supply step at each edge of hg
+                                    (meas/mode.py)
+    compress  benches/compress.sp   the single-tone 1 dB compression point, and in lg the pad's
+                                    swing at it (meas/compress.py)
 
     a1      = Sdd21 at 2.44 GHz = 2 v_od / e_d sqrt(100 / 1000) (complex), a1_lg the same in lg
     k_dd    = (|a1(VDD + 50 mV)| - |a1(VDD - 50 mV)|) / (|a1(VDD)| (V_high - V_low))    (1/V)
@@ -28,6 +33,11 @@ k_dd and h_ps belong to the supply path and are taken in hg only. h_ps_nominal_l
 supply path in lg, is printed beside h_ps_nominal_db for comparison. The model's supply current does
 not depend on the mode, and mode_idd_step_pct (idd_step_pct of the mode run) is printed beside it.
 
+The wake, mode and compress decks run only here, so the rows on them read this bench's figures:
+wake_peak_ratio, mode_settle_us (settle_us of the mode run), mode_idd_step_pct and p1db_lg_in_dbm.
+The lg P1dB comes with the pad's swing at the first lg level at or above it, as compress.py prints it
+(pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v).
+
 The parameters go into RUN_DIR/verlna_params.svh. The model then runs in Icarus (model/
 tb_compression.sv, -40 to 0 dBm in hg, -30 to +15 dBm in lg) and is compared with the transistors:
 
@@ -41,9 +51,9 @@ Command line: python meas/modelbench.py RUN_DIR (with signoff's environment)
 Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, sdd21_lg_db, a1_db,
 a1_phase_deg, a1_lg_db, a1_lg_phase_deg, k_dd, h_ps_db, h_ps_phase_deg, h_ps_seed, h_ps_nominal_db,
 h_ps_nominal_lg_db, c3, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
-model_p1db_lg_in_dbm, p1db_lg_err_db, beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db,
-beyond_err_db, nf_db, nf_lg_db, wake_us, mode_fall_us, mode_rise_us, mode_idd_step_pct, ioff_ua,
-idd_ma.
+model_p1db_lg_in_dbm, p1db_lg_err_db, pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v,
+beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us,
+wake_peak_ratio, mode_fall_us, mode_rise_us, mode_settle_us, mode_idd_step_pct, ioff_ua, idd_ma.
 """
 
 import math
@@ -53,7 +63,9 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -81,6 +93,7 @@ H_PS_ZERO = 1e-12                # V/V: below this the mismatch runs gave nothin
 IOFF_SPAN = (10e-9, 45e-9)       # s, EN low from the start of the wake run
 FS_HZ = 1e9                      # Hz, the model's sample rate in the bench
 SEED = 1
+WORKERS = 2                      # decks at once in a corner
 PARAMS_FILE = "verlna_params.svh"
 MODES = ("hg", "lg")
 MODEL_CSV = {"hg": "compression.csv", "lg": "compression_lg.csv"}    # in RUN_DIR/icarus
@@ -168,6 +181,7 @@ def simulate(run_dir, step, body, env, seed=None):
     (folder / "run.sp").write_text(deck)
     print(f"modelbench: {step}: ngspice {Path(body).name}" + (f" seed {seed}" if seed else ""),
           flush=True)
+    start = monotonic()
     with open(folder / "run.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -175,7 +189,28 @@ def simulate(run_dir, step, body, env, seed=None):
     if proc.returncode != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
         raise MeasError(f"{step}: ngspice exited {proc.returncode}: {tail}")
-    return folder, log_figures(text, step)
+    figures = log_figures(text, step)
+    print(f"modelbench: {step}: done in {monotonic() - start:.1f} s", flush=True)
+    return folder, figures
+
+
+def simulate_all(run_dir, steps, env, workers=WORKERS):
+    """Run each (step, deck, seed) of steps, workers at a time in that order; {step: (folder, figures)}.
+
+    The first failure cancels the steps not yet started and is raised once the running ones end.
+    """
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(simulate, run_dir, step, deck, env, seed): step
+                   for step, deck, seed in steps}
+        for future in as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except BaseException:
+                for other in futures:
+                    other.cancel()
+                raise
+    return results
 
 
 def environment():
@@ -211,7 +246,7 @@ def dm_gain(path):
 
 
 def supply_gain(path):
-    """v_od / v(vdd) (complex, V/V) at 2.44 GHz from the VDD .ac file of model_ac.sp."""
+    """v_od / v(vdd) (complex, V/V) at 2.44 GHz from the VDD .ac file of model_ac.sp or model_mm.sp."""
     freq, vec = read_table(path, "frequency", ["v(rfout_p)", "v(rfout_n)", "v(vdd)"],
                            complex_values=True)
     vdd = value_at(freq, vec["v(vdd)"], F_CENTRE, Path(path).name)
@@ -351,8 +386,15 @@ def measure(argv=None):
     env = environment()
     samples = psr_samples()
 
+    # every deck, the longest first
+    steps = [("compress", BENCHES / "compress.sp", None), ("mode", BENCHES / "mode.sp", None),
+             ("wake", BENCHES / "wake.sp", None), ("sp", BENCHES / "sp.sp", None),
+             ("ac", BENCHES / "model_ac.sp", None), ("noise", BENCHES / "noise.sp", None)]
+    steps += [(f"mm_{seed}", BENCHES / "model_mm.sp", seed) for seed in range(1, samples + 1)]
+    runs = simulate_all(run_dir, steps, env)
+
     # transistor Sdd21, the references of the model row and of model_lg_err_db
-    folder, _ = simulate(run_dir, "sp", BENCHES / "sp.sp", env)
+    folder, _ = runs["sp"]
     sp, _ = sparams.figures(*sparams.read_s4(folder / sparams.SWEEP_FILE),
                             *sparams.read_s4(folder / sparams.BAND_FILE))
     lg_files = (sparams.LG_SWEEP_FILE, sparams.LG_BAND_FILE)
@@ -360,7 +402,7 @@ def measure(argv=None):
                                *sparams.read_s4(folder / lg_files[1]), lg_files)
 
     # gain and supply sensitivity, then the gain in lg
-    folder, printed = simulate(run_dir, "ac", BENCHES / "model_ac.sp", env)
+    folder, printed = runs["ac"]
     for name in ("vdd_low", "vdd_high"):
         if name not in printed:
             raise MeasError(f"ac: the deck printed no {name}")
@@ -373,37 +415,36 @@ def measure(argv=None):
     h_nominal_lg = supply_gain(folder / "model_vdd_lg.txt")
 
     # supply path of the mismatch runs
-    gains = {}
-    for seed in range(1, samples + 1):
-        folder, _ = simulate(run_dir, f"mm_{seed}", BENCHES / "model_ac.sp", env, seed=seed)
-        gains[seed] = supply_gain(folder / "model_vdd.txt")
+    gains = {seed: supply_gain(runs[f"mm_{seed}"][0] / "model_vdd.txt")
+             for seed in range(1, samples + 1)}
     seed, h_ps = worst_supply_gain(gains)
 
     # noise
-    folder, _ = simulate(run_dir, "noise", BENCHES / "noise.sp", env)
+    folder, _ = runs["noise"]
     nf_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_FILE))["nf_db"]
     nf_lg_db = noisefig.figures(*noisefig.read_inoise(folder / noisefig.NOISE_LG_FILE),
                                 noisefig.NOISE_LG_FILE)["nf_db"]
 
     # enable and wake
-    folder, _ = simulate(run_dir, "wake", BENCHES / "wake.sp", env)
+    folder, _ = runs["wake"]
     time, vec = read_table(folder / wake.WAKE_FILE, "time", wake.VECTORS, complex_values=False)
     idd = np.abs(vec["i(vdd)"])
-    wake_us = wake.figures(time, idd, vec["v(en)"])["wake_us"]
+    wake_figures = wake.figures(time, idd, vec["v(en)"])
+    wake_us = wake_figures["wake_us"]
     ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
 
     # mode changes
-    folder, _ = simulate(run_dir, "mode", BENCHES / "mode.sp", env)
-    mode_figures = mode.measure_dir(folder)
+    mode_figures = mode.measure_dir(runs["mode"][0])
 
     # compression
-    folder, _ = simulate(run_dir, "compress", BENCHES / "compress.sp", env)
+    folder, _ = runs["compress"]
     transistors = {}
     for name in MODES:
         table, p1db, _ = compress.measure_dir(folder, mode=name)
         compress.write_csv(folder / compress.MODES[name][2], table)
         transistors[name] = (table["pin_dbm"], table["gain_db"], p1db)
     p1db, p1db_lg = transistors["hg"][2], transistors["lg"][2]
+    pad_level, pad_min, bypass_vgs = compress.pad_swing(folder, p1db_lg)
 
     # model
     params = {"A1_RE": a1.real, "A1_IM": a1.imag, "K_DD": k_dd, "HPS_RE": h_ps.real,
@@ -447,6 +488,9 @@ def measure(argv=None):
         "p1db_lg_in_dbm": p1db_lg,
         "model_p1db_lg_in_dbm": model_p1db["lg"],
         "p1db_lg_err_db": errors["lg"],
+        "pad_level_lg_dbm": pad_level,
+        "pad_min_lg_v": pad_min,
+        "bypass_vgs_lg_v": bypass_vgs,
         "beyond_pin_dbm": b_pin,
         "beyond_gain_db": b_gain,
         "model_beyond_gain_db": b_model,
@@ -454,8 +498,10 @@ def measure(argv=None):
         "nf_db": nf_db,
         "nf_lg_db": nf_lg_db,
         "wake_us": wake_us,
+        "wake_peak_ratio": wake_figures["wake_peak_ratio"],
         "mode_fall_us": mode_figures["settle_fall_us"],
         "mode_rise_us": mode_figures["settle_rise_us"],
+        "mode_settle_us": mode_figures["settle_us"],
         "mode_idd_step_pct": mode_figures["idd_step_pct"],
         "ioff_ua": ioff * 1e6,
         "idd_ma": i_on * 1e3,
