@@ -46,7 +46,7 @@ set lg_levels = ( -26 -23 -20 -13 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 )
 * 40 ns runs.
 save v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
 save v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n)
-save v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n)
+save v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
 
 * Keep the loop's vectors in the const plot, which destroy all leaves alone.
 setplot const
@@ -64,7 +64,8 @@ foreach level_dbm $hg_levels
 end
 
 * lg sweep
-* The pad's junction nodes and the bypass gates go to files of their own, for the swing at P1dB.
+* The pad's junction nodes, the bypass gates and wells go to files of their own, for the swing at
+* P1dB.
 alter rhgu 1e12
 alter rhgd 1k
 let k = 0
@@ -76,7 +77,7 @@ foreach level_dbm $lg_levels
   tran 10p 50n 10n 24p
   set level = "$&k"
   wrdata compress_lg_{$level}.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
-  wrdata pad_lg_{$level}.txt v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n) v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n)
+  wrdata pad_lg_{$level}.txt v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n) v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
   destroy all
   let k = k + 1
 end

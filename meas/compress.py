@@ -51,19 +51,21 @@ Files written: compress.csv and with --lg compress_lg.csv (pin_dbm, gain_db, pou
 phase_deg being the angle of V_od relative to E_d, written before P1dB is sought.
 With --lg the pad's swing is read too, from pad_lg_K.txt (time, v(xdut.pi_p), v(xdut.pi_n),
 v(xdut.po_p), v(xdut.po_n), v(xdut.xpad.k_p), v(xdut.xpad.k_n), v(xdut.xpad.gbp_p),
-v(xdut.xpad.gbp_n)) at the first lg level at or above P1dB:
+v(xdut.xpad.gbp_n), v(xdut.pw_p), v(xdut.pw_n), v(xdut.vdl)) at the first lg level at or above P1dB:
 
     pad_min_lg_v    = the lowest voltage on the pad's junction nodes (the bypass switches' terminals
                       pi and po, the shunt switches' drains k), below 0 V a junction to the substrate
                       conducts
     bypass_vgs_lg_v = the greatest gate voltage of an off bypass switch over the lower of its two
                       terminals, to be set against its threshold
+    well_*_lg_v     = the bias of the bypass wells' junctions (meas/wells.py): well_sd_fwd_lg_v,
+                      well_pw_rev_lg_v, well_dnw_rev_lg_v
 
 Command line: python meas/compress.py RUN_DIR [--lg] [--f-hz 2.44e9]
 Printed: p1db_in_dbm (dBm, available input power), gain_ss_db (G0, dB), op1db_dbm (dBm, output power
 at P1dB, P1dB + G0 - 1), and with --lg the same in lg as p1db_lg_in_dbm, gain_ss_lg_db and
-op1db_lg_dbm, with the pad's swing pad_level_lg_dbm (the level read), pad_min_lg_v and
-bypass_vgs_lg_v. The deck prints idd_ma itself.
+op1db_lg_dbm, with the pad's swing pad_level_lg_dbm (the level read), pad_min_lg_v,
+bypass_vgs_lg_v and the three well_*_lg_v. The deck prints idd_ma itself.
 """
 
 import sys
@@ -72,6 +74,7 @@ from pathlib import Path
 import numpy as np
 
 from tgain import F_TONE, TRAN_FILE, Z_DM_IN, Z_DM_OUT, phasor, transducer_gain_db
+import wells
 from wrdata import ArgParser, MeasError, read_table, run_cli
 
 # input levels (dBm available), as the deck's hg_levels and lg_levels
@@ -92,7 +95,7 @@ COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "phase_deg"]
 VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(emf_p)", "v(emf_n)"]
 PAD_FILE = "pad_lg_{}.txt"
 PAD_VECTORS = ["v(xdut.pi_p)", "v(xdut.pi_n)", "v(xdut.po_p)", "v(xdut.po_n)", "v(xdut.xpad.k_p)",
-               "v(xdut.xpad.k_n)", "v(xdut.xpad.gbp_p)", "v(xdut.xpad.gbp_n)"]
+               "v(xdut.xpad.k_n)", "v(xdut.xpad.gbp_p)", "v(xdut.xpad.gbp_n)"] + wells.WELLS
 
 
 def dbm(power):
@@ -190,7 +193,8 @@ def measure_dir(run_dir, f=F_TONE, mode="hg"):
 
 
 def pad_swing(run_dir, p1db):
-    """(level in dBm, pad_min_lg_v, bypass_vgs_lg_v) at the first lg level at or above p1db."""
+    """(level in dBm, pad_min_lg_v, bypass_vgs_lg_v, {well_*_lg_v}) at the first lg level at or
+    above p1db."""
     levels = nominal_levels("lg")
     at = np.nonzero(levels >= p1db - 1e-9)[0]
     if at.size == 0:
@@ -202,7 +206,8 @@ def pad_swing(run_dir, p1db):
     vgs = max(float(np.max(vec[f"v(xdut.xpad.gbp_{h})"]
                            - np.minimum(vec[f"v(xdut.pi_{h})"], vec[f"v(xdut.po_{h})"])))
               for h in "pn")
-    return float(levels[k]), lowest, vgs
+    bias = wells.junction_bias(vec, PAD_FILE.format(k))
+    return float(levels[k]), lowest, vgs, {f"{n[:-2]}_lg_v": v for n, v in bias.items()}
 
 
 def write_csv(path, table):
@@ -230,8 +235,9 @@ def measure(argv=None):
             f"op1db{tag}_dbm": p1db + g0 - COMPRESSION,
         })
     if args.lg:
-        level, lowest, vgs = pad_swing(args.run_dir, out["p1db_lg_in_dbm"])
+        level, lowest, vgs, bias = pad_swing(args.run_dir, out["p1db_lg_in_dbm"])
         out.update({"pad_level_lg_dbm": level, "pad_min_lg_v": lowest, "bypass_vgs_lg_v": vgs})
+        out.update(bias)
     return out
 
 

@@ -12,7 +12,8 @@ lg:
     ac        benches/model_ac.sp   a1 = Sdd21 from .ac; k_dd from Sdd21 at VDD - 50 mV and + 50 mV
     mm_N      benches/model_mm.sp   v_od / v(vdd) in hg with mismatch, seeds 1 to the psr row's samples
     noise     benches/noise.sp      NF at 2.44 GHz from .noise (meas/noisefig.py)
-    wake      benches/wake.sp       wake_us, wake_peak_ratio (meas/wake.py); IDD and IOFF
+    wake      benches/wake.sp       wake_us, wake_peak_ratio (meas/wake.py); IDD and IOFF; the
+                                    pad wells' junction bias (meas/wells.py)
     mode      benches/mode.sp       the gain's settling and the supply step at each edge of hg
                                     (meas/mode.py)
     compress  benches/compress.sp   the single-tone 1 dB compression point, and in lg the pad's
@@ -34,9 +35,11 @@ supply path in lg, is printed beside h_ps_nominal_db for comparison. The model's
 not depend on the mode, and mode_idd_step_pct (idd_step_pct of the mode run) is printed beside it.
 
 The wake, mode and compress decks run only here, so the rows on them read this bench's figures:
-wake_peak_ratio, mode_settle_us (settle_us of the mode run), mode_idd_step_pct and p1db_lg_in_dbm.
-The lg P1dB comes with the pad's swing at the first lg level at or above it, as compress.py prints it
-(pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v).
+wake_us, wake_peak_ratio, mode_settle_us (settle_us of the mode run), mode_idd_step_pct and
+p1db_lg_in_dbm. The lg P1dB comes with the pad's swing at the first lg level at or above it, as
+compress.py prints it (pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v, and the bias of the bypass
+wells' junctions well_sd_fwd_lg_v, well_pw_rev_lg_v, well_dnw_rev_lg_v). The same three over the
+whole wake run are well_sd_fwd_wake_v, well_pw_rev_wake_v and well_dnw_rev_wake_v.
 
 The parameters go into RUN_DIR/verlna_params.svh. The model then runs in Icarus (model/
 tb_compression.sv, -40 to 0 dBm in hg, -30 to +15 dBm in lg) and is compared with the transistors:
@@ -52,8 +55,8 @@ Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, s
 a1_phase_deg, a1_lg_db, a1_lg_phase_deg, k_dd, h_ps_db, h_ps_phase_deg, h_ps_seed, h_ps_nominal_db,
 h_ps_nominal_lg_db, c3, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
 model_p1db_lg_in_dbm, p1db_lg_err_db, pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v,
-beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us,
-wake_peak_ratio, mode_fall_us, mode_rise_us, mode_settle_us, mode_idd_step_pct, ioff_ua, idd_ma.
+well_sd_fwd_lg_v, well_pw_rev_lg_v, well_dnw_rev_lg_v, beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us,
+wake_peak_ratio, well_sd_fwd_wake_v, well_pw_rev_wake_v, well_dnw_rev_wake_v, mode_fall_us, mode_rise_us, mode_settle_us, mode_idd_step_pct, ioff_ua, idd_ma.
 """
 
 import math
@@ -75,6 +78,7 @@ import noisefig
 import psr
 import sparams
 import wake
+import wells
 from wrdata import (ArgParser, MeasError, db20, read_csv, read_table, run_cli, time_mean,
                     value_at)
 
@@ -431,6 +435,9 @@ def measure(argv=None):
     idd = np.abs(vec["i(vdd)"])
     wake_figures = wake.figures(time, idd, vec["v(en)"])
     wake_us = wake_figures["wake_us"]
+    _, well_vec = read_table(folder / wells.WAKE_FILE, "time", wells.VECTORS, complex_values=False)
+    well_wake = {f"{n[:-2]}_wake_v": v
+                 for n, v in wells.junction_bias(well_vec, wells.WAKE_FILE).items()}
     ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
 
     # mode changes
@@ -444,7 +451,7 @@ def measure(argv=None):
         compress.write_csv(folder / compress.MODES[name][2], table)
         transistors[name] = (table["pin_dbm"], table["gain_db"], p1db)
     p1db, p1db_lg = transistors["hg"][2], transistors["lg"][2]
-    pad_level, pad_min, bypass_vgs = compress.pad_swing(folder, p1db_lg)
+    pad_level, pad_min, bypass_vgs, well_lg = compress.pad_swing(folder, p1db_lg)
 
     # model
     params = {"A1_RE": a1.real, "A1_IM": a1.imag, "K_DD": k_dd, "HPS_RE": h_ps.real,
@@ -491,6 +498,7 @@ def measure(argv=None):
         "pad_level_lg_dbm": pad_level,
         "pad_min_lg_v": pad_min,
         "bypass_vgs_lg_v": bypass_vgs,
+        **well_lg,
         "beyond_pin_dbm": b_pin,
         "beyond_gain_db": b_gain,
         "model_beyond_gain_db": b_model,
@@ -499,6 +507,7 @@ def measure(argv=None):
         "nf_lg_db": nf_lg_db,
         "wake_us": wake_us,
         "wake_peak_ratio": wake_figures["wake_peak_ratio"],
+        **well_wake,
         "mode_fall_us": mode_figures["settle_fall_us"],
         "mode_rise_us": mode_figures["settle_rise_us"],
         "mode_settle_us": mode_figures["settle_us"],

@@ -285,13 +285,16 @@ def write_lg_case(run, shift_db=10.0, gain_drop_db=11.0, seed=5):
 
 def write_pad(run, k, t, wt):
     """Pad nodes at 0.3 V with swings 0.01 k V (p) and 0.012 k V (n) at the bypass's outer terminal,
-    a third of it at the inner one and a tenth at the shunt switch; bypass gates swing 0.05 V."""
+    a third of it at the inner one and a tenth at the shunt switch; bypass gates swing 0.05 V; the
+    wells at 0.3 V with half the inner terminal's swing, vdl at 1.7 V."""
     c = np.cos(wt)
     swing = {"p": 0.01 * k * c, "n": -0.012 * k * c}
     vectors = [(f"v(xdut.pi_{h})", 0.3 + swing[h]) for h in "pn"]
     vectors += [(f"v(xdut.po_{h})", 0.3 + swing[h] / 3) for h in "pn"]
     vectors += [(f"v(xdut.xpad.k_{h})", 0.3 + swing[h] / 10) for h in "pn"]
     vectors += [("v(xdut.xpad.gbp_p)", 0.05 * c), ("v(xdut.xpad.gbp_n)", -0.05 * c)]
+    vectors += [(f"v(xdut.pw_{h})", 0.3 + swing[h] / 6) for h in "pn"]
+    vectors += [("v(xdut.vdl)", 1.7 + 0 * c)]
     write_wrdata(run / compress.PAD_FILE.format(k), "time", t, vectors)
 
 
@@ -312,6 +315,12 @@ def test_lg_sweep(tmp_path, main_runner):
     assert fig["pad_level_lg_dbm"] == 1.0
     assert fig["pad_min_lg_v"] == pytest.approx(0.3 - 0.144, abs=0.004)
     assert fig["bypass_vgs_lg_v"] == pytest.approx(-0.3 + 0.144 - 0.05, abs=0.004)
+
+    # wells: n's well 0.024 V above its outer terminal's trough, 0.144 (1 - 1/6), and 1.7 - 0.324 V
+    # below vdl
+    assert fig["well_sd_fwd_lg_v"] == pytest.approx(0.144 * 5 / 6, abs=0.004)
+    assert fig["well_pw_rev_lg_v"] == pytest.approx(1.7 - 0.3 - 0.144 / 6, abs=0.004)
+    assert fig["well_dnw_rev_lg_v"] == pytest.approx(1.7, abs=1e-6)
 
 
 def test_pad_file_missing_fails(tmp_path, main_runner):
