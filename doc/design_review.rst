@@ -173,8 +173,8 @@ the row names another run. Run M is the same command on the same circuits with t
      - An hg edge would starve the cascode bias if switched gate MIMs joined the stack node.
      - serious (plan)
      - Steering is deferred; the pad switches hang on no bias node and draw no current.
-     - mode bench, row mode_idd_step (at most 5 %), and row mode_settle (at most 1 us), every corner
-       (run P).
+     - The mode run (in the model bench since run Q), row mode_idd_step (at most 5 %), and row
+       mode_settle (at most 1 us), every corner (run P, run Q).
    * - B3
      - A schematic fault stops reaching the runs once its block is drawn; ls_value_slip.patch will
        not apply to a rewritten verlna.sp.
@@ -201,4 +201,72 @@ the row names another run. Run M is the same command on the same circuits with t
      - lesser (plan)
      - Moot: steering is deferred.
      - none needed
-
+   * - U1
+     - NF had 0.37 dB of margin at ss_hot with only the core drawn (4.63 dB, run P), and the drawn
+       pad, MIM bottom plates and routing all sit ahead of M1.
+     - serious
+     - The pad's second cut: each 400 um bypass in an isolated p-well fed from vpad through 50 kohm,
+       Cin 16.5 pF and Cpo 18.6 pF a side, Lg 5.4 nH. Retuning the switch, Lg and the blocks with the
+       body in the substrate reached 4.51 dB at best (doc/notes/pad-retune-alone.md).
+     - Options compared with the noise by device at ss_hot (doc/runs/pad-second-cut.md: 4.32 dB); the
+       noise row at every corner (run Q).
+   * - U2
+     - CI time grew toward the landing limit: 21.3 min idle and 47 to 53 min on CI's machine, the model
+       bench 549 to 597 s a corner because it ran the compress and mode decks again.
+     - serious
+     - Each deck runs once: the compress, mode and wake rows read the model bench, whose decks run two
+       at a time; 18 compress levels a mode, a 0.6 us period after each hg edge, the mismatch runs on
+       the supply path alone, the tests on pytest-xdist.
+     - The stage times that .ci/run and make check print, recorded in doc/runs/ci-time.md.
+   * - U3
+     - The wake time doubled to 1.02 us at ss_cold and no row bounded it.
+     - lesser
+     - A row of the project's own, wake_us at most 1.2 us (the function row's tone starts 1.2 us after
+       EN), on the wake run of the model bench. The DC blocks' split brings the worst back to 0.96 us
+       (doc/notes/pad-wake.md).
+     - Row wake_us at every corner (run Q).
+   * - U4
+     - The hg tuning moved with the pad: Sdd11 -12.52 dB (ff_cold) and the gain peak at the band's
+       upper edge at tt.
+     - lesser
+     - Retuned with the second cut: larger DC blocks move the match down into the band, Lg 5.4 nH.
+     - The sp bench's sdd11_db and f_peak_ghz at every corner (run Q: Sdd11 at most -15.89 dB).
+   * - U5
+     - PSR was stated from one draw, while the worst of 20 at ff_cold spans 52.8 to 57.9 dB over five
+       seeds on the same circuits.
+     - lesser
+     - PSR is stated with its spread over seeds in the datasheet and its pin table.
+     - doc/runs/psr-seeds.md: 52.2 to 56.7 dB over the default seed and seeds 1 to 4 at ff_cold.
+   * - V1
+     - The pad biased at the gates' level vb would leave its switches about 0.07 V of overdrive at
+       ss_cold and the gain step at 5 to 6.5 dB.
+     - serious (plan)
+     - Not taken: the pad keeps its own level vdd/4 behind Cin and Cpo. The bypass's body now sits at
+       that level too, so its channel has no source-to-body bias.
+     - Row gain_step at every corner (run Q: 9.4 to 10.2 dB); NF at ss_hot in
+       doc/runs/pad-second-cut.md.
+   * - V2
+     - Well diodes inside a drawn cell break LVS: Magic extracts no p-well to deep n-well diode and
+       netgen compares none.
+     - serious (plan)
+     - The p-wells (pw_p, pw_n) and the deep n-well (dnw) are ports of in_pad; the well diodes sit in
+       circuits/verlna.sp, sized from the bypass as the generator draws it. The kit's diode_pw2dn
+       leaves the p-well singular at DC in ngspice, so its junction is copied there without its series
+       resistance (doc/notes/pw2dn-series-resistance.md).
+     - In every run of signoff/verlna.toml (run Q); in_pad's LVS match when the pad is drawn.
+   * - V3
+     - The planned wake row of 1 us had no repair behind it.
+     - serious (plan)
+     - The row bounds what the function row already assumes, 1.2 us.
+     - Row wake_us (run Q).
+   * - V4
+     - A deep n-well at VDD would carry ripple onto the pins through the switches' junctions.
+     - lesser (plan)
+     - The deep n-wells take vdl, the load coils' filtered supply.
+     - The psr runs with the well diodes in (run Q; doc/runs/psr-seeds.md).
+   * - V5
+     - The CI budget was set on the wrong machine: CI's machine is 2.2 to 2.5 times slower than the idle
+       one.
+     - lesser (plan)
+     - Both bounds hold: 15 min idle and 30 min on CI's machine, each deck run once.
+     - doc/runs/ci-time.md.
