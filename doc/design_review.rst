@@ -2,10 +2,12 @@ Design review
 =============
 
 Each finding of the plan's review (R1 to R13), of the second review of the plan (S1 to S3), of the
-review of the first landing (L1 to L5) and of the review of the signed-off circuit and of the plan
-beyond the specification (T1 to T3, B1 to B6), with its failing case, severity, fix and the test or
-run that covers it. The T and B rows name run P, ``signoff run signoff/verlna.toml -j 8`` of
-2026-12-24 on the circuits of commit f86fe38 (with the input pad), the core extracted. Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
+review of the first landing (L1 to L5), of the review of the signed-off circuit and of the plan
+beyond the specification (T1 to T3, B1 to B6) and of the review of the low-gain mode (U1 to U5, V1 to
+V5), with its failing case, severity, fix and the test or run that covers it. The T and B rows name
+run P, ``signoff run signoff/verlna.toml -j 8`` of 2026-12-24 on the circuits of commit f86fe38 (with
+the input pad), the core extracted. The U and V rows name run Q, the same command on commit 0ed4d6f
+(the pad's second cut). Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
 circuits of commit 724ba5a, the core extracted from its layout and the other blocks schematic, unless
 the row names another run. Run M is the same command on the same circuits with the model bench
 (doc/runs/model-bench.md).

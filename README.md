@@ -8,7 +8,8 @@ filter, which the halves' signal currents leave alone because they cancel at its
 reference with a start-up that acts at DC and an enable pin biases both halves. A mirror feeds the
 input gates through res_high_po resistors, and a diode stack sets the cascode gates. A low-gain mode
 for strong signals, selected by the pin hg (high gain when high), switches a resistive pad of about
-10 dB in ahead of the input transistors, where the amplifier compresses. The coils are lumped models
+10 dB in ahead of the input transistors, where the amplifier compresses; its bypass switches sit in
+isolated p-wells, so that their junctions stay out of the match and the noise figure. The coils are lumped models
 of the kit's spirals (Q = 10 at 2.44 GHz, 27 C, with the spirals' own capacitance) outside the core.
 The core (the two halves and the bias mirror) is drawn in Magic, and every row is judged on its
 extraction, the locked ones in hg.
@@ -24,7 +25,7 @@ extraction, the locked ones in hg.
                                                            ├── d_p ──Cout 1.5 pF── rfout_p
                                                          M2a  (gate cg_p: vcas feed, MIM)
                                                            │
- rfin_p ─Cin 7.9 pF─ in_pad ─Cpo 11.2 pF─Lg 5.5 nH─┬─Rwg─ M1a 300 um (Cex 0.2 pF g-s)
+ rfin_p ─Cin 16.5 pF─in_pad─Cpo 18.6 pF─Lg 5.4 nH─┬─Rwg─ M1a 300 um (Cex 0.2 pF g-s)
                                                    │       │
                               vb ──Rb 10 kohm──────┘   Ls 0.9 nH
                                                            │
@@ -35,7 +36,8 @@ extraction, the locked ones in hg.
                       -> ib_core -> Mb (7.5:1 to M1a, M1b), Mr, Ms -> vb
                       -> ib_cas  -> vcas_bias (diodes) -> cg_p, cg_n
    in_pad (hg, en)    a T pad of 10 dB a half, its bypass switch on in hg, its shunt arms on in lg;
-                      its nodes sit at vdd/4 behind Cin and Cpo
+                      its nodes sit at vdd/4 behind Cin and Cpo; each bypass in an isolated
+                      p-well fed from vdd/4, over a deep n-well on vdl
    drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
  rfout_p, rfout_n: 500 ohm port each to the mixer's bias, in parallel with mixer_load
 ```
@@ -52,26 +54,30 @@ datasheet, review table, design notes, run records, plots).
 ## Results
 
 Every row is met at all five corners on the extracted core, the locked ones in hg and the low-gain
-mode's own in lg: `signoff run signoff/verlna.toml -j 8` (run P, 2026-12-24, circuits of commit
-f86fe38, signoff 1.6c) ends SIGNOFF PASS, and `signoff run signoff/lna_core.toml` passes the drawn
-core's DRC, LVS and mirror-ratio row. The planted faults (the start-up kick, Ls typed as 9 nH in one
-half, a pad switch driven by the wrong phase of hg, a layout slip that joins the two halves' drains)
-are caught. The worst corner of each main row in run P:
+mode's own in lg: `signoff run signoff/verlna.toml -j 8` (run Q, 2026-12-24, commit 0ed4d6f, signoff
+1.6c) ends SIGNOFF PASS, and `signoff run signoff/lna_core.toml` passes the drawn core's DRC, LVS and
+mirror-ratio row. The planted faults (the start-up kick, Ls typed as 9 nH in one half, a pad switch
+driven by the wrong phase of hg, a layout slip that joins the two halves' drains) are caught. The
+worst corner of each main row in run Q:
 
 | Row | Mode | Limit | tt | Worst (corner) |
 |---|---|---|---|---|
-| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | hg | >= 10 dB | 14.65 dB | 12.43 dB (ss_hot) |
-| NF at 2.44 GHz (.noise) | hg | <= 5 dB | 3.13 dB | 4.63 dB (ss_hot) |
-| Sdd11, 2.40 to 2.48 GHz | hg | <= -8 dB | -15.57 dB | -12.52 dB (ff_cold) |
-| PSR, worst of 20 mismatch samples | hg | >= 30 dB | 54.04 dB | 52.82 dB (ff_cold) |
-| model Sdd21 error | hg | <= 1 dB | 0.0011 dB | 0.0015 dB (ss_hot) |
-| gain step, Sdd21 in hg less Sdd21 in lg | both | 8 to 14 dB | 9.80 dB | 9.44 dB (ss_hot) |
-| Sdd11, 2.40 to 2.48 GHz | lg | <= -8 dB | -16.96 dB | -14.62 dB (ff_cold) |
-| input P1dB | lg | >= -5 dBm | 1.83 dBm | -0.19 dBm (ff_hot) |
-| PSR, worst of 20 mismatch samples | lg | >= 30 dB | 44.29 dB | 42.84 dB (ff_cold) |
-| gain settled after an hg edge | both | <= 1 us | 0.082 us | 0.105 us (ss_cold) |
-| supply current step at a mode change | both | <= 5 % | 1.38 % | 1.56 % (ss_cold) |
-| model gain error in lg | lg | <= 1 dB | 0.0014 dB | 0.0017 dB (ss_hot) |
+| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | hg | >= 10 dB | 14.86 dB | 12.71 dB (ss_hot) |
+| NF at 2.44 GHz (.noise) | hg | <= 5 dB | 2.91 dB | 4.32 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | hg | <= -8 dB | -20.88 dB | -15.89 dB (ff_cold) |
+| PSR, worst of 20 mismatch samples | hg | >= 30 dB | 53.79 dB | 52.23 dB (ff_cold) |
+| model Sdd21 error | hg | <= 1 dB | 0.0008 dB | 0.0013 dB (ff_hot) |
+| wake time from EN, current within 2 % | hg | <= 1.2 us | 0.598 us | 0.961 us (ff_cold) |
+| gain step, Sdd21 in hg less Sdd21 in lg | both | 8 to 14 dB | 9.83 dB | 9.48 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | lg | <= -8 dB | -21.30 dB | -17.14 dB (ff_cold) |
+| input P1dB | lg | >= -5 dBm | 1.61 dBm | -0.39 dBm (ff_hot) |
+| PSR, worst of 20 mismatch samples | lg | >= 30 dB | 45.48 dB | 43.98 dB (ff_cold) |
+| gain settled after an hg edge | both | <= 1 us | 0.137 us | 0.177 us (ss_cold) |
+| supply current step at a mode change | both | <= 5 % | 2.21 % | 3.23 % (ff_cold) |
+| model gain error in lg | lg | <= 1 dB | 0.0012 dB | 0.0016 dB (ff_hot) |
+
+The worst PSR of 20 samples depends on the draw: over five sets of draws at ff_cold it lies between
+52.2 and 56.7 dB in hg (doc/runs/psr-seeds.md).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every figure with its source (model,
 schematic or extracted), the run that made it, the limit and the margin, the figures beyond the

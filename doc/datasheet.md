@@ -3,8 +3,9 @@
 verlna is a 2.4 GHz low-noise amplifier hard macro for the receiver of a wireless microcontroller,
 in SKY130 with its 1.8 V devices. It amplifies the differential signal from the antenna's balun or
 matching network and drives the gates of the following mixer. Its main figure is supply rejection:
-ripple from the microcontroller's digital core on VDD appears at the differential output at least 52.8 dB
-below the wanted signal's gain, in the worst of 20 mismatch samples at every corner.
+ripple from the microcontroller's digital core on VDD appears at the differential output at least 52.2 dB
+below the wanted signal's gain, in the worst of 20 mismatch samples at every corner (52.2 to 56.7 dB
+at ff_cold over five sets of draws).
 
 The amplifier is pseudo-differential. Two matched halves, each an inductively degenerated
 common-source transistor under a common-gate cascode with an inductive load, share nothing but the
@@ -21,7 +22,9 @@ The amplifier compresses at its input transistors' gates, so the mode attenuates
 resistive T pad of about 10 dB a half (in_pad), matched to 50 ohm, sits between the input DC blocks
 and is bypassed by a series switch in high gain (hg). The pad's nodes are held at vdd/4 behind the DC
 blocks, so that the pins' swing at the lg compression point takes no switch terminal or junction
-below vss. The pad draws no signal current from the supply, so a mode change leaves the bias alone.
+below vss. Each bypass switch sits in an isolated p-well over a deep n-well, its body fed from the
+pad's level through 50 kohm, so that its junctions follow the channel at RF and load neither the
+match nor the noise figure; the deep n-wells take the load coils' filtered supply. The pad draws no signal current from the supply, so a mode change leaves the bias alone.
 
 ```
  one half (p; the n half is its mirror image)
@@ -34,7 +37,7 @@ below vss. The pad draws no signal current from the supply, so a mode change lea
                                                            ├── d_p ──Cout 1.5 pF── rfout_p
                                                          M2a  (gate cg_p: vcas feed, MIM)
                                                            │
- rfin_p ─Cin 7.9 pF─ in_pad ─Cpo 11.2 pF─Lg 5.5 nH─┬─Rwg─ M1a 300 um (Cex 0.2 pF g-s)
+ rfin_p ─Cin 16.5 pF─in_pad─Cpo 18.6 pF─Lg 5.4 nH─┬─Rwg─ M1a 300 um (Cex 0.2 pF g-s)
                                                    │       │
                               vb ──Rb 10 kohm──────┘   Ls 0.9 nH
                                                            │
@@ -45,7 +48,8 @@ below vss. The pad draws no signal current from the supply, so a mode change lea
                       -> ib_core -> Mb (7.5:1 to M1a, M1b), Mr, Ms -> vb
                       -> ib_cas  -> vcas_bias (diodes) -> cg_p, cg_n
    in_pad (hg, en)    a T pad of 10 dB a half, its bypass switch on in hg, its shunt arms on in lg;
-                      its nodes sit at vdd/4 behind Cin and Cpo
+                      its nodes sit at vdd/4 behind Cin and Cpo; each bypass in an isolated
+                      p-well fed from vdd/4, over a deep n-well on vdl
    drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
  rfout_p, rfout_n: 500 ohm port each to the mixer's bias, in parallel with mixer_load
 ```
@@ -61,11 +65,11 @@ their schematics and are not drawn yet.
 
 | Pin | Direction | Level | Connect it to |
 |---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | the receiver's 1.8 V analog supply; at least 52.8 dB of the ripple on it is rejected at the differential output in hg (42.8 dB in lg) |
+| vdd | supply | 1.62 to 1.98 V | the receiver's 1.8 V analog supply; at least 52.2 dB of the ripple on it is rejected at the differential output in hg (44.0 dB in lg), worst of 20 mismatch samples; over five sets of draws at ff_cold the worst lies between 52.2 and 56.7 dB (44.0 and 47.7 dB in lg) |
 | vss | ground | 0 V | the receiver's analog ground |
 | en | input | CMOS, 0 or VDD | high enables the amplifier; low turns the bias off (nanoamperes drawn) |
 | hg | input | CMOS, 0 or VDD | high gain when high; low switches the 10 dB input pad in (lg). With EN low it draws no current either way |
-| rfin_p, rfin_n | RF input | AC-coupled (7.9 pF inside) | a 100 ohm differential source, 50 ohm a side (balun or matching network) |
+| rfin_p, rfin_n | RF input | AC-coupled (16.5 pF inside) | a 100 ohm differential source, 50 ohm a side (balun or matching network) |
 | rfout_p, rfout_n | RF output | AC-coupled (1.5 pF inside) | the mixer's gates, with 500 ohm a side to the mixer's gate bias (0.55 V) |
 
 ## Operating conditions
@@ -83,50 +87,59 @@ The five corners of every figure below are tt (1.8 V, 27 C), ss_cold (1.62 V, -4
 
 ## Results
 
-The figures come from three runs on the circuits of commit f86fe38 with signoff 1.6c and ngspice in
-hsa mode, on 2026-12-24:
+The figures come from three runs with signoff 1.6c and ngspice in hsa mode, on 2026-12-24:
 
-- **Run P** (extracted): `signoff run signoff/verlna.toml -j 8`. The core comes from its layout
-  (Magic, capacitance only) and the other blocks, the input pad among them, from their schematics.
-  Verdict: SIGNOFF PASS, every row met in both modes and every planted fault caught.
-- **Run L** (layout): `signoff run signoff/lna_core.toml -j 2`, the drawn core alone at tt, ss_cold
-  and ff_hot. Zero DRC errors, an LVS match, and its own row (the mirror ratio, 7.68 to 8.49, limit 7
-  to 9). Verdict: SIGNOFF PASS.
-- **Run N** (schematic): `make noise-devices`, the noise by device and NF from 1.5 to 3.5 GHz at tt and
-  ss_hot on the schematic, because the extraction renames the core's transistors.
+- **Run Q** (extracted): `signoff run signoff/verlna.toml -j 8` on commit 0ed4d6f (the input pad's
+  second cut). The core comes from its layout (Magic, capacitance only) and the other blocks, the
+  input pad among them, from their schematics. Verdict: SIGNOFF PASS, 26 of 26 rows met in both
+  modes and every planted fault caught.
+- **Run L** (layout): `signoff run signoff/lna_core.toml -j 3` on the same commit, the drawn core
+  alone at tt, ss_cold and ff_hot. Zero DRC errors, an LVS match, and its own row (the mirror ratio,
+  7.68 to 8.49, limit 7 to 9). Verdict: SIGNOFF PASS.
+- **Run N** (schematic): `make noise-devices` on the circuits of commit b9046ce (the same as run Q's),
+  the noise by device and NF from 1.5 to 3.5 GHz at tt and ss_hot on the schematic, because the
+  extraction renames the core's transistors.
 
-The model's figures are from run P's model bench. NF is always from ngspice's .noise analysis with
+The model's figures are from run Q's model bench. NF is always from ngspice's .noise analysis with
 the source at 290 K. The margin is taken at the worst corner. The locked rows are judged in high
 gain (hg high).
 
 | Figure | Source | Run | Limit | tt | Worst (corner) | Margin |
 |---|---|---|---|---|---|---|
-| Sdd21 at 2.44 GHz | extracted | P | >= 10 dB | 14.65 dB | 12.43 dB (ss_hot) | 2.43 dB |
-| NF at 2.44 GHz (.noise) | extracted | P | <= 5 dB | 3.13 dB | 4.63 dB (ss_hot) | 0.37 dB |
-| Sdd11, 2.40 to 2.48 GHz | extracted | P | <= -8 dB | -15.57 dB | -12.52 dB (ff_cold) | 4.52 dB |
-| PSR, worst of 20 mismatch samples, 1 MHz to 3 GHz | extracted | P | >= 30 dB | 54.04 dB | 52.82 dB (ff_cold) | 22.82 dB |
-| K_dd, 0.1 to 10 GHz | extracted | P | > 1 | 6.51 | 3.66 (ff_cold) | 2.66 |
-| K_cc, 0.1 to 10 GHz | extracted | P | > 1 | 5.69 | 3.34 (ff_cold) | 2.34 |
-| \|delta\|_dd, 0.1 to 10 GHz | extracted | P | < 1 | 0.970 | 0.974 (ff_cold) | 0.026 |
-| \|delta\|_cc, 0.1 to 10 GHz | extracted | P | < 1 | 0.946 | 0.957 (ff_cold) | 0.043 |
-| start-up settling error, 2 us after a 10 us ramp | extracted | P | <= 5 % | 0.85 % | 1.00 % (ss_hot) | 4.0 % |
-| supply power, enabled, no signal | extracted | P | <= 10.8 mW | 8.85 mW | (tt only) | 1.95 mW |
-| transient gain, enabled from its pin | extracted | P | >= 10 dB | 14.66 dB | 12.26 dB (ss_hot) | 2.26 dB |
-| \|model Sdd21 - transistor Sdd21\| | model | P | <= 1 dB | 0.0011 dB | 0.0015 dB (ss_hot) | 0.998 dB |
-| IIP3, two tones at 2.40 and 2.44 GHz (stretch) | extracted | P | >= -10 dBm | 2.14 dBm | -1.28 dBm (ff_cold) | 8.72 dB |
-| PSR (stretch) | extracted | P | >= 40 dB | 54.04 dB | 52.82 dB (ff_cold) | 12.82 dB |
-| wake_peak_ratio, peak over settled IDD after EN rises | extracted | P | <= 1.5 | 1.002 | 1.067 (ff_cold) | 0.433 |
+| Sdd21 at 2.44 GHz | extracted | Q | >= 10 dB | 14.86 dB | 12.71 dB (ss_hot) | 2.71 dB |
+| NF at 2.44 GHz (.noise) | extracted | Q | <= 5 dB | 2.91 dB | 4.32 dB (ss_hot) | 0.68 dB |
+| Sdd11, 2.40 to 2.48 GHz | extracted | Q | <= -8 dB | -20.88 dB | -15.89 dB (ff_cold) | 7.89 dB |
+| PSR, worst of 20 mismatch samples, 1 MHz to 3 GHz | extracted | Q | >= 30 dB | 53.79 dB | 52.23 dB (ff_cold) | 22.23 dB |
+| K_dd, 0.1 to 10 GHz | extracted | Q | > 1 | 6.25 | 3.57 (ff_cold) | 2.57 |
+| K_cc, 0.1 to 10 GHz | extracted | Q | > 1 | 5.08 | 3.14 (ff_cold) | 2.14 |
+| \|delta\|_dd, 0.1 to 10 GHz | extracted | Q | < 1 | 0.965 | 0.967 (ff_cold) | 0.033 |
+| \|delta\|_cc, 0.1 to 10 GHz | extracted | Q | < 1 | 0.941 | 0.951 (ff_cold) | 0.049 |
+| start-up settling error, 2 us after a 10 us ramp | extracted | Q | <= 5 % | 2.05 % | 2.05 % (tt) | 2.95 % |
+| supply power, enabled, no signal | extracted | Q | <= 10.8 mW | 8.85 mW | (tt only) | 1.95 mW |
+| transient gain, enabled from its pin | extracted | Q | >= 10 dB | 14.96 dB | 12.62 dB (ss_hot) | 2.62 dB |
+| \|model Sdd21 - transistor Sdd21\| | model | Q | <= 1 dB | 0.0008 dB | 0.0013 dB (ff_hot) | 0.999 dB |
+| IIP3, two tones at 2.40 and 2.44 GHz (stretch) | extracted | Q | >= -10 dBm | 1.90 dBm | -1.69 dBm (ff_cold) | 8.31 dB |
+| PSR (stretch) | extracted | Q | >= 40 dB | 53.79 dB | 52.23 dB (ff_cold) | 12.23 dB |
+| wake_peak_ratio, peak over settled IDD after EN rises | extracted | Q | <= 1.5 | 1.005 | 1.037 (ff_cold) | 0.463 |
+| wake time from EN, current within 2 % | extracted | Q | <= 1.2 us | 0.598 us | 0.961 us (ff_cold) | 0.239 us |
 | mirror ratio, one half's current over the bias current | extracted core | L | 7 to 9 | 7.85 | 8.49 (ff_hot) | 0.51 |
-| Sdd12 (reverse isolation) at 2.44 GHz | extracted | P | | -38.03 dB | -35.60 dB (ff_hot) | |
-| Scc21 (common-mode gain) at 2.44 GHz | extracted | P | | 14.29 dB | 12.19 to 16.52 dB | |
-| Sdd22 at 2.44 GHz | extracted | P | | -9.77 dB | -7.41 dB (ff_cold) | |
-| GA (available gain) at 2.44 GHz | extracted | P | | 15.14 dB | 12.71 dB (ss_hot) | |
-| input P1dB, transistors | extracted | P | | -7.99 dBm | -9.90 dBm (ff_hot) | |
-| input P1dB, model | model | P | | -7.98 dBm | -9.90 dBm (ff_hot) | |
-| supply current, enabled | extracted | P | | 4.92 mA | 3.57 (ss_cold) to 7.33 mA (ff_hot) | |
-| supply current, EN low | extracted | P | | 1.17 nA | 172 nA (ff_hot) | |
-| wake time from EN | extracted | P | | 0.32 us | 1.02 us (ss_cold) | |
-| NF at 2.44 GHz (.noise) | schematic | N | | 3.01 dB | 4.40 dB (ss_hot) | |
+| Sdd12 (reverse isolation) at 2.44 GHz | extracted | Q | | -37.82 dB | -35.37 dB (ff_hot) | |
+| Scc21 (common-mode gain) at 2.44 GHz | extracted | Q | | 14.66 dB | 12.62 to 16.91 dB | |
+| Sdd22 at 2.44 GHz | extracted | Q | | -9.92 dB | -7.64 dB (ff_cold) | |
+| GA (available gain) at 2.44 GHz | extracted | Q | | 15.33 dB | 12.99 dB (ss_hot) | |
+| gain peak, frequency of greatest Sdd21 | extracted | Q | | 2.470 GHz | 2.460 (ss_hot) to 2.512 GHz (ff_cold) | |
+| input P1dB, transistors | extracted | Q | | -8.23 dBm | -10.19 dBm (ff_hot) | |
+| input P1dB, model | model | Q | | -8.24 dBm | -10.20 dBm (ff_hot) | |
+| supply current, enabled | extracted | Q | | 4.92 mA | 3.57 (ss_cold) to 7.33 mA (ff_hot) | |
+| supply current, EN low | extracted | Q | | 1.18 nA | 172 nA (ff_hot) | |
+| NF at 2.44 GHz (.noise) | schematic | N | | 2.74 dB | 4.04 dB (ss_hot) | |
+
+The wake time is the wake run's (EN rises, falls for 50 ns and rises again; the worse rise), the
+figure that the row wake_us holds. The function row's own transient reads 0.42 to 0.85 us, since it
+takes the settled current before its tone at 1.25 us rather than over the last 100 ns of a 1.5 us
+period. Over five sets of mismatch draws at ff_cold the worst PSR of 20 samples lies between 52.2 and
+56.7 dB, mean 54.3 dB (doc/runs/psr-seeds.md), so a figure within some 4 dB of run Q's can come
+from the same circuit.
 
 ### Low-gain mode (hg low)
 
@@ -135,35 +148,42 @@ unless named otherwise.
 
 | Figure | Source | Run | Limit | tt | Worst (corner) | Margin |
 |---|---|---|---|---|---|---|
-| gain step, Sdd21 in hg less Sdd21 in lg, 2.44 GHz | extracted | P | 8 to 14 dB | 9.80 dB | 9.44 (ss_hot) to 10.12 dB (ff_cold) | 1.44 dB |
-| Sdd21 at 2.44 GHz | extracted | P | | 4.85 dB | 2.99 dB (ss_hot) | |
-| Sdd11, 2.40 to 2.48 GHz | extracted | P | <= -8 dB | -16.96 dB | -14.62 dB (ff_cold) | 6.62 dB |
-| K_dd, 0.1 to 10 GHz | extracted | P | > 1 | 62.3 | 37.3 (ff_cold) | 36.3 |
-| K_cc, 0.1 to 10 GHz | extracted | P | > 1 | 40.2 | 19.6 (ff_cold) | 18.6 |
-| \|delta\|_dd, 0.1 to 10 GHz | extracted | P | < 1 | 0.871 | 0.915 (ff_cold) | 0.085 |
-| \|delta\|_cc, 0.1 to 10 GHz | extracted | P | < 1 | 0.944 | 0.959 (ff_cold) | 0.041 |
-| input P1dB, single tone 2.44 GHz | extracted | P | >= -5 dBm | 1.83 dBm | -0.19 dBm (ff_hot) | 4.81 dB |
-| PSR, worst of 20 mismatch samples | extracted | P | >= 30 dB | 44.29 dB | 42.84 dB (ff_cold) | 12.84 dB |
-| gain settled within 0.5 dB after an hg edge, worse edge | extracted | P | <= 1 us | 0.082 us | 0.105 us (ss_cold) | 0.895 us |
-| supply current step at a mode change | extracted | P | <= 5 % | 1.38 % | 1.56 % (ss_cold) | 3.44 % |
-| \|model gain - transistor Sdd21\| in lg | model | P | <= 1 dB | 0.0014 dB | 0.0017 dB (ss_hot) | 0.998 dB |
-| NF at 2.44 GHz (.noise) | extracted | P | | 12.98 dB | 14.25 dB (ss_hot) | |
-| IIP3, two tones at 2.40 and 2.44 GHz | extracted | P | | 12.01 dBm | 8.75 dBm (ff_cold) | |
-| lowest pad node at the first level above P1dB | extracted | P | | 0.169 V | 0.078 V (ss_cold) | |
-| off bypass switch's Vgs there, greatest | extracted | P | | -0.280 V | -0.200 V (ss_cold) | |
+| gain step, Sdd21 in hg less Sdd21 in lg, 2.44 GHz | extracted | Q | 8 to 14 dB | 9.83 dB | 9.48 (ss_hot) to 10.18 dB (ff_cold) | 1.48 dB |
+| Sdd21 at 2.44 GHz | extracted | Q | | 5.03 dB | 3.23 dB (ss_hot) | |
+| Sdd11, 2.40 to 2.48 GHz | extracted | Q | <= -8 dB | -21.30 dB | -17.14 dB (ff_cold) | 9.14 dB |
+| K_dd, 0.1 to 10 GHz | extracted | Q | > 1 | 60.6 | 36.6 (ff_cold) | 35.6 |
+| K_cc, 0.1 to 10 GHz | extracted | Q | > 1 | 15.7 | 15.1 (ss_hot) | 14.1 |
+| \|delta\|_dd, 0.1 to 10 GHz | extracted | Q | < 1 | 0.657 | 0.740 (ff_cold) | 0.260 |
+| \|delta\|_cc, 0.1 to 10 GHz | extracted | Q | < 1 | 0.933 | 0.949 (ff_cold) | 0.051 |
+| input P1dB, single tone 2.44 GHz | extracted | Q | >= -5 dBm | 1.61 dBm | -0.39 dBm (ff_hot) | 4.61 dB |
+| PSR, worst of 20 mismatch samples | extracted | Q | >= 30 dB | 45.48 dB | 43.98 dB (ff_cold) | 13.98 dB |
+| gain settled within 0.5 dB after an hg edge, worse edge | extracted | Q | <= 1 us | 0.137 us | 0.177 us (ss_cold) | 0.823 us |
+| supply current step at a mode change, 0.6 us after the edge | extracted | Q | <= 5 % | 2.21 % | 3.23 % (ff_cold) | 1.77 % |
+| \|model gain - transistor Sdd21\| in lg | model | Q | <= 1 dB | 0.0012 dB | 0.0016 dB (ff_hot) | 0.998 dB |
+| NF at 2.44 GHz (.noise) | extracted | Q | | 12.79 dB | 14.00 dB (ss_hot) | |
+| IIP3, two tones at 2.40 and 2.44 GHz | extracted | Q | | 11.72 dBm | 8.53 dBm (ff_cold) | |
+| lowest pad node at the first level above P1dB | extracted | Q | | 0.169 V | 0.093 V (ss_hot) | |
+| off bypass switch's Vgs there, greatest | extracted | Q | | -0.327 V | -0.266 V (ss_hot) | |
+| bypass terminal to its p-well there, forward, greatest | extracted | Q | | 0.139 V | 0.158 V (ss_hot) | |
+| p-well to deep n-well there, reverse, least | extracted | Q | | 1.088 V | 0.937 V (ss_hot) | |
+| bypass terminal to its p-well in the wake run, forward, greatest | extracted | Q | | 0.092 V | 0.096 V (ss_hot) | |
+| p-well to deep n-well in the wake run, reverse, least | extracted | Q | | 1.266 V | 1.114 V (ss_hot) | |
 
-The lg P1dB of -0.19 to 2.17 dBm keeps the Bluetooth Low Energy maximum usable input level (-10 dBm,
-the Bluetooth Core Specification, Low Energy radio, receiver characteristics) at least 9.8 dB below
+The lg P1dB of -0.39 to 1.99 dBm keeps the Bluetooth Low Energy maximum usable input level (-10 dBm,
+the Bluetooth Core Specification, Low Energy radio, receiver characteristics) at least 9.6 dB below
 compression. The output P1dB is the same in both modes, since the compression is at M1's gate. In lg
-the pad adds its own 9.4 to 10.1 dB to the noise figure, and the supply rejection falls by the gain
-step, less the halves' mismatch in the pad.
+the pad adds its own 9.4 to 10.3 dB to the noise figure, and the supply rejection falls by 8.2 to
+8.6 dB, a little less than the gain step. At the lg compression point no junction of the pad conducts: the lowest pad node stays
+93 mV above vss, a bypass terminal's junction to its p-well is at most 0.16 V forward, and each
+p-well stays at least 0.94 V below its deep n-well, which sits at least 1.47 V above the substrate.
 
 After each hg edge the pad switches within about 15 ns (the hg buffer and the 20 kohm gate
 resistors), and the charge that the switches' gates inject moves the input gates for some tens of
-nanoseconds: the supply current dips by up to 30 % after hg falls and rises by up to 41 % after it
-rises (ff_cold, run P's mode runs), and the gain overshoots by about 1 dB, before it settles within 0.5 dB in at most 0.105 us.
-A slow tail of about 0.6 us (the pad's level through its 20 kohm feeds) moves the gain by under
-0.1 dB. With EN low, hg changes no current.
+nanoseconds: within 100 ns of the edge the supply current dips by up to 31 % after hg falls and rises
+by up to 36 % after it rises (ff_cold, run Q's mode runs), and the gain passes its final value by up
+to 1.6 dB (ss_cold) before it settles within 0.5 dB in at most 0.177 us. A slow tail (the pad's level
+through its 20 kohm feeds) still moves the supply current by up to 3.2 % 0.6 us after the edge. With
+EN low, hg changes no current.
 
 Sdd21 is GT here, as the source and load are the reference impedances. The common-mode gain Scc21 is
 as large as the differential gain, as in any pseudo-differential stage, so the common-mode
@@ -174,26 +194,27 @@ VDD-to-common-mode gain reaches -4.5 dB near 0.29 GHz (the dashed curve in the P
 
 | Device | tt | ss_hot |
 |---|---|---|
-| M1 (input transistors) | 41.8 % | 42.7 % |
-| Lg (gate coils) | 32.7 % | 30.7 % |
-| in_pad (bypass switches, pad resistors) | 7.9 % | 8.4 % |
-| M2 (cascodes) | 6.8 % | 8.6 % |
-| Rb (gate feeds) | 2.2 % | 1.4 % |
-| Rwg (gate resistance) | 3.1 % | 2.0 % |
-| Ls (degeneration coils) | 3.1 % | 3.0 % |
-| Ld (load coils) | 2.5 % | 3.2 % |
-| bias, supply filter, mixer | < 0.01 % | < 0.01 % |
-| NF | 3.01 dB | 4.40 dB |
+| M1 (input transistors) | 43.2 % | 44.6 % |
+| Lg (gate coils) | 32.7 % | 30.5 % |
+| M2 (cascodes) | 7.4 % | 9.3 % |
+| in_pad (bypass switches, pad resistors, body feeds) | 5.5 % | 5.8 % |
+| Rb (gate feeds) | 2.6 % | 1.7 % |
+| Rwg (gate resistance) | 3.0 % | 1.9 % |
+| Ls (degeneration coils) | 3.0 % | 2.9 % |
+| Ld (load coils) | 2.6 % | 3.3 % |
+| bias, supply filter, well diodes, mixer | < 0.01 % | < 0.01 % |
+| NF | 2.74 dB | 4.04 dB |
 
 The shares are of the output noise in excess of the source's own. The gate coils' loss (Q = 10
-assumed) is the second source after M1. The pad costs 0.50 dB of NF in hg at ss_hot on the schematic
-and 0.39 dB extracted (doc/runs/low-gain-mode.md). The schematic's NF differs from the extracted one
-(3.01 against 3.13 dB at tt), as the schematic's core carries none of the wiring capacitance that the
-extraction adds.
+assumed) is the second source after M1. With its bypass in isolated p-wells, the pad costs 0.14 dB
+of NF in hg at ss_hot on the schematic and 0.08 dB extracted, against 0.50 and 0.39 dB for the first
+pad (doc/runs/pad-second-cut.md, doc/runs/low-gain-mode.md). The schematic's NF differs from the
+extracted one (2.74 against 2.91 dB at tt), as the schematic's core carries none of the wiring
+capacitance that the extraction adds.
 
 ### Plots
 
-Mixed-mode S-parameters, K and |delta| at tt in hg (run P, written by meas/sparams.py in the sp run,
+Mixed-mode S-parameters, K and |delta| at tt in hg (run Q, written by meas/sparams.py in the sp run,
 which writes the lg plot and Touchstone file beside it):
 
 ![S-parameters at tt](sparams_tt.png)
@@ -202,20 +223,21 @@ NF against frequency at tt and ss_hot (run N, meas/plot_datasheet.py):
 
 ![NF](nf.png)
 
-VDD to differential output of the 20 mismatch samples against frequency at tt in hg (run P,
-meas/plot_psr.py). The worst sample peaks at 2.55 GHz, -39.7 dB. The coils' assumed 0.5 % mismatch
-set it before the pad came in (doc/runs/r2-psr-coil-mismatch.md). With the pad, sample 17 is the
-worst at every corner and the worst PSR fell from 59.19 dB (run M, commit ac09766) to 52.82 dB. The
-pad's devices are what changed between the two runs; which of them sets sample 17 was not run down.
+VDD to differential output of the 20 mismatch samples against frequency at tt in hg (run Q,
+meas/plot_psr.py). The worst sample, 14 at every corner, peaks at 2.44 GHz, -38.8 dB, at the load
+tanks, whose coils' assumed 0.5 % mismatch sets it (doc/runs/r2-psr-coil-mismatch.md). Which sample
+is the worst depends on the draw: each device added deals the samples anew, so the worst of 20 moved
+from 59.19 dB (run M, commit ac09766) to 52.82 dB (run P) and 52.23 dB (run Q), within the spread of
+52.2 to 56.7 dB that five sets of draws give on run Q's circuits (doc/runs/psr-seeds.md).
 
 ![PSR at tt](psr_tt.png)
 
-The locked rows against corner, each mismatch sample shown for PSR (run P, meas/plot_datasheet.py):
+The locked rows against corner, each mismatch sample shown for PSR (run Q, meas/plot_datasheet.py):
 
 ![Rows against corner](rows_by_corner.png)
 
 Single-tone compression at 2.44 GHz in both modes, the transistors' points and the model's curve, at
-tt and at the corners of least gain (ss_hot) and most gain (ff_cold) (run P's model bench,
+tt and at the corners of least gain (ss_hot) and most gain (ff_cold) (run Q's model bench,
 meas/plot_compression.py):
 
 ![Compression](compression.png)
@@ -269,25 +291,25 @@ Sdd21 in each mode (the model row in hg, model_lg in lg) and its P1dB to within 
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| \|a1\| (dB), phase | 14.65, 76.4 deg | 14.50, 71.1 deg | 12.43, 67.7 deg | 17.08, 87.9 deg | 14.91, 83.2 deg |
-| \|a1\| in lg (dB), phase | 4.85, 78.2 deg | 4.58, 72.8 deg | 2.99, 69.5 deg | 6.96, 89.8 deg | 5.18, 84.9 deg |
-| k_dd (1/V) | 0.137 | 0.164 | 0.154 | 0.137 | 0.158 |
-| \|h_ps\| (dB), phase | -40.0, -79.8 deg | -41.1, -80.5 deg | -43.7, -82.1 deg | -36.5, -74.3 deg | -38.7, -78.9 deg |
-| c3 (1/W) | 684 | 650 | 711 | 1059 | 1062 |
-| c3 in lg (1/W) | 71.4 | 65.9 | 81.3 | 102.1 | 113.6 |
-| NF (dB) | 3.13 | 2.63 | 4.63 | 1.75 | 3.39 |
-| NF in lg (dB) | 12.98 | 12.03 | 14.25 | 11.47 | 13.58 |
-| wake (us) | 0.317 | 1.022 | 0.710 | 0.819 | 0.468 |
-| mode time, hg falling / rising (us) | 0.073 / 0.082 | 0.093 / 0.105 | 0.087 / 0.094 | 0.052 / 0.059 | 0.042 / 0.042 |
-| IDD (mA) | 4.91 | 3.40 | 4.39 | 5.63 | 7.40 |
-| IOFF (nA) | 1.17 | 0.13 | 3.66 | 0.51 | 172.09 |
+| \|a1\| (dB), phase | 14.86, 77.0 deg | 14.68, 72.3 deg | 12.71, 69.3 deg | 17.28, 87.3 deg | 15.14, 82.8 deg |
+| \|a1\| in lg (dB), phase | 5.03, 81.0 deg | 4.78, 77.0 deg | 3.23, 74.6 deg | 7.10, 90.7 deg | 5.35, 86.4 deg |
+| k_dd (1/V) | 0.132 | 0.151 | 0.139 | 0.139 | 0.158 |
+| \|h_ps\| (dB), phase | -38.8, 72.7 deg | -40.1, 68.0 deg | -42.9, 66.5 deg | -35.0, 83.2 deg | -37.6, 79.1 deg |
+| c3 (1/W) | 724 | 675 | 762 | 1130 | 1137 |
+| c3 in lg (1/W) | 75.0 | 68.8 | 85.9 | 105.9 | 119.0 |
+| NF (dB) | 2.91 | 2.45 | 4.32 | 1.62 | 3.16 |
+| NF in lg (dB) | 12.79 | 11.83 | 14.00 | 11.33 | 13.41 |
+| wake (us) | 0.598 | 0.916 | 0.871 | 0.961 | 0.409 |
+| mode time, hg falling / rising (us) | 0.136 / 0.137 | 0.177 / 0.175 | 0.157 / 0.148 | 0.097 / 0.098 | 0.076 / 0.064 |
+| IDD (mA) | 5.01 | 3.43 | 4.45 | 5.82 | 7.55 |
+| IOFF (nA) | 1.18 | 0.14 | 3.94 | 0.52 | 172.37 |
 
-The parameters are from run P's model bench.
+The parameters are from run Q's model bench.
 
 ### Using it
 
 The parameter file of each corner is in model/params/ (verlna_tt.svh and the others, copied from
-run P by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
+run Q by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
 corner's file as verlna_params.svh into a folder on your include path (`iverilog -I`), include it,
 and instantiate the model:
 
@@ -312,22 +334,22 @@ compression and blocker sweeps at tt, ss_cold and ff_hot (doc/runs/model-sweeps.
 
 ### Limits of the model
 
-The transistor figures in this list are from run P (extracted), the model's from its sweeps.
+The transistor figures in this list are from run Q (extracted), the model's from its sweeps.
 
-- It is memoryless and flat in frequency. The transistors' gain peaks at 2.455 to 2.51 GHz and
+- It is memoryless and flat in frequency. The transistors' gain peaks at 2.46 to 2.51 GHz and
   falls away from it, so the model passes out-of-band blockers at full gain and its blocker
   desensitization is the same at every offset (about 1 dB at a blocker 3 dB below P1dB).
-- The cubic is fitted at the 1 dB point. Three decibels past it the model holds up to 1.04 dB more gain
+- The cubic is fitted at the 1 dB point. Three decibels past it the model holds up to 1.09 dB more gain
   than the transistors in hg (ss_cold), so it is optimistic in deep compression.
-- It has no AM-to-PM conversion. The transistors' output phase moves by about 5 degrees between
+- It has no AM-to-PM conversion. The transistors' output phase moves by about 4.6 degrees between
   -30 dBm and -6 dBm at tt.
 - h_ps is the worst of 20 mismatch samples, not a typical part, and it is one complex number: supply
   ripple far from the carrier (the transistors' PSR curve above) is not modelled beyond the k_dd term.
 - The wake time is a fixed delay. The output is zero until then and the supply current steps to IDD
-  with no peak (the transistors' peak is up to 1.07 times IDD, wake_peak_ratio).
-- The input match is not modelled: the source is taken as matched (Sdd11 is below -12.5 dB in band in
-  hg and below -14.6 dB in lg).
+  with no peak (the transistors' peak is up to 1.04 times IDD, wake_peak_ratio).
+- The input match is not modelled: the source is taken as matched (Sdd11 is below -15.8 dB in band in
+  hg and below -17.1 dB in lg).
 - A mode change is a switch of the whole parameter set after the mode time. The transistors' gain
-  overshoots by about 1 dB and their supply current moves by up to 41 % for some tens of nanoseconds
-  after each hg edge, which the model does not show.
+  passes its final value by up to 1.6 dB and their supply current moves by up to 36 % for some tens
+  of nanoseconds after each hg edge, which the model does not show.
 - Parameters exist at the five corners only and are not interpolated between them.

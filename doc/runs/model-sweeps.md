@@ -3,10 +3,10 @@
 `make model-sweeps`: model/tb_compression.sv (in hg and in lg) and model/tb_blocker.sv (in hg) in
 Icarus Verilog 13 (iverilog -g2012), at 1 GHz sample rate with the noise on (seeds 3 and 5), on
 model/params/verlna_tt.svh, verlna_ss_cold.svh and verlna_ff_hot.svh, which are copies (`make
-model-params`) of the parameter files that run P's model bench wrote (`signoff run
-signoff/verlna.toml -j 8` on the circuits of commit f86fe38, with the input pad). ss_cold and ff_hot
-are the two extreme corners of process, supply and temperature. The summary and
-doc/model_sweeps.png are by meas/plot_model_sweeps.py. The three corners took about 5 min on one core.
+model-params`) of the parameter files that run Q's model bench wrote (`signoff run
+signoff/verlna.toml -j 8` on commit 0ed4d6f, the input pad's second cut). ss_cold and ff_hot are the
+two extreme corners of process, supply and temperature. The summary and doc/model_sweeps.png are by
+meas/plot_model_sweeps.py.
 
 Compression: one tone 1 MHz off the carrier, available power -40 to 0 dBm in hg and -30 to +15 dBm in
 lg, in 0.5 dB steps. The bench fails if the output power ever falls as the input rises, or if the
@@ -16,11 +16,11 @@ from the carrier, -40 to 0 dBm in 2 dB steps, in hg. The wanted gain is found by
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model P1dB in hg (dBm) | -7.983 | -7.770 | -9.900 |
-| model P1dB in lg (dBm) | 1.824 | 2.172 | -0.192 |
-| transistors' P1dB in lg, run P (dBm) | 1.826 | 2.174 | -0.188 |
+| model P1dB in hg (dBm) | -8.244 | -7.933 | -10.197 |
+| model P1dB in lg (dBm) | 1.606 | 1.991 | -0.391 |
+| transistors' P1dB in lg, run Q (dBm) | 1.615 | 1.990 | -0.393 |
 | output power monotonic in both modes | yes | yes | yes |
-| blocker power for 1 dB off the wanted gain, hg (dBm) | -11.12 | -10.90 | -13.04 |
+| blocker power for 1 dB off the wanted gain, hg (dBm) | -11.37 | -11.07 | -13.33 |
 | spread of that power between offsets (dB) | 0 | 0 | 0 |
 
 No sweep failed. The blocker takes 1 dB off the wanted gain about 3 dB below P1dB, as a cubic gives
