@@ -12,6 +12,36 @@ rows.
 Both `make check` and `.ci/run` print each stage's time as it ends, and `make check` repeats them in
 its closing summary, so you can read a run's stage times from its log.
 
+## The clean-clone run
+
+A clean clone of commit 4e8a9fb (the input pad's second cut, with every change below) ran
+`HOME=$(mktemp -d) CI=true bash .ci/run` on 2026-12-24 on the machine that CI runs on, 8 cores
+(`nproc`), `/proc/loadavg` 0.04 0.46 1.97 at the start, nothing else running. It passed in 10 min
+49 s, both configurations SIGNOFF PASS (26 of 26 rows and 3 of 3 faults in signoff/verlna.toml),
+with every figure in spec/values.csv equal to run Q's. The stages as it printed them:
+
+| stage | time |
+|---|---|
+| install check | 0 min 00 s |
+| venv (empty pip cache) | 0 min 32 s |
+| layout | 0 min 02 s |
+| test (386 tests, 8 workers) | 0 min 52 s |
+| signoff run signoff/lna_core.toml | 0 min 12 s |
+| signoff run signoff/verlna.toml | 8 min 58 s (rows 510 s, faults 27 s) |
+| netlists | 0 min 01 s |
+| model-check, five corners side by side | 0 min 12 s |
+| pending | 0 min 00 s |
+| make check | 10 min 17 s |
+| .ci/run | 10 min 49 s |
+
+The same commit's rows, `signoff run signoff/verlna.toml -j 8` in a working tree (run Q), took 465 s,
+with 25 s of faults. The run is within both bounds: 15 min on an idle 8-core machine, and 30 min on
+CI's machine, which this run was. The last run of this kind before these changes, on commit 39040b8,
+took 47 min 24 s on the same kind of machine.
+
+The sections below are the measurements that chose the changes, made before the pad's second cut
+came in.
+
 ## How the figures were taken
 
 Every figure below was measured on an 8-core machine (`nproc` 8, `/proc/loadavg` 0.01 0.04 0.05 at
@@ -116,7 +146,7 @@ drifts slowly 0.6 us after an edge, so the current step reads 2.23 % at tt and 2
 against 1.38 % and 1.56 % at 1.1 us. The mismatch runs give the same supply gain for every seed as
 before.
 
-The new row wake_us reads tran's own wake time, which tran printed at every corner: 0.317 us at tt,
-0.780 us at ss_cold, 0.530 us at ss_hot, 0.667 us at ff_cold and 0.228 us at ff_hot. tran takes the
-settled current over 1.15 to 1.25 us, before its tone. The wake deck takes it over the last 100 ns
-of a 1.5 us period and reads 1.02 us at ss_cold, so the two figures differ.
+The new row wake_us reads the wake deck's time in the model bench, the worse of its two rises of EN,
+1.02 us at ss_cold on commit 8a2436d. The tran bench prints its own wake time as well (0.780 us at
+ss_cold there), taking the settled current over 1.15 to 1.25 us, before its tone, where the wake
+deck takes it over the last 100 ns of a 1.5 us period, so the two figures differ.
