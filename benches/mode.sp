@@ -7,7 +7,7 @@ Ren vdd en 1k
 
 * hg through 1 kohm, 1 ns edges: high, low from 0.15 us, high again from 0.75 us
 * Each period runs 0.6 us after its edge: up to 0.5 us of settling, then the 100 ns over which the
-* final gain and current are taken. The gain settles in 0.08 to 0.11 us over the corners (run P).
+* final gain and current are taken. The gain settles in 0.06 to 0.18 us over the corners (run Q).
 * Every 25 ps step costs the same, so a longer run only adds time.
 Vhg hg_src 0 pwl(0 {vdd} 0.15u {vdd} 0.151u 0 0.75u 0 0.751u {vdd} 1.35u {vdd})
 Rhg hg_src hg 1k

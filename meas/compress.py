@@ -206,8 +206,7 @@ def pad_swing(run_dir, p1db):
     vgs = max(float(np.max(vec[f"v(xdut.xpad.gbp_{h})"]
                            - np.minimum(vec[f"v(xdut.pi_{h})"], vec[f"v(xdut.po_{h})"])))
               for h in "pn")
-    bias = wells.junction_bias(vec, PAD_FILE.format(k))
-    return float(levels[k]), lowest, vgs, {f"{n[:-2]}_lg_v": v for n, v in bias.items()}
+    return float(levels[k]), lowest, vgs, wells.junction_bias(vec, PAD_FILE.format(k), "lg")
 
 
 def write_csv(path, table):

@@ -55,8 +55,10 @@ Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, s
 a1_phase_deg, a1_lg_db, a1_lg_phase_deg, k_dd, h_ps_db, h_ps_phase_deg, h_ps_seed, h_ps_nominal_db,
 h_ps_nominal_lg_db, c3, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
 model_p1db_lg_in_dbm, p1db_lg_err_db, pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v,
-well_sd_fwd_lg_v, well_pw_rev_lg_v, well_dnw_rev_lg_v, beyond_pin_dbm, beyond_gain_db, model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us,
-wake_peak_ratio, well_sd_fwd_wake_v, well_pw_rev_wake_v, well_dnw_rev_wake_v, mode_fall_us, mode_rise_us, mode_settle_us, mode_idd_step_pct, ioff_ua, idd_ma.
+well_sd_fwd_lg_v, well_pw_rev_lg_v, well_dnw_rev_lg_v, beyond_pin_dbm, beyond_gain_db,
+model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us, wake_peak_ratio, well_sd_fwd_wake_v,
+well_pw_rev_wake_v, well_dnw_rev_wake_v, mode_fall_us, mode_rise_us, mode_settle_us,
+mode_idd_step_pct, ioff_ua, idd_ma.
 """
 
 import math
@@ -436,8 +438,7 @@ def measure(argv=None):
     wake_figures = wake.figures(time, idd, vec["v(en)"])
     wake_us = wake_figures["wake_us"]
     _, well_vec = read_table(folder / wells.WAKE_FILE, "time", wells.VECTORS, complex_values=False)
-    well_wake = {f"{n[:-2]}_wake_v": v
-                 for n, v in wells.junction_bias(well_vec, wells.WAKE_FILE).items()}
+    well_wake = wells.junction_bias(well_vec, wells.WAKE_FILE, "wake")
     ioff, i_on = off_and_on_current(time, idd, vec["v(en)"], wake.IDD_PLANNED)
 
     # mode changes

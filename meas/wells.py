@@ -24,8 +24,11 @@ VECTORS = TERMINALS + WELLS
 WAKE_FILE = "wells.txt"
 
 
-def junction_bias(vec, name="wells"):
-    """{well_sd_fwd_v, well_pw_rev_v, well_dnw_rev_v} (V) from {vector name: values}."""
+def junction_bias(vec, name="wells", tag=""):
+    """{well_sd_fwd_v, well_pw_rev_v, well_dnw_rev_v} (V) from {vector name: values}.
+
+    tag goes before the unit of each name (tag "lg": well_sd_fwd_lg_v).
+    """
     missing = [v for v in VECTORS if v not in vec]
     if missing:
         raise MeasError(f"{name}: no {', '.join(missing)}")
@@ -38,5 +41,6 @@ def junction_bias(vec, name="wells"):
         lower = np.minimum(vec[f"v(xdut.pi_{half})"], vec[f"v(xdut.po_{half})"])
         forward.append(float(np.max(well - lower)))
         reverse.append(float(np.min(vdl - well)))
-    return {"well_sd_fwd_v": max(forward), "well_pw_rev_v": min(reverse),
-            "well_dnw_rev_v": float(np.min(vdl))}
+    unit = f"_{tag}_v" if tag else "_v"
+    return {f"well_sd_fwd{unit}": max(forward), f"well_pw_rev{unit}": min(reverse),
+            f"well_dnw_rev{unit}": float(np.min(vdl))}

@@ -55,3 +55,9 @@ def test_nan_fails():
     vec["v(xdut.vdl)"][10] = np.nan
     with pytest.raises(MeasError, match="not finite"):
         wells.junction_bias(vec)
+
+
+def test_tag_names_the_figures():
+    bias = wells.junction_bias(case(), tag="lg")
+    assert sorted(bias) == ["well_dnw_rev_lg_v", "well_pw_rev_lg_v", "well_sd_fwd_lg_v"]
+    assert bias["well_sd_fwd_lg_v"] == wells.junction_bias(case())["well_sd_fwd_v"]

@@ -4,8 +4,8 @@ verlna is a 2.4 GHz low-noise amplifier hard macro for the receiver of a wireles
 in SKY130 with its 1.8 V devices. It amplifies the differential signal from the antenna's balun or
 matching network and drives the gates of the following mixer. Its main figure is supply rejection:
 ripple from the microcontroller's digital core on VDD appears at the differential output at least 52.2 dB
-below the wanted signal's gain, in the worst of 20 mismatch samples at every corner (52.2 to 56.7 dB
-at ff_cold over five sets of draws).
+below the wanted signal's gain, in the worst of 20 mismatch samples at every corner (run Q, core
+extracted; 52.2 to 56.7 dB at ff_cold over five sets of draws, doc/runs/psr-seeds.md).
 
 The amplifier is pseudo-differential. Two matched halves, each an inductively degenerated
 common-source transistor under a common-gate cascode with an inductive load, share nothing but the
@@ -65,7 +65,7 @@ their schematics and are not drawn yet.
 
 | Pin | Direction | Level | Connect it to |
 |---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | the receiver's 1.8 V analog supply; at least 52.2 dB of the ripple on it is rejected at the differential output in hg (44.0 dB in lg), worst of 20 mismatch samples; over five sets of draws at ff_cold the worst lies between 52.2 and 56.7 dB (44.0 and 47.7 dB in lg) |
+| vdd | supply | 1.62 to 1.98 V | the receiver's 1.8 V analog supply; at least 52.2 dB of the ripple on it is rejected at the differential output in hg (44.0 dB in lg), worst of 20 mismatch samples (run Q, extracted); over five sets of draws at ff_cold the worst lies between 52.2 and 56.7 dB (44.0 and 47.7 dB in lg) |
 | vss | ground | 0 V | the receiver's analog ground |
 | en | input | CMOS, 0 or VDD | high enables the amplifier; low turns the bias off (nanoamperes drawn) |
 | hg | input | CMOS, 0 or VDD | high gain when high; low switches the 10 dB input pad in (lg). With EN low it draws no current either way |
@@ -169,13 +169,14 @@ unless named otherwise.
 | bypass terminal to its p-well in the wake run, forward, greatest | extracted | Q | | 0.092 V | 0.096 V (ss_hot) | |
 | p-well to deep n-well in the wake run, reverse, least | extracted | Q | | 1.266 V | 1.114 V (ss_hot) | |
 
-The lg P1dB of -0.39 to 1.99 dBm keeps the Bluetooth Low Energy maximum usable input level (-10 dBm,
-the Bluetooth Core Specification, Low Energy radio, receiver characteristics) at least 9.6 dB below
-compression. The output P1dB is the same in both modes, since the compression is at M1's gate. In lg
-the pad adds its own 9.4 to 10.3 dB to the noise figure, and the supply rejection falls by 8.2 to
-8.6 dB, a little less than the gain step. At the lg compression point no junction of the pad conducts: the lowest pad node stays
-93 mV above vss, a bypass terminal's junction to its p-well is at most 0.16 V forward, and each
-p-well stays at least 0.94 V below its deep n-well, which sits at least 1.47 V above the substrate.
+In run Q (extracted), the lg P1dB of -0.39 to 1.99 dBm keeps the Bluetooth Low Energy maximum usable
+input level (-10 dBm, the Bluetooth Core Specification, Low Energy radio, receiver characteristics)
+at least 9.6 dB below compression. The output P1dB is the same in both modes, since the compression
+is at M1's gate. In lg the pad adds its own 9.4 to 10.3 dB to the noise figure, and the supply
+rejection falls by 8.2 to 8.6 dB, a little less than the gain step. At the lg compression point no
+junction of the pad conducts: the lowest pad node stays 93 mV above vss, a bypass terminal's
+junction to its p-well is at most 0.16 V forward, and each p-well stays at least 0.94 V below its
+deep n-well, which sits at least 1.47 V above the substrate.
 
 After each hg edge the pad switches within about 15 ns (the hg buffer and the 20 kohm gate
 resistors), and the charge that the switches' gates inject moves the input gates for some tens of
