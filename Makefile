@@ -9,13 +9,14 @@
 #   make model-sweeps               compression and blocker sweeps of the model at three corners
 #   make model-params               model/params/ from the last `signoff run` of the configuration
 #   make noise-devices              noise by device and NF over 1.5 to 3.5 GHz, tt and ss_hot (schematic)
-#   make layout | layout-plot | test | check | venv | clean | distclean
+#   make layout                     every drawn block's GDS; make layout-NAME for one (layout/NAME.tcl)
+#   make layout-plot | test | check | venv | clean | distclean
 #
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
 # file: tt, ss_cold, ff_cold), at TEMP and VDD, into a temporary folder that takes the run folder's place
 # only once every row of the bench was measured. A missed row keeps its results and fails the target.
-# With EXTRACTED=1 the drawn core is simulated from its extraction, and Magic redraws it first when
-# layout/lna_core.tcl is newer than its GDS.
+# With EXTRACTED=1 the drawn blocks are simulated from their extractions, and Magic redraws each first
+# when its script is newer than its GDS.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -28,7 +29,9 @@ CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
 BENCHES := sp noise psr startup tran iip3 model op
 CORE    := lna_core
-GDS     := build/layout/$(CORE).gds
+# The drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds
+DRAWN   := lna_core
+GDSS    := $(DRAWN:%=build/layout/%.gds)
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.
 CORNER    = tt
@@ -80,7 +83,7 @@ endif
         noise-devices datasheet-plots
 
 help:
-	@sed -n '3,12p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,13p' Makefile | sed 's/^# \{0,1\}//'
 
 # --- Python venv, made once from requirements.txt --------------------------------------------------------
 venv: $(STAMP)
@@ -93,8 +96,8 @@ $(STAMP): requirements.txt
 	touch $@
 
 # --- One bench at one point ------------------------------------------------------------------------------
-# EXTRACTED=1 draws the core first, unless its GDS is newer than its script.
-$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),$(GDS))
+# EXTRACTED=1 draws the blocks first, each unless its GDS is newer than its script.
+$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),$(GDSS))
 	@mkdir -p $(MPLCONFIGDIR) build/$@
 	dir=build/$@/$(POINT)
 	tmp=$$(mktemp -d build/$@/.tmp-$(POINT).XXXXXX)
@@ -139,23 +142,26 @@ $(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),$(GDS))
 	[ $$rc -eq 0 ] || echo "$@: a row was missed (signoff exit $$rc); the results are kept" >&2
 	exit $$rc
 
-# --- The drawn core: GDS from Magic, and its plot -------------------------------------------------------
+# --- The drawn blocks: GDS from Magic, and their plots --------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-# Magic returns 0 even when the script stops on an error, so the GDS is removed first and checked after.
-layout:
-	@rm -f $(GDS)
-	echo "layout: $(GDS) from layout/$(CORE).tcl"
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CORE).tcl </dev/null
-	if [ ! -s $(GDS) ]; then echo "layout: Magic wrote no GDS" >&2; exit 1; fi
+layout: $(addprefix layout-,$(DRAWN))
 
-# The script draws the whole core from the kit alone, so it is the GDS's only source.
-$(GDS): layout/$(CORE).tcl
-	@$(MAKE) --no-print-directory layout
+# Magic returns 0 even when the script stops on an error, so the GDS is removed first and checked after.
+layout-%:
+	@gds=build/layout/$*.gds
+	rm -f $$gds
+	echo "layout: $$gds from layout/$*.tcl"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	if [ ! -s $$gds ]; then echo "layout: Magic wrote no $$gds" >&2; exit 1; fi
+
+# Each script draws its block from the kit alone, so it is the GDS's only source.
+build/layout/%.gds: layout/%.tcl
+	@$(MAKE) --no-print-directory layout-$*
 
 layout-plot: layout
-	@$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/$(CORE)_layout.png
+	@for b in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$b.gds doc/$${b}_layout.png; done
 
 # --- The model: its Icarus benches, sweeps and parameter files -----------------------------------------
 include model/Makefile.inc

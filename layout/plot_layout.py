@@ -1,4 +1,4 @@
-"""lna_core layout plot"""
+"""Layout plot of one drawn block"""
 
 import sys
 
@@ -7,13 +7,17 @@ import klayout.lay as lay
 
 # Drawn layers, bottom to top: (layer, datatype, name, colour, dither pattern)
 LAYERS = [
+    (64, 18, "dnwell", 0xe0e0e0, 0),
+    (64, 20, "nwell", 0xfdd49e, 0),
     (65, 20, "diff", 0x7fc97f, 0),
     (65, 44, "tap", 0x7f7f7f, 0),
     (66, 20, "poly", 0xd62728, 0),
+    (86, 20, "rpm", 0xe377c2, 3),
     (67, 20, "li", 0x9467bd, 5),
     (68, 20, "met1", 0x1f77b4, 5),
     (69, 20, "met2", 0xff7f0e, 9),
     (70, 20, "met3", 0x17becf, 9),
+    (89, 44, "capm", 0x8c564b, 13),
     (71, 20, "met4", 0xbcbd22, 11),
 ]
 PIN_DATATYPE = 5
