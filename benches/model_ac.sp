@@ -37,9 +37,10 @@ if idd_ma < 2.35
   echo Error: supply current below half the planned 4.7 mA, the bias has not started
 end
 
-* DM gain at the nominal supply
-ac lin 3 2.43g 2.45g
+* DM gain at the nominal supply, and M1's gate-source voltage over 2.44 GHz +- 500 MHz
+ac lin 101 1.94g 2.94g
 wrdata model_dm.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+wrdata model_sel.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n) v(xdut.g_p) v(xdut.g_n) v(xdut.s_p) v(xdut.s_n)
 
 * supply to output, no DM drive
 alter @vemfp[acmag] = 0
@@ -72,8 +73,9 @@ alter rhgd 1k
 op
 let idd_lg_ma = -i(vdd)*1e3
 print idd_lg_ma
-ac lin 3 2.43g 2.45g
+ac lin 101 1.94g 2.94g
 wrdata model_dm_lg.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
+wrdata model_sel_lg.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n) v(xdut.g_p) v(xdut.g_n) v(xdut.s_p) v(xdut.s_n)
 alter @vemfp[acmag] = 0
 alter @vemfn[acmag] = 0
 alter @vdd[acmag] = 1

@@ -18,6 +18,13 @@ lg:
                                     (meas/mode.py)
     compress  benches/compress.sp   the single-tone 1 dB compression point, and in lg the pad's
                                     swing at it (meas/compress.py)
+    desense_low, desense_high       benches/model_desense.sp, once compress and ac have ended: a
+                                    -60 dBm tone at 2.44 GHz beside one blocker at 2.14 or 2.94 GHz,
+                                    3 dB below the blocker's own 1 dB point (meas/desense.py)
+
+The ac deck also sweeps 1.94 to 2.94 GHz in each mode, and meas/selectivity.py fits the input network
+G_in (hg and lg) and the output network G_out from it, each a complex biquad at FS_HZ = 2 GHz
+(SEL_FS_HZ and the HIN_*, HIN_LG_* and HOUT_* coefficients).
 
     a1      = Sdd21 at 2.44 GHz = 2 v_od / e_d sqrt(100 / 1000) (complex), a1_lg the same in lg
     k_dd    = (|a1(VDD + 50 mV)| - |a1(VDD - 50 mV)|) / (|a1(VDD)| (V_high - V_low))    (1/V)
@@ -49,6 +56,9 @@ tb_compression.sv, -40 to 0 dBm in hg, -30 to +15 dBm in lg) and is compared wit
     p1db_err_db     = model P1dB - transistor P1dB, p1db_lg_err_db the same in lg; over 1 dB either
                       way fails
     beyond_*        = the gain of both in hg at the transistors' first level 3 dB or more above P1dB
+    desense_NAME_db = 20 log10 |a1| - the transistors' gain at 2.44 GHz beside blocker NAME;
+                      model_desense_NAME_db the same of the model (model/tb_blocker.sv, one point)
+    model_desense_err_db = the larger |model_desense_NAME_db - desense_NAME_db| of the two blockers
 
 Command line: python meas/modelbench.py RUN_DIR (with signoff's environment)
 Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, sdd21_lg_db, a1_db,
@@ -58,7 +68,9 @@ model_p1db_lg_in_dbm, p1db_lg_err_db, pad_level_lg_dbm, pad_min_lg_v, bypass_vgs
 well_sd_fwd_lg_v, well_pw_rev_lg_v, well_dnw_rev_lg_v, beyond_pin_dbm, beyond_gain_db,
 model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us, wake_peak_ratio, well_sd_fwd_wake_v,
 well_pw_rev_wake_v, well_dnw_rev_wake_v, mode_fall_us, mode_rise_us, mode_settle_us,
-mode_idd_step_pct, ioff_ua, idd_ma.
+mode_idd_step_pct, ioff_ua, idd_ma, hin_fit_err_db, hin_lg_fit_err_db, hout_fit_err_db,
+blocker_low_dbm, blocker_high_dbm, desense_low_db, desense_high_db, model_desense_low_db,
+model_desense_high_db, model_desense_err_db.
 """
 
 import math
@@ -75,9 +87,11 @@ from time import monotonic
 import numpy as np
 
 import compress
+import desense
 import mode
 import noisefig
 import psr
+import selectivity
 import sparams
 import wake
 import wells
@@ -97,7 +111,9 @@ P1DB_TOLERANCE = 1.0             # dB, model P1dB against the transistors'
 BEYOND_DB = 3.0                  # dB above P1dB, the compared point
 H_PS_ZERO = 1e-12                # V/V: below this the mismatch runs gave nothing
 IOFF_SPAN = (10e-9, 45e-9)       # s, EN low from the start of the wake run
-FS_HZ = 1e9                      # Hz, the model's sample rate in the bench
+FS_HZ = selectivity.FS_HZ        # Hz, the model's sample rate, the rate of its selectivity fit
+BLOCKERS = {"low": 2.14e9, "high": 2.94e9}   # Hz, the desense runs' blockers
+SELECTIVITY = ("HIN", "HIN_LG", "HOUT")     # the biquads of the parameter file
 SEED = 1
 WORKERS = 2                      # decks at once in a corner
 PARAMS_FILE = "verlna_params.svh"
@@ -149,8 +165,9 @@ def seeded_header(header, seed):
     return re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", ".param MC_MM_SWITCH=1", text)
 
 
-def assemble(body, header, netlist, vdd, cells=CELLS):
-    """Deck text: title, the corner's header and cells, the body without its title, the corner's vdd."""
+def assemble(body, header, netlist, vdd, cells=CELLS, params=None):
+    """Deck text: title, the corner's header and cells, the body without its title, the corner's vdd
+    and any further parameters {name: value} of the run."""
     lines = expand(body, cells)
     if not lines or not lines[0].startswith("*"):
         raise MeasError(f"{Path(body).name} has no title line")
@@ -158,7 +175,8 @@ def assemble(body, header, netlist, vdd, cells=CELLS):
     end = max((k for k, line in enumerate(out) if line.strip().lower() == ".end"), default=None)
     if end is None:
         raise MeasError(f"{Path(body).name} has no .end line")
-    return "\n".join(out[:end] + [f".param vdd={vdd}"] + out[end:]) + "\n"
+    values = [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
+    return "\n".join(out[:end] + [f".param vdd={vdd}"] + values + out[end:]) + "\n"
 
 
 def log_figures(text, name):
@@ -173,7 +191,7 @@ def log_figures(text, name):
     return figures
 
 
-def simulate(run_dir, step, body, env, seed=None):
+def simulate(run_dir, step, body, env, seed=None, params=None):
     """Run one assembled deck in RUN_DIR/step; return (its folder, the figures its log printed)."""
     folder = Path(run_dir) / step
     if folder.exists():
@@ -183,7 +201,7 @@ def simulate(run_dir, step, body, env, seed=None):
     if seed is not None:
         header = folder / "header.spice"
         header.write_text(seeded_header(env["header"], seed))
-    deck = assemble(body, header, env["netlist"], env["vdd"])
+    deck = assemble(body, header, env["netlist"], env["vdd"], params=params)
     (folder / "run.sp").write_text(deck)
     print(f"modelbench: {step}: ngspice {Path(body).name}" + (f" seed {seed}" if seed else ""),
           flush=True)
@@ -200,22 +218,36 @@ def simulate(run_dir, step, body, env, seed=None):
     return folder, figures
 
 
-def simulate_all(run_dir, steps, env, workers=WORKERS):
-    """Run each (step, deck, seed) of steps, workers at a time in that order; {step: (folder, figures)}.
+def simulate_all(run_dir, steps, env, workers=WORKERS, follow=None):
+    """Run each (step, deck, seed, params) of steps, workers at a time in that order; {step: (folder,
+    figures)}.
 
-    The first failure cancels the steps not yet started and is raised once the running ones end.
+    follow(results), when given, is called as each step ends and returns further steps, which join
+    the queue; it returns [] until the results that it needs are in. The first failure cancels the
+    steps not yet started and is raised once the running ones end.
     """
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(simulate, run_dir, step, deck, env, seed): step
-                   for step, deck, seed in steps}
-        for future in as_completed(futures):
+        def submit(step):
+            name, deck, seed, *params = step
+            return pool.submit(simulate, run_dir, name, deck, env, seed, *params)
+
+        futures = {submit(step): step[0] for step in steps}
+        pending = set(futures)
+        while pending:
+            done = next(as_completed(pending))
+            pending.discard(done)
             try:
-                results[futures[future]] = future.result()
+                results[futures[done]] = done.result()
+                added = follow(results) if follow else []
             except BaseException:
-                for other in futures:
+                for other in pending:
                     other.cancel()
                 raise
+            for step in added:
+                future = submit(step)
+                futures[future] = step[0]
+                pending.add(future)
     return results
 
 
@@ -330,7 +362,10 @@ def p1db_error(model_p1db, p1db, name):
 def write_params(path, corner, p):
     """The parameter file that the model's benches include."""
     names = ["A1_RE", "A1_IM", "K_DD", "HPS_RE", "HPS_IM", "C3", "NF_DB", "WAKE_US", "IDD_MA",
-             "IOFF_UA", "A1_LG_RE", "A1_LG_IM", "C3_LG", "NF_LG_DB", "MODE_FALL_US", "MODE_RISE_US"]
+             "IOFF_UA", "A1_LG_RE", "A1_LG_IM", "C3_LG", "NF_LG_DB", "MODE_FALL_US", "MODE_RISE_US",
+             "SEL_FS_HZ"]
+    names += [f"{prefix}_{c}_{part}" for prefix in SELECTIVITY for c in selectivity.COEFFICIENTS
+              for part in ("RE", "IM")]
     missing = [n for n in names if n not in p or not math.isfinite(p[n])]
     if missing:
         raise MeasError(f"model parameters missing or not finite: {', '.join(missing)}")
@@ -342,11 +377,24 @@ def write_params(path, corner, p):
     return path
 
 
-def model_sweeps(run_dir, params_dir):
-    """Run model/tb_compression.sv in Icarus on the parameter file in each mode.
+def run_icarus(folder, runs):
+    """Run each (command, log name) in folder; an exit code or an error line fails."""
+    for cmd, log in runs:
+        print(f"modelbench: icarus: {log.removesuffix('.log')}", flush=True)
+        with open(folder / log, "w") as f:
+            proc = subprocess.run(cmd, cwd=folder, stdout=f, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        text = (folder / log).read_text(errors="replace")
+        if proc.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
+            tail = " | ".join(text.strip().splitlines()[-3:])
+            raise MeasError(f"icarus {log}: exit {proc.returncode}: {tail}")
 
-    Returns {mode: (pin_dbm, gain_db)}, read from RUN_DIR/icarus/compression.csv and
-    compression_lg.csv.
+
+def model_sweeps(run_dir, params_dir, blockers):
+    """Run model/tb_compression.sv in each mode and model/tb_blocker.sv at each blocker in Icarus.
+
+    blockers: {name: (offset in Hz, level in dBm)}. Returns ({mode: (pin_dbm, gain_db)}, {name:
+    desense_db}), the sweeps read from RUN_DIR/icarus/compression.csv and compression_lg.csv.
     """
     folder = Path(run_dir) / "icarus"
     if folder.exists():
@@ -355,22 +403,25 @@ def model_sweeps(run_dir, params_dir):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise MeasError(f"{tool} is not on PATH: the model cannot run")
-    build = ["iverilog", "-g2012", "-Wall", "-I", str(params_dir), "-o", str(folder / "tb.vvp"),
-             str(MODEL / "verlna_model.sv"), str(MODEL / "tb_compression.sv")]
-    runs = [(build, "build.log")]
+    runs = []
+    for bench in ("tb_compression", "tb_blocker"):
+        runs.append((["iverilog", "-g2012", "-Wall", "-I", str(params_dir), "-o",
+                      str(folder / f"{bench}.vvp"), str(MODEL / "verlna_model.sv"),
+                      str(MODEL / f"{bench}.sv")], f"build_{bench}.log"))
     for name in MODES:
-        runs.append((["vvp", "-n", str(folder / "tb.vvp"), f"+out={folder / MODEL_CSV[name]}",
-                      f"+mode={name}"], f"run_{name}.log"))
-    for cmd, log in runs:
-        print(f"modelbench: icarus: {log.removesuffix('.log')} of tb_compression", flush=True)
-        with open(folder / log, "w") as f:
-            proc = subprocess.run(cmd, cwd=folder, stdout=f, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
-        text = (folder / log).read_text(errors="replace")
-        if proc.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
-            tail = " | ".join(text.strip().splitlines()[-3:])
-            raise MeasError(f"icarus {log}: exit {proc.returncode}: {tail}")
-    return {name: read_sweep(folder / MODEL_CSV[name]) for name in MODES}
+        runs.append((["vvp", "-n", str(folder / "tb_compression.vvp"),
+                      f"+out={folder / MODEL_CSV[name]}", f"+mode={name}"], f"compression_{name}.log"))
+    for name, (offset, level) in blockers.items():
+        runs.append((["vvp", "-n", str(folder / "tb_blocker.vvp"), f"+offset_mhz={offset / 1e6:.6f}",
+                      f"+blocker_dbm={level:.6f}"], f"desense_{name}.log"))
+    run_icarus(folder, runs)
+    desensitization = {}
+    for name in blockers:
+        printed = log_figures((folder / f"desense_{name}.log").read_text(errors="replace"), name)
+        if "desense_db" not in printed:
+            raise MeasError(f"icarus desense_{name}.log printed no desense_db")
+        desensitization[name] = printed["desense_db"]
+    return {name: read_sweep(folder / MODEL_CSV[name]) for name in MODES}, desensitization
 
 
 def read_sweep(path):
@@ -397,7 +448,24 @@ def measure(argv=None):
              ("wake", BENCHES / "wake.sp", None), ("sp", BENCHES / "sp.sp", None),
              ("ac", BENCHES / "model_ac.sp", None), ("noise", BENCHES / "noise.sp", None)]
     steps += [(f"mm_{seed}", BENCHES / "model_mm.sp", seed) for seed in range(1, samples + 1)]
-    runs = simulate_all(run_dir, steps, env)
+
+    # the desense runs, once compress gives P1dB and ac the input network
+    blockers = {}
+
+    def desense_steps(results):
+        if blockers or "compress" not in results or "ac" not in results:
+            return []
+        _, p1db_hg, _ = compress.measure_dir(results["compress"][0], mode="hg")
+        freq, h_in, a1_sweep = selectivity.networks(results["ac"][0] / "model_sel.txt")
+        g_in, _ = selectivity.normalised(freq, h_in, a1_sweep)
+        for name, f in BLOCKERS.items():
+            level = desense.blocker_level_dbm(p1db_hg, value_at(freq, g_in, f, "model_sel.txt"))
+            blockers[name] = (f - desense.F_WANTED, level)
+        return [(f"desense_{name}", BENCHES / "model_desense.sp", None,
+                 {"blocker_hz": BLOCKERS[name], "blocker_v": desense.emf_peak(level)})
+                for name, (_, level) in blockers.items()]
+
+    runs = simulate_all(run_dir, steps, env, follow=desense_steps)
 
     # transistor Sdd21, the references of the model row and of model_lg_err_db
     folder, _ = runs["sp"]
@@ -419,6 +487,15 @@ def measure(argv=None):
     h_nominal = supply_gain(folder / "model_vdd.txt")
     a1_lg = dm_gain(folder / "model_dm_lg.txt")
     h_nominal_lg = supply_gain(folder / "model_vdd_lg.txt")
+
+    # selectivity: the input network ahead of the cubic and the output network after it
+    fits = {}
+    for prefix, name in (("HIN", "model_sel.txt"), ("HIN_LG", "model_sel_lg.txt")):
+        freq, h_in, a1_sweep = selectivity.networks(folder / name)
+        g_in, g_out = selectivity.normalised(freq, h_in, a1_sweep)
+        fits[prefix] = selectivity.fit(freq, g_in)
+        if prefix == "HIN":
+            fits["HOUT"] = selectivity.fit(freq, g_out)
 
     # supply path of the mismatch runs
     gains = {seed: supply_gain(runs[f"mm_{seed}"][0] / "model_vdd.txt")
@@ -460,9 +537,16 @@ def measure(argv=None):
               "WAKE_US": wake_us, "IDD_MA": i_on * 1e3, "IOFF_UA": ioff * 1e6,
               "A1_LG_RE": a1_lg.real, "A1_LG_IM": a1_lg.imag, "C3_LG": cubic_coefficient(p1db_lg),
               "NF_LG_DB": nf_lg_db, "MODE_FALL_US": mode_figures["settle_fall_us"],
-              "MODE_RISE_US": mode_figures["settle_rise_us"]}
+              "MODE_RISE_US": mode_figures["settle_rise_us"], "SEL_FS_HZ": FS_HZ}
+    for prefix, (coefficients, _) in fits.items():
+        params.update(selectivity.parameters(prefix, coefficients))
     write_params(run_dir / PARAMS_FILE, env["corner"], params)
-    sweeps = model_sweeps(run_dir, run_dir)
+    sweeps, model_desense = model_sweeps(run_dir, run_dir, blockers)
+
+    # desensitization of the transistors, against the small-signal gain of the ac run
+    tr_desense = {name: float(db20(abs(a1))) - desense.wanted_gain_db(runs[f"desense_{name}"][0]
+                                                                       / desense.DESENSE_FILE)
+                  for name in BLOCKERS}
     model_p1db = {name: compress.compression_point({"pin_dbm": m_pin, "gain_db": m_gain})[0]
                   for name, (m_pin, m_gain) in sweeps.items()}
     errors = {name: p1db_error(model_p1db[name], transistors[name][2], name) for name in MODES}
@@ -504,6 +588,13 @@ def measure(argv=None):
         "beyond_gain_db": b_gain,
         "model_beyond_gain_db": b_model,
         "beyond_err_db": b_model - b_gain,
+        "hin_fit_err_db": fits["HIN"][1],
+        "hin_lg_fit_err_db": fits["HIN_LG"][1],
+        "hout_fit_err_db": fits["HOUT"][1],
+        **{f"blocker_{name}_dbm": blockers[name][1] for name in BLOCKERS},
+        **{f"desense_{name}_db": tr_desense[name] for name in BLOCKERS},
+        **{f"model_desense_{name}_db": model_desense[name] for name in BLOCKERS},
+        "model_desense_err_db": max(abs(model_desense[n] - tr_desense[n]) for n in BLOCKERS),
         "nf_db": nf_db,
         "nf_lg_db": nf_lg_db,
         "wake_us": wake_us,

@@ -5,7 +5,7 @@
 
 module tb_blocker;
 
-  localparam real FS_HZ         = 1e9;
+  localparam real FS_HZ         = 2e9;
   localparam real WANTED_HZ     = 1e6;
   localparam real WANTED_DBM    = -60.0;
   localparam int  SEED          = 5;
@@ -15,7 +15,10 @@ module tb_blocker;
   localparam real PI            = 3.141592653589793;
   // Correlate over whole microseconds. Every tone and mixing product then completes whole cycles
   // against the 1 MHz wanted tone, and no blocker power leaks into its gain.
-  localparam int  SAMPLES       = 10000;
+  localparam int  SAMPLES       = 4000;
+  // Drive the tones this long before the correlation starts: the filters' start-up transient of a
+  // blocker 40 dB above the wanted tone would otherwise leak into its gain.
+  localparam int  SETTLE        = 64;
 
   logic clk   = 1'b0;
   logic rst_n = 1'b0;
@@ -25,7 +28,7 @@ module tb_blocker;
   logic ready;
 
   int  wake_samples;
-  real offsets_mhz[6] = '{-200.0, -100.0, -50.0, 50.0, 100.0, 200.0};
+  real offsets_mhz[6] = '{-500.0, -300.0, -100.0, 100.0, 300.0, 500.0};
 
   verlna_model #(`VERLNA_PARAMS, .FS_HZ(FS_HZ), .SEED(SEED)) dut (
     .clk(clk), .rst_n(rst_n), .en(en), .hg(1'b1), .x_i(x_i), .x_q(x_q), .vdd_lf(0.0),
@@ -61,7 +64,7 @@ module tb_blocker;
     cross_im         = 0.0;
     power_in         = 0.0;
     restart();
-    for (int k = 0; k < SAMPLES; k++) begin
+    for (int k = -SETTLE; k < SAMPLES; k++) begin
       wanted_i = wanted_amplitude * $cos(2.0 * PI * WANTED_HZ / FS_HZ * k);
       wanted_q = wanted_amplitude * $sin(2.0 * PI * WANTED_HZ / FS_HZ * k);
       phase    = 2.0 * PI * blocker_hz / FS_HZ * k;
@@ -70,6 +73,8 @@ module tb_blocker;
       step();
       if (!ready)
         $fatal(1, "tb_blocker: ready low during a measurement");
+      if (k < 0)
+        continue;
       cross_re += y_i * wanted_i + y_q * wanted_q;
       cross_im += y_q * wanted_i - y_i * wanted_q;
       power_in += wanted_i * wanted_i + wanted_q * wanted_q;
@@ -82,17 +87,31 @@ module tb_blocker;
   string out_path;
   int    file;
   real   clear_gain_db, gain_db, desense_db, blocker_dbm, previous_dbm, previous_desense_db;
+  real   point_mhz, point_dbm;
   real   desense_1db_dbm[6];
   bit    found[6];
 
   initial begin
+    wake_samples = $ceil(dut.WAKE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
+
+    // One point only, for the model bench
+    if ($value$plusargs("offset_mhz=%f", point_mhz)) begin
+      if (!$value$plusargs("blocker_dbm=%f", point_dbm))
+        $fatal(1, "tb_blocker: +offset_mhz without +blocker_dbm");
+      wanted_gain(0.0, 0.0, clear_gain_db);
+      wanted_gain(point_mhz * 1e6, amplitude(point_dbm), gain_db);
+      $display("tb_blocker: corner %s, blocker %g dBm at %+g MHz, gain %.4f dB, clear %.4f dB",
+               `VERLNA_CORNER, point_dbm, point_mhz, gain_db, clear_gain_db);
+      $display("desense_db = %.6f", clear_gain_db - gain_db);
+      $finish(0);
+    end
+
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "tb_blocker: no output file (+out=FILE)");
     file = $fopen(out_path, "w");
     if (file == 0)
       $fatal(1, "tb_blocker: cannot write %s", out_path);
     $fdisplay(file, "offset_mhz,blocker_dbm,gain_db,desense_db");
-    wake_samples = $ceil(dut.WAKE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
     $display("tb_blocker: corner %s, wanted %g dBm at %+g MHz, %0d samples a point, into %s",
              `VERLNA_CORNER, WANTED_DBM, WANTED_HZ / 1e6, SAMPLES, out_path);
 

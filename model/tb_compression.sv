@@ -5,10 +5,12 @@
 
 module tb_compression;
 
-  localparam real FS_HZ     = 1e9;
+  localparam real FS_HZ     = 2e9;
   localparam real TONE_HZ   = 1e6;
   localparam int  SEED      = 3;
   localparam int  SAMPLES   = 4000;
+  // Drive the tone this long before the correlation starts, past the filters' start-up transient
+  localparam int  SETTLE    = 64;
   localparam real PIN_STEP  = 0.5;
   localparam real PI        = 3.141592653589793;
 
@@ -61,13 +63,15 @@ module tb_compression;
     cross_im  = 0.0;
     power_in  = 0.0;
     power_out = 0.0;
-    for (int k = 0; k < SAMPLES; k++) begin
+    for (int k = -SETTLE; k < SAMPLES; k++) begin
       phase = 2.0 * PI * TONE_HZ / FS_HZ * k;
       x_i   = amplitude * $cos(phase);
       x_q   = amplitude * $sin(phase);
       step();
       if (!ready)
         $fatal(1, "tb_compression: ready low during a measurement");
+      if (k < 0)
+        continue;
       cross_re  += y_i * x_i + y_q * x_q;
       cross_im  += y_q * x_i - y_i * x_q;
       power_in  += x_i * x_i + x_q * x_q;

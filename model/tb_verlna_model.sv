@@ -5,8 +5,9 @@
 
 module tb_verlna_model;
 
-  localparam real FS_HZ       = 1e9;
+  localparam real FS_HZ       = 2e9;
   localparam real TONE_HZ     = 1e6;
+  localparam real OFFSET_HZ   = 300e6;
   localparam int  SEED        = 11;
   localparam int  LONG        = 65536;
   localparam int  SHORT       = 4096;
@@ -26,6 +27,8 @@ module tb_verlna_model;
 
   real a1_re, a1_im, a1_mag, hps_re, hps_im, hps_mag, c3, noise_power;
   real a1_lg_re, a1_lg_im, a1_lg_mag, c3_lg;
+  real gin_re, gin_im, gin_mag, gout_re, gout_im, gin_lg_re, gin_lg_im, gin_lg_mag;
+  real tone_hz = TONE_HZ;
   int  wake_samples, fall_samples, rise_samples;
   int  samples_after_reset = 0;
   bit  measuring = 1'b0;
@@ -47,6 +50,58 @@ module tb_verlna_model;
   function automatic real dbm(input real power_w);
     return 10.0 * $log10(power_w / 1e-3);
   endfunction
+
+  // Complex product
+  task automatic multiply(input real a_re, input real a_im, input real b_re, input real b_im,
+                          output real re, output real im);
+    re = a_re * b_re - a_im * b_im;
+    im = a_re * b_im + a_im * b_re;
+  endtask
+
+  // Response of a biquad of the model at an offset from the carrier
+  task automatic biquad_at(input real b0_re, input real b0_im, input real b1_re, input real b1_im,
+                           input real b2_re, input real b2_im, input real a1_re, input real a1_im,
+                           input real a2_re, input real a2_im, input real offset_hz,
+                           output real re, output real im);
+    real q_re, q_im, q2_re, q2_im, t_re, t_im, num_re, num_im, den_re, den_im, den;
+    q_re = $cos(2.0 * PI * offset_hz / FS_HZ);
+    q_im = -$sin(2.0 * PI * offset_hz / FS_HZ);
+    multiply(q_re, q_im, q_re, q_im, q2_re, q2_im);
+    num_re = b0_re;
+    num_im = b0_im;
+    multiply(b1_re, b1_im, q_re, q_im, t_re, t_im);
+    num_re += t_re;
+    num_im += t_im;
+    multiply(b2_re, b2_im, q2_re, q2_im, t_re, t_im);
+    num_re += t_re;
+    num_im += t_im;
+    den_re = 1.0;
+    den_im = 0.0;
+    multiply(a1_re, a1_im, q_re, q_im, t_re, t_im);
+    den_re += t_re;
+    den_im += t_im;
+    multiply(a2_re, a2_im, q2_re, q2_im, t_re, t_im);
+    den_re += t_re;
+    den_im += t_im;
+    den = den_re * den_re + den_im * den_im;
+    re  = (num_re * den_re + num_im * den_im) / den;
+    im  = (num_im * den_re - num_re * den_im) / den;
+  endtask
+
+  // Input and output networks of each mode at an offset
+  task automatic networks_at(input real offset_hz, output real in_re, output real in_im,
+                             output real in_lg_re, output real in_lg_im, output real out_re,
+                             output real out_im);
+    biquad_at(dut.HIN_B0_RE, dut.HIN_B0_IM, dut.HIN_B1_RE, dut.HIN_B1_IM, dut.HIN_B2_RE,
+              dut.HIN_B2_IM, dut.HIN_A1_RE, dut.HIN_A1_IM, dut.HIN_A2_RE, dut.HIN_A2_IM, offset_hz,
+              in_re, in_im);
+    biquad_at(dut.HIN_LG_B0_RE, dut.HIN_LG_B0_IM, dut.HIN_LG_B1_RE, dut.HIN_LG_B1_IM,
+              dut.HIN_LG_B2_RE, dut.HIN_LG_B2_IM, dut.HIN_LG_A1_RE, dut.HIN_LG_A1_IM,
+              dut.HIN_LG_A2_RE, dut.HIN_LG_A2_IM, offset_hz, in_lg_re, in_lg_im);
+    biquad_at(dut.HOUT_B0_RE, dut.HOUT_B0_IM, dut.HOUT_B1_RE, dut.HOUT_B1_IM, dut.HOUT_B2_RE,
+              dut.HOUT_B2_IM, dut.HOUT_A1_RE, dut.HOUT_A1_IM, dut.HOUT_A2_RE, dut.HOUT_A2_IM,
+              offset_hz, out_re, out_im);
+  endtask
 
   // Report one figure and stop on a miss
   task automatic check(input string name, input real measured, input real expected,
@@ -91,7 +146,7 @@ module tb_verlna_model;
     power_in  = 0.0;
     measuring = 1'b1;
     for (int k = 0; k < count; k++) begin
-      phase   = 2.0 * PI * TONE_HZ / FS_HZ * k;
+      phase   = 2.0 * PI * tone_hz / FS_HZ * k;
       drive_i = amplitude * $cos(phase);
       drive_q = amplitude * $sin(phase);
       if (on_supply) begin
@@ -138,7 +193,8 @@ module tb_verlna_model;
 
   // Drive hg to level and count the samples that keep the old mode's gain
   // Each sample's |y / x| is taken for the mode whose small-signal gain it lies nearer in dB. The
-  // count stops at the first sample of the new mode, and a later return to the old fails.
+  // count stops at the first sample of the new mode, and a later return to the old fails. The caller
+  // holds x steady through every edge, since a step of x would ring through the model's filters.
   task automatic mode_edge(input logic level, input int span, output int count);
     real gain_hg, gain_lg, gain, old_db, new_db;
     bit  switched;
@@ -149,7 +205,6 @@ module tb_verlna_model;
     count     = 0;
     switched  = 1'b0;
     hg        = level;
-    x_i       = $sqrt(SMALL_W);
     measuring = 1'b1;
     repeat (span) begin
       step();
@@ -164,12 +219,12 @@ module tb_verlna_model;
         count++;
     end
     measuring = 1'b0;
-    x_i       = 0.0;
   endtask
 
   real gain_re, gain_im, small_re, small_im, expected_re, expected_im;
   real power, level, amplitude, output_dbm, previous_dbm, peak_dbm;
   real error_re, error_im;
+  real offset_in_re, offset_in_im, offset_out_re, offset_out_im, offset_c3;
   real first_noise[16];
   real levels[9] = '{0.25, 0.5, 0.81, 1.0, 1.21, 2.0, 4.0, 16.0, 100.0};
   int  count, held_misses;
@@ -196,7 +251,8 @@ module tb_verlna_model;
     check({prefix, "gain phase against a1"}, $atan2(ratio_im, ratio_re) * 180.0 / PI, 0.0, 0.5,
           "deg");
 
-    // Noise figure
+    // Noise figure, once the tone's tail in the filters has died out
+    repeat (64) step();
     power = 0.0;
     measuring = 1'b1;
     repeat (LONG) begin
@@ -217,17 +273,21 @@ module tb_verlna_model;
 
   initial begin
     $timeformat(-9, 2, " ns", 0);
-    a1_re        = dut.A1_RE;
-    a1_im        = dut.A1_IM;
+    // Gains and cubics as the tone at TONE_HZ sees them through the networks
+    networks_at(TONE_HZ, gin_re, gin_im, gin_lg_re, gin_lg_im, gout_re, gout_im);
+    gin_mag      = magnitude(gin_re, gin_im);
+    gin_lg_mag   = magnitude(gin_lg_re, gin_lg_im);
+    multiply(dut.A1_RE, dut.A1_IM, gin_re, gin_im, a1_re, a1_im);
+    multiply(a1_re, a1_im, gout_re, gout_im, a1_re, a1_im);
+    multiply(dut.A1_LG_RE, dut.A1_LG_IM, gin_lg_re, gin_lg_im, a1_lg_re, a1_lg_im);
+    multiply(a1_lg_re, a1_lg_im, gout_re, gout_im, a1_lg_re, a1_lg_im);
     a1_mag       = magnitude(a1_re, a1_im);
+    a1_lg_mag    = magnitude(a1_lg_re, a1_lg_im);
+    c3           = dut.C3 * gin_mag * gin_mag;
+    c3_lg        = dut.C3_LG * gin_lg_mag * gin_lg_mag;
     hps_re       = dut.HPS_RE;
     hps_im       = dut.HPS_IM;
     hps_mag      = magnitude(hps_re, hps_im);
-    c3           = dut.C3;
-    a1_lg_re     = dut.A1_LG_RE;
-    a1_lg_im     = dut.A1_LG_IM;
-    a1_lg_mag    = magnitude(a1_lg_re, a1_lg_im);
-    c3_lg        = dut.C3_LG;
     noise_power  = (10.0 ** (dut.NF_DB / 10.0) - 1.0) * K_BOLTZMANN * T0 * FS_HZ * a1_mag * a1_mag;
     wake_samples = $ceil(dut.WAKE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
     fall_samples = $ceil(dut.MODE_FALL_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
@@ -303,7 +363,7 @@ module tb_verlna_model;
     // Step through the peak
     // Restart before every level so that each sees the same noise. The held levels then differ only
     // by rounding, and the rise check needs no noise margin.
-    peak_dbm     = dbm((a1_mag * dut.PEAK) ** 2);
+    peak_dbm     = dbm((a1_mag * dut.PEAK / gin_mag) ** 2);
     previous_dbm = -1e9;
     held_misses  = 0;
     foreach (levels[i]) begin
@@ -346,6 +406,24 @@ module tb_verlna_model;
     check("h_ps error", 100.0 * magnitude(error_re, error_im) / magnitude(expected_re, expected_im),
           0.0, 1.0, "%");
 
+    // Selectivity: gain and compression of a tone 300 MHz off the carrier
+    // The compression there sits at the centre's 1 dB point over |G_in|^2, because the cubic follows
+    // the input network.
+    networks_at(OFFSET_HZ, offset_in_re, offset_in_im, gain_re, gain_im, offset_out_re, offset_out_im);
+    multiply(dut.A1_RE, dut.A1_IM, offset_in_re, offset_in_im, expected_re, expected_im);
+    multiply(expected_re, expected_im, offset_out_re, offset_out_im, expected_re, expected_im);
+    offset_c3 = dut.C3 * (offset_in_re ** 2 + offset_in_im ** 2);
+    tone_hz   = OFFSET_HZ;
+    restart();
+    tone(1'b0, $sqrt(SMALL_W), SHORT, gain_re, gain_im);
+    check("gain at +300 MHz", db20(magnitude(gain_re, gain_im)),
+          db20(magnitude(expected_re, expected_im) * (1.0 - offset_c3 * SMALL_W)), 0.05, "dB");
+    restart();
+    tone(1'b0, $sqrt(0.109 / offset_c3), SHORT, small_re, small_im);
+    check("compression at +300 MHz", db20(magnitude(gain_re, gain_im) / magnitude(small_re, small_im)),
+          1.0, 0.05, "dB");
+    tone_hz = TONE_HZ;
+
     // 9. Low gain: gain, noise figure and compression against the lg parameters
     hg = 1'b0;
     mode_checks("lg ", a1_lg_re, a1_lg_im, c3_lg, dut.NF_LG_DB, gain_re, gain_im);
@@ -353,6 +431,8 @@ module tb_verlna_model;
     // 10. Mode changes: the old gain for exactly the delay of each edge, a short pulse ignored
     hg = 1'b1;
     restart();
+    x_i = $sqrt(SMALL_W);
+    repeat (64) step();
     mode_edge(1'b1, 16, count);
     check("hg held", count, 0.0, 0.0, "samples of lg");
     mode_edge(1'b0, fall_samples + 64, count);
@@ -362,6 +442,7 @@ module tb_verlna_model;
     mode_edge(1'b0, fall_samples > 0 ? fall_samples - 1 : 0, count);
     mode_edge(1'b1, fall_samples + 64, count);
     check("hg pulse under the fall", count, 0.0, 0.0, "samples of lg");
+    x_i = 0.0;
 
     // Reseed at reset
     restart();

@@ -2,8 +2,54 @@
 
 `timescale 1ns / 1ps
 
+// Complex biquad, direct form I
+// y[n] = b0 x[n] + b1 x[n-1] + b2 x[n-2] - a1 y[n-1] - a2 y[n-2], complex coefficients. The state
+// clears while run is low, so the filter starts from rest when the output comes up.
+module verlna_biquad #(
+  parameter real B0_RE = 1.0,
+  parameter real B0_IM = 0.0,
+  parameter real B1_RE = 0.0,
+  parameter real B1_IM = 0.0,
+  parameter real B2_RE = 0.0,
+  parameter real B2_IM = 0.0,
+  parameter real A1_RE = 0.0,
+  parameter real A1_IM = 0.0,
+  parameter real A2_RE = 0.0,
+  parameter real A2_IM = 0.0
+) (
+  input  logic clk,
+  input  logic run,
+  input  real  x_i,
+  input  real  x_q,
+  output real  y_i,
+  output real  y_q
+);
+
+  real x1_i = 0.0, x1_q = 0.0, x2_i = 0.0, x2_q = 0.0;
+  real y1_i = 0.0, y1_q = 0.0, y2_i = 0.0, y2_q = 0.0;
+
+  always @* begin
+    y_i = B0_RE * x_i - B0_IM * x_q + B1_RE * x1_i - B1_IM * x1_q + B2_RE * x2_i - B2_IM * x2_q
+          - (A1_RE * y1_i - A1_IM * y1_q) - (A2_RE * y2_i - A2_IM * y2_q);
+    y_q = B0_RE * x_q + B0_IM * x_i + B1_RE * x1_q + B1_IM * x1_i + B2_RE * x2_q + B2_IM * x2_i
+          - (A1_RE * y1_q + A1_IM * y1_i) - (A2_RE * y2_q + A2_IM * y2_i);
+  end
+
+  always @(posedge clk) begin
+    x2_i <= run ? x1_i : 0.0;
+    x2_q <= run ? x1_q : 0.0;
+    x1_i <= run ? x_i : 0.0;
+    x1_q <= run ? x_q : 0.0;
+    y2_i <= run ? y1_i : 0.0;
+    y2_q <= run ? y1_q : 0.0;
+    y1_i <= run ? y_i : 0.0;
+    y1_q <= run ? y_q : 0.0;
+  end
+
+endmodule
+
 module verlna_model #(
-  parameter real FS_HZ        = 1e9,
+  parameter real FS_HZ        = 2e9,
   parameter real A1_RE        = 0.0,
   parameter real A1_IM        = 0.0,
   parameter real A1_LG_RE     = 0.0,
@@ -21,6 +67,37 @@ module verlna_model #(
   parameter real IDD_MA       = 0.0,
   parameter real IOFF_UA      = 0.0,
   parameter real Z0_OUT       = 1000.0,
+  parameter real SEL_FS_HZ    = 0.0,
+  parameter real HIN_B0_RE    = 1.0,
+  parameter real HIN_B0_IM    = 0.0,
+  parameter real HIN_B1_RE    = 0.0,
+  parameter real HIN_B1_IM    = 0.0,
+  parameter real HIN_B2_RE    = 0.0,
+  parameter real HIN_B2_IM    = 0.0,
+  parameter real HIN_A1_RE    = 0.0,
+  parameter real HIN_A1_IM    = 0.0,
+  parameter real HIN_A2_RE    = 0.0,
+  parameter real HIN_A2_IM    = 0.0,
+  parameter real HIN_LG_B0_RE = 1.0,
+  parameter real HIN_LG_B0_IM = 0.0,
+  parameter real HIN_LG_B1_RE = 0.0,
+  parameter real HIN_LG_B1_IM = 0.0,
+  parameter real HIN_LG_B2_RE = 0.0,
+  parameter real HIN_LG_B2_IM = 0.0,
+  parameter real HIN_LG_A1_RE = 0.0,
+  parameter real HIN_LG_A1_IM = 0.0,
+  parameter real HIN_LG_A2_RE = 0.0,
+  parameter real HIN_LG_A2_IM = 0.0,
+  parameter real HOUT_B0_RE   = 1.0,
+  parameter real HOUT_B0_IM   = 0.0,
+  parameter real HOUT_B1_RE   = 0.0,
+  parameter real HOUT_B1_IM   = 0.0,
+  parameter real HOUT_B2_RE   = 0.0,
+  parameter real HOUT_B2_IM   = 0.0,
+  parameter real HOUT_A1_RE   = 0.0,
+  parameter real HOUT_A1_IM   = 0.0,
+  parameter real HOUT_A2_RE   = 0.0,
+  parameter real HOUT_A2_IM   = 0.0,
   parameter int  SEED         = 1
 ) (
   input  logic clk,
@@ -57,17 +134,25 @@ module verlna_model #(
   localparam int  MODE_FALL_SAMPLES = $ceil(MODE_FALL_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
   localparam int  MODE_RISE_SAMPLES = $ceil(MODE_RISE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
 
-  logic mode_hg, high;
+  logic mode_hg, high, running;
   int mode_count, mode_delay;
-  real a1_re, a1_im, c3, peak, noise_sigma;
-  real power_in, shape;
-  real f_i, f_q;
+  real a1_re, a1_im, noise_sigma;
+  real u_i, u_q, u_lg_i, u_lg_q;
+  real f_i, f_q, f_lg_i, f_lg_q;
+  real v_i, v_q, v_lg_i, v_lg_q, w_i, w_q;
   real signal_i, signal_q;
   real ripple_i, ripple_q;
   real radius, angle;
   real noise_i, noise_q;
   logic [63:0] state, draw_1, draw_2;
   int wake_count;
+
+  // Refuse a sample rate other than the fit's
+  initial begin
+    if (SEL_FS_HZ != 0.0 && SEL_FS_HZ != FS_HZ)
+      $fatal(1, "verlna_model: FS_HZ %g differs from %g, the rate of the selectivity fit", FS_HZ,
+             SEL_FS_HZ);
+  end
 
   // Seed mixer
   function automatic logic [63:0] splitmix(input logic [63:0] seed);
@@ -93,6 +178,13 @@ module verlna_model #(
     return (real'(scrambled >> 11) + 1.0) / 9007199254740992.0;
   endfunction
 
+  // Cubic gain, held at its peak
+  function automatic real cubic(input real power, input real c, input real peak);
+    if (c > 0.0 && 3.0 * c * power > 1.0)
+      return peak / $sqrt(power);
+    return 1.0 - c * power;
+  endfunction
+
   // Mode after an edge of hg
   // The old mode's parameters are held for MODE_FALL_US after hg falls, or MODE_RISE_US after it
   // rises, and then the new mode's take over at once. The transistors' gain moves between the two
@@ -107,21 +199,47 @@ module verlna_model #(
   always @* begin
     a1_re       = high ? A1_RE : A1_LG_RE;
     a1_im       = high ? A1_IM : A1_LG_IM;
-    c3          = high ? C3 : C3_LG;
-    peak        = high ? PEAK : PEAK_LG;
     noise_sigma = high ? NOISE_SIGMA : NOISE_SIGMA_LG;
   end
 
-  // Cubic held at its peak
-  always @* begin
-    power_in = x_i * x_i + x_q * x_q;
-    if (c3 > 0.0 && 3.0 * c3 * power_in > 1.0)
-      shape = peak / $sqrt(power_in);
-    else
-      shape = 1.0 - c3 * power_in;
-    f_i = shape * x_i;
-    f_q = shape * x_q;
-  end
+  // Input networks, ahead of the cubic at M1's gate
+  // Each mode has its own chain, and both run, so that a mode change switches between settled
+  // filters and the gain steps at once, as it does without them.
+  assign running = rst_n && en && wake_count >= WAKE_SAMPLES;
+
+  verlna_biquad #(
+    .B0_RE(HIN_B0_RE), .B0_IM(HIN_B0_IM), .B1_RE(HIN_B1_RE), .B1_IM(HIN_B1_IM),
+    .B2_RE(HIN_B2_RE), .B2_IM(HIN_B2_IM), .A1_RE(HIN_A1_RE), .A1_IM(HIN_A1_IM),
+    .A2_RE(HIN_A2_RE), .A2_IM(HIN_A2_IM)
+  ) input_hg (.clk(clk), .run(running), .x_i(x_i), .x_q(x_q), .y_i(u_i), .y_q(u_q));
+
+  verlna_biquad #(
+    .B0_RE(HIN_LG_B0_RE), .B0_IM(HIN_LG_B0_IM), .B1_RE(HIN_LG_B1_RE), .B1_IM(HIN_LG_B1_IM),
+    .B2_RE(HIN_LG_B2_RE), .B2_IM(HIN_LG_B2_IM), .A1_RE(HIN_LG_A1_RE), .A1_IM(HIN_LG_A1_IM),
+    .A2_RE(HIN_LG_A2_RE), .A2_IM(HIN_LG_A2_IM)
+  ) input_lg (.clk(clk), .run(running), .x_i(x_i), .x_q(x_q), .y_i(u_lg_i), .y_q(u_lg_q));
+
+  // Cubics
+  assign f_i    = cubic(u_i * u_i + u_q * u_q, C3, PEAK) * u_i;
+  assign f_q    = cubic(u_i * u_i + u_q * u_q, C3, PEAK) * u_q;
+  assign f_lg_i = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, PEAK_LG) * u_lg_i;
+  assign f_lg_q = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, PEAK_LG) * u_lg_q;
+
+  // Output networks, a1(f) / H_in(f), the same in both modes
+  verlna_biquad #(
+    .B0_RE(HOUT_B0_RE), .B0_IM(HOUT_B0_IM), .B1_RE(HOUT_B1_RE), .B1_IM(HOUT_B1_IM),
+    .B2_RE(HOUT_B2_RE), .B2_IM(HOUT_B2_IM), .A1_RE(HOUT_A1_RE), .A1_IM(HOUT_A1_IM),
+    .A2_RE(HOUT_A2_RE), .A2_IM(HOUT_A2_IM)
+  ) output_hg (.clk(clk), .run(running), .x_i(f_i), .x_q(f_q), .y_i(v_i), .y_q(v_q));
+
+  verlna_biquad #(
+    .B0_RE(HOUT_B0_RE), .B0_IM(HOUT_B0_IM), .B1_RE(HOUT_B1_RE), .B1_IM(HOUT_B1_IM),
+    .B2_RE(HOUT_B2_RE), .B2_IM(HOUT_B2_IM), .A1_RE(HOUT_A1_RE), .A1_IM(HOUT_A1_IM),
+    .A2_RE(HOUT_A2_RE), .A2_IM(HOUT_A2_IM)
+  ) output_lg (.clk(clk), .run(running), .x_i(f_lg_i), .x_q(f_lg_q), .y_i(v_lg_i), .y_q(v_lg_q));
+
+  assign w_i = high ? v_i : v_lg_i;
+  assign w_q = high ? v_q : v_lg_q;
 
   // Gaussian pair by Box-Muller
   assign draw_1  = xorshift(state);
@@ -132,8 +250,8 @@ module verlna_model #(
   assign noise_q = noise_sigma * radius * $sin(angle);
 
   // Terms of the equation
-  assign signal_i = (1.0 + K_DD * vdd_lf) * (a1_re * f_i - a1_im * f_q);
-  assign signal_q = (1.0 + K_DD * vdd_lf) * (a1_re * f_q + a1_im * f_i);
+  assign signal_i = (1.0 + K_DD * vdd_lf) * (a1_re * w_i - a1_im * w_q);
+  assign signal_q = (1.0 + K_DD * vdd_lf) * (a1_re * w_q + a1_im * w_i);
   assign ripple_i = (HPS_RE * vdd_rf_i - HPS_IM * vdd_rf_q) / $sqrt(Z0_OUT);
   assign ripple_q = (HPS_RE * vdd_rf_q + HPS_IM * vdd_rf_i) / $sqrt(Z0_OUT);
 
@@ -153,7 +271,7 @@ module verlna_model #(
       mode_hg    <= high;
       mode_count <= hg != high ? mode_count + 1 : 0;
       idd_a      <= en ? IDD_MA * 1e-3 : IOFF_UA * 1e-6;
-      if (en && wake_count >= WAKE_SAMPLES) begin
+      if (running) begin
         ready <= 1'b1;
         y_i   <= signal_i + ripple_i + noise_i;
         y_q   <= signal_q + ripple_q + noise_q;

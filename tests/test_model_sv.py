@@ -17,7 +17,7 @@ PASS_LINE = "tb_verlna_model: PASS"
 CHECKS = ["enable low |y|^2", "enable low idd_a", "wake", "enable high idd_a", "en fall ready",
           "wake again", "wake after reset", "gain", "gain phase against a1", "noise figure",
           "compression at 0.109/c3", "held, 100 x peak input", "held output falls", "k_dd at 0.1 V",
-          "h_ps error", "lg gain", "lg gain phase against a1", "lg noise figure",
+          "h_ps error", "gain at +300 MHz", "compression at +300 MHz", "lg gain", "lg gain phase against a1", "lg noise figure",
           "lg compression at 0.109/c3", "hg held", "mode fall", "mode rise", "hg pulse under the fall",
           "noise after reset", "X, Z or NaN"]
 MARK = "/* deliberate test bug */"
@@ -31,11 +31,15 @@ BUGS = {
     "gain_sign": ("= (1.0 + K_DD * vdd_lf)", f"= -(1.0 + K_DD * vdd_lf) {MARK}", 2,
                   "gain phase against a1"),
     "k_dd_sign": ("(1.0 + K_DD * vdd_lf)", f"(1.0 - K_DD * vdd_lf {MARK})", 2, "k_dd at 0.1 V"),
-    "fold_back": ("c3 > 0.0 && 3.0 * c3 * power_in > 1.0", f"1'b0 {MARK}", 1, "held, 1.21 x"),
+    "fold_back": ("c > 0.0 && 3.0 * c * power > 1.0", f"1'b0 {MARK}", 1, "held, 1.21 x"),
     "lg_gain_of_hg": ("high ? A1_IM : A1_LG_IM", f"A1_IM {MARK}", 1, "lg gain"),
     "lg_noise_of_hg": ("high ? NOISE_SIGMA : NOISE_SIGMA_LG", f"NOISE_SIGMA {MARK}", 1,
                        "lg noise figure"),
-    "lg_c3_of_hg": ("high ? C3 : C3_LG", f"C3 {MARK}", 1, "lg compression at 0.109/c3"),
+    "lg_c3_of_hg": ("C3_LG, PEAK_LG", f"C3, PEAK_LG {MARK}", 2, "lg compression at 0.109/c3"),
+    "cubic_ahead_of_input": ("cubic(u_i * u_i + u_q * u_q, C3, PEAK)",
+                             f"cubic(x_i * x_i + x_q * x_q, C3, PEAK) {MARK}", 2,
+                             "compression at +300 MHz"),
+    "output_network_skipped": (" ? v_", f" ? {MARK} f_", 2, "gain at +300 MHz"),
     "mode_edges_swapped": ("hg ? MODE_RISE_SAMPLES : MODE_FALL_SAMPLES",
                            f"hg ? MODE_FALL_SAMPLES : MODE_RISE_SAMPLES {MARK}", 1, "mode fall"),
     "mode_no_delay": ("mode_count >= mode_delay", f"1'b1 {MARK}", 1, "mode fall"),
@@ -90,23 +94,23 @@ def test_case_passes(tmp_path):
     assert PASS_LINE in output.splitlines()
     for name in CHECKS:
         measured(output, name)
-    assert measured(output, "wake") == 300
+    assert measured(output, "wake") == 600
     assert measured(output, "noise figure") == pytest.approx(3.0, abs=0.1)
     assert measured(output, "gain") == pytest.approx(20 * math.log10(4 * math.sqrt(2)), abs=0.01)
     assert measured(output, "lg gain") == pytest.approx(20 * math.log10(1.5), abs=0.01)
     assert measured(output, "lg noise figure") == pytest.approx(14.0, abs=0.1)
-    assert measured(output, "mode fall") == 200 and measured(output, "mode rise") == 450
+    assert measured(output, "mode fall") == 400 and measured(output, "mode rise") == 900
 
 
 def test_wake_and_mode_counts_are_exact(tmp_path):
-    """0.562 us at 1 GHz is 562.0000000000001 in floating point; the model must still wait 562."""
+    """0.562 us at 2 GHz is 1124.0000000000002 in floating point; the model must still wait 1124."""
     text = CASE.read_text().replace(".WAKE_US(0.3)", ".WAKE_US(0.562)")
     text = text.replace(".MODE_RISE_US(0.45)", ".MODE_RISE_US(0.562)")
     assert ".WAKE_US(0.562)" in text and ".MODE_RISE_US(0.562)" in text
     code, output = run_bench(tmp_path, text)
     assert code == 0, output
-    assert measured(output, "wake") == math.ceil(Fraction("0.562") * 1000)
-    assert measured(output, "mode rise") == math.ceil(Fraction("0.562") * 1000)
+    assert measured(output, "wake") == math.ceil(Fraction("0.562") * 2000)
+    assert measured(output, "mode rise") == math.ceil(Fraction("0.562") * 2000)
 
 
 @pytest.mark.parametrize("bug", sorted(BUGS))

@@ -58,6 +58,13 @@ def test_assemble_drops_listed_cells_and_keeps_the_rest(tmp_path):
     assert lines[-2:] == [".param vdd=1.62", ".end"]     # after the deck's own .param lines
 
 
+def test_assemble_adds_the_run_parameters(tmp_path):
+    deck = write_tree(tmp_path)
+    text = mb.assemble(deck, "h", "n", 1.8, params={"blocker_hz": 2.14e9, "blocker_v": 0.1})
+    assert text.splitlines()[-4:] == [".param vdd=1.8", ".param blocker_hz=2.14e+09",
+                                      ".param blocker_v=0.1", ".end"]
+
+
 def test_assemble_fails_on_a_missing_include_or_end(tmp_path):
     deck = write_tree(tmp_path)
     (tmp_path / "circuits" / "extra.sp").unlink()
@@ -122,6 +129,23 @@ def test_simulate_all_runs_each_step_in_order_within_the_workers(workers, tmp_pa
     assert runs["mm_4"] == (tmp_path / "mm_4", {"seed": 4.0})
     assert fake.started[:workers] == [step for step, _, _ in steps][:workers]
     assert fake.most == workers
+
+
+def test_simulate_all_adds_the_steps_that_follow_returns(tmp_path, monkeypatch):
+    fake = FakeRuns()
+    monkeypatch.setattr(mb, "simulate", fake)
+    steps = [("compress", "c.sp", None), ("ac", "a.sp", None), ("mode", "m.sp", None)]
+    added = []
+
+    def follow(results):
+        if added or not {"compress", "ac"} <= set(results):
+            return []
+        added.append(True)
+        return [("desense_low", "d.sp", None), ("desense_high", "d.sp", None)]
+
+    runs = mb.simulate_all(tmp_path, steps, {}, 2, follow=follow)
+    assert sorted(runs) == ["ac", "compress", "desense_high", "desense_low", "mode"]
+    assert fake.started.index("desense_low") > fake.started.index("compress")
 
 
 def test_simulate_all_fails_on_a_failed_run_and_starts_no_more(tmp_path, monkeypatch):
@@ -259,7 +283,9 @@ def test_p1db_error_sign_and_limit():
 PARAMS = {"A1_RE": 1.096, "A1_IM": 5.442, "K_DD": 0.119, "HPS_RE": 1e-3, "HPS_IM": -2e-3,
           "C3": 2.0e4, "NF_DB": 2.87, "WAKE_US": 0.3, "IDD_MA": 4.9, "IOFF_UA": 0.02,
           "A1_LG_RE": 0.35, "A1_LG_IM": 1.71, "C3_LG": 2.1e3, "NF_LG_DB": 12.9,
-          "MODE_FALL_US": 0.12, "MODE_RISE_US": 0.31}
+          "MODE_FALL_US": 0.12, "MODE_RISE_US": 0.31, "SEL_FS_HZ": 2e9,
+          **{f"{prefix}_{c}_{part}": (1.0 if (c, part) == ("B1", "RE") else 0.0)
+             for prefix in mb.SELECTIVITY for c in ("B0", "B1", "B2", "A1", "A2") for part in ("RE", "IM")}}
 
 
 def test_write_params_and_read_sweep(tmp_path):
@@ -269,11 +295,13 @@ def test_write_params_and_read_sweep(tmp_path):
     assert ".A1_IM(5.442)" in text and ".C3(20000)" in text and ".IOFF_UA(0.02)" in text
     assert ".A1_LG_IM(1.71)" in text and ".C3_LG(2100)" in text and ".NF_LG_DB(12.9)" in text
     assert ".MODE_FALL_US(0.12)" in text and ".MODE_RISE_US(0.31)" in text
+    assert ".SEL_FS_HZ(2e+09)" in text and ".HIN_B1_RE(1)" in text and ".HOUT_A2_IM(0)" in text
     with pytest.raises(MeasError, match="C3"):
         mb.write_params(tmp_path / "q.svh", "tt", {**PARAMS, "C3": float("nan")})
-    lacking = {k: v for k, v in PARAMS.items() if k != "MODE_RISE_US"}
-    with pytest.raises(MeasError, match="MODE_RISE_US"):
-        mb.write_params(tmp_path / "r.svh", "tt", lacking)
+    for name in ("MODE_RISE_US", "HIN_LG_A1_IM"):
+        lacking = {k: v for k, v in PARAMS.items() if k != name}
+        with pytest.raises(MeasError, match=name):
+            mb.write_params(tmp_path / "r.svh", "tt", lacking)
     csv = tmp_path / "c.csv"
     csv.write_text("pin_dbm,pout_dbm,gain_db\n-40,-25,15\n-39.5,-24.5,15\n-39,-24,15\n-38.5,-23.5,15\n")
     pin, gain = mb.read_sweep(csv)
@@ -285,26 +313,41 @@ def test_write_params_and_read_sweep(tmp_path):
         mb.read_sweep(tmp_path / "none.csv")
 
 
-def test_model_sweeps_in_both_modes(tmp_path):
-    """The case parameters: |a1| 15.05 dB, |a1_lg| 3.52 dB; P1dB 10 log10(0.109 / c3 / 1 mW)."""
+def test_model_sweeps_in_both_modes_and_the_desense(tmp_path):
+    """The case parameters: |a1| 15.05 dB, |a1_lg| 3.52 dB; P1dB 10 log10(0.109 / c3 / 1 mW).
+
+    A blocker whose level at the cubic is 3 dB below the 1 dB point takes 1 - 2 x 0.109 / 2 off the
+    wanted gain, 1.0 dB, whatever its offset, once its level is raised by the input network's loss.
+    """
     (tmp_path / "params").mkdir()
     shutil.copy(CASES / "verlna_params_case.svh", tmp_path / "params" / mb.PARAMS_FILE)
-    print("model_sweeps on the test case, hg and lg")
-    sweeps = mb.model_sweeps(tmp_path, tmp_path / "params")
+    print("model_sweeps on the test case, hg and lg, and two blockers")
+    p1db = 10 * math.log10(mb.C3_DROP / 2e3 / 1e-3)
+
+    def level(offset):
+        q = np.exp(-2j * np.pi * offset / 2e9)
+        g_in = (0.5 - 0.1j + (0.3 + 0.1j) * q) / (1 - 0.2 * q)       # HIN of the case
+        return p1db - 20 * math.log10(abs(g_in)) - 3.0
+
+    blockers = {"low": (-300e6, level(-300e6)), "high": (500e6, level(500e6))}
+    sweeps, desense = mb.model_sweeps(tmp_path, tmp_path / "params", blockers)
     assert sorted(sweeps) == ["hg", "lg"]
     (pin, gain), (pin_lg, gain_lg) = sweeps["hg"], sweeps["lg"]
     assert (pin[0], pin[-1], pin_lg[0], pin_lg[-1]) == (-40.0, 0.0, -30.0, 15.0)
     assert gain[0] == pytest.approx(20 * math.log10(4 * math.sqrt(2)), abs=0.02)
     assert gain_lg[0] == pytest.approx(20 * math.log10(1.5), abs=0.02)
     for (p, g), c3 in ((sweeps["hg"], 2e3), (sweeps["lg"], 2e2)):
-        p1db = 10 * math.log10(mb.C3_DROP / c3 / 1e-3)
-        assert compress.compression_point({"pin_dbm": p, "gain_db": g})[0] == pytest.approx(p1db, abs=0.1)
+        point = 10 * math.log10(mb.C3_DROP / c3 / 1e-3)
+        assert compress.compression_point({"pin_dbm": p, "gain_db": g})[0] == pytest.approx(point, abs=0.1)
     assert (tmp_path / "icarus" / "compression_lg.csv").is_file()
+    assert sorted(desense) == ["high", "low"]
+    for name in desense:
+        assert desense[name] == pytest.approx(-20 * math.log10(1 - mb.C3_DROP), abs=0.05)
 
 
 def test_model_sweeps_fail_without_lg(tmp_path):
     (tmp_path / "params").mkdir()
     text = (CASES / "verlna_params_case.svh").read_text().replace(".C3_LG(2e2)", ".C3_LG(0.0)")
     (tmp_path / "params" / mb.PARAMS_FILE).write_text(text)
-    with pytest.raises(MeasError, match="run_lg.log"):
-        mb.model_sweeps(tmp_path, tmp_path / "params")
+    with pytest.raises(MeasError, match="compression_lg.log"):
+        mb.model_sweeps(tmp_path, tmp_path / "params", {})

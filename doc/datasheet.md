@@ -251,12 +251,19 @@ meas/plot_compression.py):
 model/verlna_model.sv is a complex-baseband model of the amplifier for your chip-level simulation,
 with I and Q as real pairs at the sample rate FS_HZ. Each sample it computes
 
-    y = a1,m (1 + k_dd v_dd,lf) f_m(x) + h_ps v_dd,rf + n_m
+    y = a1,m (1 + k_dd v_dd,lf) G_out(f_m(G_in,m(x))) + h_ps v_dd,rf + n_m
 
-    f_m(x) = x (1 - c3,m |x|^2)                   for |x|^2 <= 1 / (3 c3,m)
-    f_m(x) = x (2/3) / sqrt(3 c3,m |x|^2)         above, held at the cubic's peak
+    f_m(u) = u (1 - c3,m |u|^2)                   for |u|^2 <= 1 / (3 c3,m)
+    f_m(u) = u (2/3) / sqrt(3 c3,m |u|^2)         above, held at the cubic's peak
 
-so the output never folds back as the input rises. m is the mode: a1, c3 and the noise have a set
+so the output never folds back as the input rises. G_in,m and G_out are the selectivity of the input
+network (source to M1's gate) and of the rest of the path (the cascode and the load tanks), each a
+complex biquad in the sample delay, normalised to 1 at 2.44 GHz, where a baseband frequency df stands
+for 2.44 GHz + df. The cubic sits between them, so a blocker compresses the amplifier by the level it
+reaches the gate with, not by its level at the pins. Each biquad is fitted at the corner to the
+transistors' .ac response over 1.94 to 2.94 GHz at a sample rate of 2 GHz (meas/selectivity.py), so
+FS_HZ must be 2e9: the model stops at elaboration with any other rate. The fits include one sample of
+delay each, so the output lags the input by 1 ns more than the transistors'. m is the mode: a1, c3 and the noise have a set
 for hg and one for lg, while k_dd and h_ps, the supply's paths, are one set (the nominal supply path
 differs by under 1 dB between the modes). After an edge of hg the old mode's set is held for
 MODE_FALL_US (hg falling) or MODE_RISE_US (hg rising), the transistors' settling times from the mode
@@ -317,7 +324,7 @@ and instantiate the model:
 ```systemverilog
 `include "verlna_params.svh"
 
-verlna_model #(`VERLNA_PARAMS, .FS_HZ(1e9), .SEED(7)) lna (
+verlna_model #(`VERLNA_PARAMS, .FS_HZ(2e9), .SEED(7)) lna (
   .clk(clk), .rst_n(rst_n), .en(rx_en), .hg(rx_high_gain),
   .x_i(ant_i), .x_q(ant_q),
   .vdd_lf(vdd_slow), .vdd_rf_i(ripple_i), .vdd_rf_q(ripple_q),
@@ -326,7 +333,8 @@ verlna_model #(`VERLNA_PARAMS, .FS_HZ(1e9), .SEED(7)) lna (
 
 Run it in Icarus Verilog with `iverilog -g2012`. Hold rst_n low for at least one clock at the start,
 and drive hg (at reset the model takes the mode that hg shows).
-Choose FS_HZ wide enough for your signal and blockers, because the noise power scales with it.
+FS_HZ is 2e9, the rate of the selectivity fits; the noise power is that of a 2 GHz bandwidth, so
+filter the output to your channel before you read its SNR.
 `make model-check PARAMS=model/params/verlna_ss_hot.svh` runs the self-checking bench (gain, NF,
 enable, wake, and no X or Z after reset) on a parameter file, and `make model-sweeps` runs the
 compression and blocker sweeps at tt, ss_cold and ff_hot (doc/runs/model-sweeps.md):
