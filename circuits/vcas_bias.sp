@@ -15,10 +15,4 @@ XRFN ib cg_n vss sky130_fd_pr__res_high_po w=0.69 l=20                $ 9.9 kohm
 XCGP cg_p vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34                    $ 2.3 pF, M2a's RF ground; place beside M2a
 XCGN cg_n vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34                    $ 2.3 pF, M2b's RF ground; place beside M2b
 
-* wire loads
-Cwvc ib vss 20f
-Cwmid mid vss 5f
-Cwcgp cg_p vss 10f
-Cwcgn cg_n vss 10f
-
 .ends vcas_bias
