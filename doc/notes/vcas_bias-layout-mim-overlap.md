@@ -9,7 +9,7 @@ the bottom plate: 84 aF/um2 over 1130 um2 plus the edges gives the 106 fF. The k
 already holds the plate capacitance and its fringe, and the top electrode lies between the two
 metals, so the extra capacitance is not there in silicon.
 
-Fix: none needed here. The extraction overstates each RF ground by 4.6 % and the stack's
-decoupling by 4 %, and the verlna benches at tt move by at most 0.06 dB once vcas_bias is drawn. A block that sizes a MIM to a
-tight value (a tank, a filter corner) must subtract about 0.095 fF/um2 of top plate from the
-extracted wiring, or shrink the top metal with the generator's ccov.
+Fix: none needed here. The extraction overstates each RF ground by 4.6 % and the stack's decoupling
+by 4 %, and the verlna benches at tt move by at most 0.06 dB once vcas_bias is drawn. A block that
+sizes a MIM to a tight value (a tank, a filter corner) must subtract about 0.095 fF/um2 of top plate
+from the extracted wiring, or shrink the top metal with the generator's ccov.
