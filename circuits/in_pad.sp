@@ -26,36 +26,25 @@ XRB vpad vss vss sky130_fd_pr__res_high_po w=0.69 l=40                          
 * in an isolated p-well over the deep n-well dnw, its body fed from vpad through 50 kohm: the well
 * follows the channel at RF too, so the junctions and the substrate's resistance leave the signal
 * path, and the channel sees no body bias. The well diodes sit in the top level.
-XMBP_p in_p gbp_p out_p pw_p sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78   $ bypass: 2.0 ohm at tt, 3.3 ohm at ss_hot; 500 um saves 0.04 dB of NF
+XMBP_p in_p gbp_p out_p pw_p sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=66 as=67.45 pd=426.4 ps=436.98   $ bypass: 2.0 ohm at tt, 3.3 ohm at ss_hot; 500 um saves 0.04 dB of NF; ad to ps as drawn (0.33 um strips)
 XR1A_p in_p m_p sky130_fd_pr__res_generic_po w=6 l=3.25                                            $ 26 ohm
 XR1B_p m_p out_p sky130_fd_pr__res_generic_po w=6 l=3.25                                           $ 26 ohm
 XR2_p m_p k_p sky130_fd_pr__res_generic_po w=6 l=3.1                                               $ 25 ohm, 35 with the switch
-XMSH_p k_p gsh_p vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ shunt switch: 9 to 14 ohm
+XMSH_p k_p gsh_p vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=16.5 as=17.95 pd=106.6 ps=117.18   $ shunt switch: 9 to 14 ohm; ad to ps as drawn
 XRGB_p hg_i gbp_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                         $ 20 kohm
 XRGS_p hgb gsh_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                          $ 20 kohm
 XRD_p vpad m_p vss sky130_fd_pr__res_high_po w=0.69 l=40                                            $ 20 kohm: the pad's DC level in hg
 XRW_p pw_p vpad vss sky130_fd_pr__res_high_po w=0.69 l=100                                         $ 50 kohm: the well floats above some 10 MHz
 
 * pad, n half
-XMBP_n in_n gbp_n out_n pw_n sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78   $ = XMBP_p
+XMBP_n in_n gbp_n out_n pw_n sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=66 as=67.45 pd=426.4 ps=436.98   $ = XMBP_p
 XR1A_n in_n m_n sky130_fd_pr__res_generic_po w=6 l=3.25
 XR1B_n m_n out_n sky130_fd_pr__res_generic_po w=6 l=3.25
 XR2_n m_n k_n sky130_fd_pr__res_generic_po w=6 l=3.1
-XMSH_n k_n gsh_n vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ = XMSH_p
+XMSH_n k_n gsh_n vpad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=16.5 as=17.95 pd=106.6 ps=117.18   $ = XMSH_p
 XRGB_n hg_i gbp_n vss sky130_fd_pr__res_high_po w=0.69 l=40
 XRGS_n hgb gsh_n vss sky130_fd_pr__res_high_po w=0.69 l=40
 XRD_n vpad m_n vss sky130_fd_pr__res_high_po w=0.69 l=40
 XRW_n pw_n vpad vss sky130_fd_pr__res_high_po w=0.69 l=100
-
-* wire loads
-Cwin_p in_p vss 10f       $ bypass and arm, side by side
-Cwin_n in_n vss 10f
-Cwout_p out_p vss 10f
-Cwout_n out_n vss 10f
-Cwm_p m_p vss 5f
-Cwm_n m_n vss 5f
-Cwvpad vpad vss 10f       $ shunt arms of both halves
-Cwhg hg_i vss 5f
-Cwhgb hgb vss 5f
 
 .ends in_pad
