@@ -30,12 +30,12 @@ XCpad2 vpad vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .model pw2dn d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
 + tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
-* Sized from the bypass drawn with its tap ring (40.1 x 7.1 um): each p-well 41 x 8.1 um, each deep
-* n-well 45 x 12.1 um with its n-well ring. The deep n-well takes the load coils' filtered supply.
-Dpw_p pw_p vdl pw2dn area=333 pj=98
-Dpw_n pw_n vdl pw2dn area=333 pj=98
-XDdn_p vss vdl sky130_fd_pr__model__parasitic__diode_ps2dn area=545 perim=114
-XDdn_n vss vdl sky130_fd_pr__model__parasitic__diode_ps2dn area=545 perim=114
+* Sized from the drawn wells (build/layout/in_pad.gds): each p-well 42.0 x 8.72 um inside its n-well
+* ring, each deep n-well 44.06 x 10.78 um. The deep n-well takes the load coils' filtered supply.
+Dpw_p pw_p vdl pw2dn area=366.24 pj=101.44
+Dpw_n pw_n vdl pw2dn area=366.24 pj=101.44
+XDdn_p vss vdl sky130_fd_pr__model__parasitic__diode_ps2dn area=474.97 perim=109.68
+XDdn_n vss vdl sky130_fd_pr__model__parasitic__diode_ps2dn area=474.97 perim=109.68
 
 * pad to gate coil
 XCpo_p1 po_p a_p sky130_fd_pr__cap_mim_m3_1 w=68 l=68        $ 18.6 pF a side: DC block to vb; with Cin, -7.5 ohm in the match

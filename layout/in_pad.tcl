@@ -20,24 +20,22 @@ proc label_port {name layer x1 y1 x2 y2} {
 
 # Draw a cut area and its two metals, the metals 0.06 um beyond the cut area
 proc via {type x1 y1 x2 y2} {
-    set metals [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type]
+    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type]
     foreach metal $metals {
         rect $metal [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     }
     rect $type $x1 $y1 $x2 $y2
 }
 
-# Stack vias from first metal up to metal top over one cut area
-proc stack {top x1 y1 x2 y2} {
+# Stack vias from first to fourth metal over one cut area
+proc stack {x1 y1 x2 y2} {
     foreach type {via1 via2 via3} {
         via $type $x1 $y1 $x2 $y2
-        if {$type eq $top} break
     }
 }
 
 # Halves: the p half is drawn in its own coordinates, the n half is its mirror image about the axis
 set half p
-set axis 0
 proc mx {x} {
     global half axis
     if {$half eq "p"} { return $x }
@@ -53,10 +51,10 @@ proc hvia {type x1 y1 x2 y2} {
     set b [mx $x2]
     via $type [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
-proc hstack {top x1 y1 x2 y2} {
+proc hstack {x1 y1 x2 y2} {
     set a [mx $x1]
     set b [mx $x2]
-    stack $top [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+    stack [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
 proc hlabel {name layer x1 y1 x2 y2} {
     set a [mx $x1]
@@ -165,8 +163,9 @@ proc riser {x ypad track} {
 }
 
 # Snake resistors (res_high_po, 0.69 um): odd leg counts put one end at the bottom of the first leg
-# and the other at the top of the last. Leg lengths are set so that Magic extracts the schematic's
-# length (it adds 1.41 - 0.21 nx um for the bends).
+# and the other at the top of the last. Magic extracts nx legs of l plus a bend term that depends on
+# nx (+0.36 um at 5 legs, +0.50 at 11, -1.32 at 13), so each leg length is set from a trial
+# extraction to give the schematic's length.
 proc snake {name x y nx l} {
     device sky130_fd_pr__res_high_po_0p69 $name $x $y [list l $l nx $nx snake 1]
     set w [expr {1.17 * $nx - 0.48}]
@@ -194,7 +193,7 @@ set xr2 [expr {$xsh + ($wsh - 6.0) / 2}]
 set xbank 66.6
 set gap 0.48
 
-# Leg counts and lengths of the feeds (20, 50, 60 kohm)
+# Leg counts and lengths of the feeds: 40, 100 and 120 um extracted (20, 50, 60 kohm)
 set feed20 {5 7.93}
 set feed50 {11 9.045}
 set feed60 {13 9.33}
@@ -270,8 +269,8 @@ foreach half {p n} {
     # Arm resistors: R1B (m to out) under R1A (in to m), m between them
     device sky130_fd_pr__res_generic_po R1B_$h $xr1 $ybot {w 6 l 3.25}
     device sky130_fd_pr__res_generic_po R1A_$h $xr1 $yr1a {w 6 l 3.25}
-    hstack via3 [expr {$xr1 + 0.2}] [expr {$yr1a + 5.65}] [expr {$xr1 + 5.8}] [expr {$yr1a + 7.3}]
-    hstack via3 [expr {$xr1 + 0.2}] [expr {$ybot + 0.2}] [expr {$xr1 + 5.8}] [expr {$ybot + 1.9}]
+    hstack [expr {$xr1 + 0.2}] [expr {$yr1a + 5.65}] [expr {$xr1 + 5.8}] [expr {$yr1a + 7.3}]
+    hstack [expr {$xr1 + 0.2}] [expr {$ybot + 0.2}] [expr {$xr1 + 5.8}] [expr {$ybot + 1.9}]
     hrect m1 [expr {$xr1 + 0.02}] [expr {$ybot + 7.3}] [expr {$xr1 + 5.98}] [expr {$yr1a + 0.25}]
 
     # Shunt arm: R2 (m to k) under the shunt switch (k on the odd strips, vpad on the even strips)
