@@ -47,17 +47,4 @@ XMND6 x2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 XCVP vp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20     $ 0.8 pF, PMOS gates follow vdd
 XCVN vn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20     $ 0.8 pF
 
-* wire loads
-Cwvp vp vdd 15f          $ gate bus over the PMOS row
-Cwvn vn vss 10f
-Cwvc vc vss 5f
-Cwrs rs vss 5f
-Cwcore ib_core vss 20f   $ route to the core's Mb
-Cwcas ib_cas vss 20f     $ route to vcas_bias
-Cwxsu xsu vss 5f
-Cwx1 x1 vss 3f
-Cwx2 x2 vss 5f
-Cwenb enb vss 5f
-Cweni en_i vss 5f
-
 .ends bias_gm
