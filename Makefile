@@ -30,7 +30,7 @@ LIMITS  := signoff/verlna.limits.toml
 BENCHES := sp noise psr startup tran iip3 model op
 CORE    := lna_core
 # The drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds
-DRAWN   := lna_core
+DRAWN   := lna_core bias_gm vcas_bias in_pad
 GDSS    := $(DRAWN:%=build/layout/%.gds)
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.

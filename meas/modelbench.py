@@ -377,9 +377,11 @@ def write_params(path, corner, p):
     return path
 
 
-def run_icarus(folder, runs):
-    """Run each (command, log name) in folder; an exit code or an error line fails."""
-    for cmd, log in runs:
+def run_icarus(folder, runs, workers=1):
+    """Run each (command, log name) in folder, workers at once; an exit code or an error line fails.
+
+    Every run ends before the first failure, in the order given, is raised."""
+    def run(cmd, log):
         print(f"modelbench: icarus: {log.removesuffix('.log')}", flush=True)
         with open(folder / log, "w") as f:
             proc = subprocess.run(cmd, cwd=folder, stdout=f, stderr=subprocess.STDOUT,
@@ -387,7 +389,14 @@ def run_icarus(folder, runs):
         text = (folder / log).read_text(errors="replace")
         if proc.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
             tail = " | ".join(text.strip().splitlines()[-3:])
-            raise MeasError(f"icarus {log}: exit {proc.returncode}: {tail}")
+            return f"icarus {log}: exit {proc.returncode}: {tail}"
+        return None
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        errors = list(pool.map(lambda r: run(*r), runs))
+    for error in errors:
+        if error:
+            raise MeasError(error)
 
 
 def model_sweeps(run_dir, params_dir, blockers):
@@ -403,18 +412,20 @@ def model_sweeps(run_dir, params_dir, blockers):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise MeasError(f"{tool} is not on PATH: the model cannot run")
-    runs = []
+    builds = []
     for bench in ("tb_compression", "tb_blocker"):
-        runs.append((["iverilog", "-g2012", "-Wall", "-I", str(params_dir), "-o",
-                      str(folder / f"{bench}.vvp"), str(MODEL / "verlna_model.sv"),
-                      str(MODEL / f"{bench}.sv")], f"build_{bench}.log"))
+        builds.append((["iverilog", "-g2012", "-Wall", "-I", str(params_dir), "-o",
+                        str(folder / f"{bench}.vvp"), str(MODEL / "verlna_model.sv"),
+                        str(MODEL / f"{bench}.sv")], f"build_{bench}.log"))
+    run_icarus(folder, builds)
+    runs = []
     for name in MODES:
         runs.append((["vvp", "-n", str(folder / "tb_compression.vvp"),
                       f"+out={folder / MODEL_CSV[name]}", f"+mode={name}"], f"compression_{name}.log"))
     for name, (offset, level) in blockers.items():
         runs.append((["vvp", "-n", str(folder / "tb_blocker.vvp"), f"+offset_mhz={offset / 1e6:.6f}",
                       f"+blocker_dbm={level:.6f}"], f"desense_{name}.log"))
-    run_icarus(folder, runs)
+    run_icarus(folder, runs, WORKERS)
     desensitization = {}
     for name in blockers:
         printed = log_figures((folder / f"desense_{name}.log").read_text(errors="replace"), name)
