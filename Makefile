@@ -148,13 +148,19 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: $(addprefix layout-,$(DRAWN))
 
-# Magic returns 0 even when the script stops on an error, so the GDS is removed first and checked after.
+# Magic returns 0 even when the script stops on an error, so each file is removed first and checked after.
+# Beside the GDS, the block's flat extraction with its fingers merged (build/layout/NAME.spice), which
+# the configuration's rows simulate (extracted = ...).
 layout-%:
 	@gds=build/layout/$*.gds
-	rm -f $$gds
+	flat=build/layout/$*.flat.spice
+	rm -f $$gds $$flat build/layout/$*.spice
 	echo "layout: $$gds from layout/$*.tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	if [ ! -s $$gds ]; then echo "layout: Magic wrote no $$gds" >&2; exit 1; fi
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*.extract.log 2>&1
+	if [ ! -s $$flat ]; then echo "layout: Magic wrote no $$flat (build/layout/$*.extract.log)" >&2; exit 1; fi
+	python3 layout/merge_fingers.py $$flat --cell $* --schematic circuits/$*.sp --out build/layout/$*.spice
 
 # Each script draws its block from the kit alone, so it is the GDS's only source.
 build/layout/%.gds: layout/%.tcl

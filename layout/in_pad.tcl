@@ -61,6 +61,12 @@ proc hlabel {name layer x1 y1 x2 y2} {
     set b [mx $x2]
     label_port $name $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
+proc hnet {name layer x1 y1 x2 y2} {
+    set a [mx $x1]
+    set b [mx $x2]
+    box values [expr {min($a, $b)}]um ${y1}um [expr {max($a, $b)}]um ${y2}um
+    label $name c $layer
+}
 
 # Draw one device from the kit's generator with its lower left corner at x y (mirrored in the n half)
 proc device {gen name x y params} {
@@ -345,6 +351,13 @@ foreach half {p n} {
     hlabel in_$h m4 [expr {$xd + 15}] 15.3 [expr {$xd + 24}] 17.2
     hlabel out_$h m4 [expr {$xd + 15}] 1.45 [expr {$xd + 24}] 3.45
     hlabel pw_$h m1 [expr {$xd + [lindex $pw_in 0] - $ptap_w}] [expr {$yd + 2.5}] [expr {$xd + [lindex $pw_in 0]}] [expr {$yd + 3.5}]
+
+    # Inner nets of this half, so that the flat extraction keeps the schematic's names
+    foreach {net x} [list gbp $xrgb m $xrd gsh $xrgs] {
+        lassign $track($net) t1 t2
+        hnet ${net}_$h m3 [expr {$x - 0.6}] $t1 [expr {$x + 0.4}] $t2
+    }
+    hnet k_$h m2 [expr {$xr2 + 3.2}] [expr {$r2top - 1.7}] [expr {$xr2 + 5.6}] [expr {$r2top - 0.3}]
 }
 set half p
 
@@ -442,6 +455,19 @@ lassign $track(dnw) t1 t2
 label_port dnw m3 [expr {$axis - 1.0}] $t1 [expr {$axis + 1.0}] $t2
 lassign $track(vpad) t1 t2
 label_port vpad m3 [expr {$axis - 1.0}] $t1 [expr {$axis + 1.0}] $t2
+
+
+# Label the shared inner nets
+foreach net {hgb hg_i} {
+    lassign $track($net) t1 t2
+    box values [expr {$axis - 0.5}]um ${t1}um [expr {$axis + 0.5}]um ${t2}um
+    label $net c m3
+}
+lassign $track(vtop) t1 t2
+box values [expr {$xmeh + 0.2}]um ${t1}um [expr {$xmeh + 0.9}]um ${t2}um
+label vtop c m3
+box values [expr {$xmeh + 0.3}]um [expr {$yp + 0.065}]um [expr {$xmeh + 0.6}]um [expr {$yp + 0.295}]um
+label enb c m1
 
 # Write the GDS
 puts "in_pad: [format %.2f $width] x [format %.2f $height] um"

@@ -304,6 +304,16 @@ end_label cg_n m2 {*}$track(cg_n) right
 label_port vb m3 [expr {$xc - 0.35}] [expr {$y1 + 6.45}] [expr {$xc + 0.35}] [expr {$y1 + 7.75}]
 label_port vss m1 [expr {$width / 2 - 1.0}] 0 [expr {$width / 2 + 1.0}] 0.8
 
+# Label the inner nets, so that the flat extraction keeps the schematic's names
+foreach {net side} {x_p left x_n right} {
+    lassign $bus($net) b1 b2
+    set xi [expr {$side eq "left" ? $x0 + 1.5 : $xend - 2.5}]
+    box values ${xi}um [expr {$y1 + $b1}]um [expr {$xi + 1.0}]um [expr {$y1 + $b2}]um
+    label $net c m4
+}
+box values [expr {$xc - 1.9}]um [expr {$y1 + 5.5}]um [expr {$xc - 1.1}]um [expr {$y1 + 6.2}]um
+label xb c m3
+
 # Write the GDS
 puts "lna_core: [format %.2f $width] x [format %.2f $height] um"
 gds write build/layout/lna_core.gds

@@ -30,8 +30,11 @@ G_in (hg and lg) and the output network G_out from it, each a complex biquad at 
     k_dd    = (|a1(VDD + 50 mV)| - |a1(VDD - 50 mV)|) / (|a1(VDD)| (V_high - V_low))    (1/V)
     h_ps    = v_od / v(vdd) at 2.44 GHz of the mismatch run of greatest magnitude (complex, V/V);
               zero, or equal magnitudes in every run (no mismatch drawn), fails
-    c3      = (1 - 10^(-1/20)) / |x_1dB|^2 = 0.109 / |x_1dB|^2 (1/W),  |x_1dB|^2 = P1dB (W, available),
-              c3_lg the same from P1dB in lg
+    c3, c5  = the gain g(p) = 1 - c3 p - c5 p^2 (p = |x|^2, W available) through the transistors' 1 dB
+              point, g(P1dB) = 10^(-1/20), with c5 >= 0 fitted by least squares to their gain, in
+              amplitude against the lowest level's, at every hg level up to P1dB (1/W, 1/W^2)
+    c3_lg   = (1 - 10^(-1/20)) / P1dB in lg = 0.109 / P1dB (1/W): in lg the cubic alone, as no
+              blocker is run in lg
     MODE_FALL_US, MODE_RISE_US = settle_fall_us, settle_rise_us of the mode run: from the edge of
               hg into lg, and back into hg, until the gain stays within 0.5 dB of its final value
     IOFF    = mean |Idd| from 10 to 45 ns of the wake run, EN low from the start
@@ -63,7 +66,7 @@ tb_compression.sv, -40 to 0 dBm in hg, -30 to +15 dBm in lg) and is compared wit
 Command line: python meas/modelbench.py RUN_DIR (with signoff's environment)
 Printed: sdd21_err_db, model_sdd21_db, sdd21_db, model_lg_err_db, model_lg_db, sdd21_lg_db, a1_db,
 a1_phase_deg, a1_lg_db, a1_lg_phase_deg, k_dd, h_ps_db, h_ps_phase_deg, h_ps_seed, h_ps_nominal_db,
-h_ps_nominal_lg_db, c3, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
+h_ps_nominal_lg_db, c3, c5, c3_lg, p1db_in_dbm, model_p1db_in_dbm, p1db_err_db, p1db_lg_in_dbm,
 model_p1db_lg_in_dbm, p1db_lg_err_db, pad_level_lg_dbm, pad_min_lg_v, bypass_vgs_lg_v,
 well_sd_fwd_lg_v, well_pw_rev_lg_v, well_dnw_rev_lg_v, beyond_pin_dbm, beyond_gain_db,
 model_beyond_gain_db, beyond_err_db, nf_db, nf_lg_db, wake_us, wake_peak_ratio, well_sd_fwd_wake_v,
@@ -325,6 +328,32 @@ def cubic_coefficient(p1db_dbm):
     return c3
 
 
+def compression_coefficients(pin_dbm, gain_db, p1db_dbm):
+    """(c3, c5) of g(p) = 1 - c3 p - c5 p^2 through the 1 dB point, c5 >= 0 fitted below it.
+
+    The gains are taken against the lowest level's, p0, as the 1 dB point is: g(p) / g(p0) = G(p), and
+    g(P1dB) / g(p0) = 10^(-1/20) = k. The last fixes c3 = (0.109 - c5 f) / e with e = P1dB - k p0 and
+    f = P1dB^2 - k p0^2, which leaves each level's residual g(p) - G g(p0) linear in c5.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    below = pin <= p1db_dbm
+    if np.count_nonzero(below) < 3:
+        raise MeasError(f"{np.count_nonzero(below)} compression levels at or below P1dB; 3 are needed")
+    watts = 10.0 ** ((pin[below] - 30.0) / 10.0)
+    ratio = 10.0 ** ((gain[below] - gain[0]) / 20.0)
+    p0, p1, k = 10.0 ** ((pin[0] - 30.0) / 10.0), 10.0 ** ((p1db_dbm - 30.0) / 10.0), 1.0 - C3_DROP
+    e, f = p1 - k * p0, p1 * p1 - k * p0 * p0
+    u, v = watts - ratio * p0, watts * watts - ratio * p0 * p0
+    a = 1.0 - ratio - C3_DROP / e * u
+    b = f / e * u - v
+    c5 = max(0.0, -float(np.dot(a, b)) / float(np.dot(b, b)))
+    c3 = (C3_DROP - c5 * f) / e
+    if not (math.isfinite(c3) and math.isfinite(c5)) or (c3 <= 0 and c5 <= 0):
+        raise MeasError(f"c3 = {c3}, c5 = {c5}: no compression")
+    return c3, c5
+
+
 def off_and_on_current(time, idd, en, i_planned):
     """(IOFF, IDD) in A from the wake run: EN low from the start, then the first high period."""
     t_rise, t_end = wake.high_periods(time, en)[0]
@@ -361,7 +390,7 @@ def p1db_error(model_p1db, p1db, name):
 
 def write_params(path, corner, p):
     """The parameter file that the model's benches include."""
-    names = ["A1_RE", "A1_IM", "K_DD", "HPS_RE", "HPS_IM", "C3", "NF_DB", "WAKE_US", "IDD_MA",
+    names = ["A1_RE", "A1_IM", "K_DD", "HPS_RE", "HPS_IM", "C3", "C5", "NF_DB", "WAKE_US", "IDD_MA",
              "IOFF_UA", "A1_LG_RE", "A1_LG_IM", "C3_LG", "NF_LG_DB", "MODE_FALL_US", "MODE_RISE_US",
              "SEL_FS_HZ"]
     names += [f"{prefix}_{c}_{part}" for prefix in SELECTIVITY for c in selectivity.COEFFICIENTS
@@ -543,8 +572,9 @@ def measure(argv=None):
     pad_level, pad_min, bypass_vgs, well_lg = compress.pad_swing(folder, p1db_lg)
 
     # model
+    c3, c5 = compression_coefficients(*transistors["hg"])
     params = {"A1_RE": a1.real, "A1_IM": a1.imag, "K_DD": k_dd, "HPS_RE": h_ps.real,
-              "HPS_IM": h_ps.imag, "C3": cubic_coefficient(p1db), "NF_DB": nf_db,
+              "HPS_IM": h_ps.imag, "C3": c3, "C5": c5, "NF_DB": nf_db,
               "WAKE_US": wake_us, "IDD_MA": i_on * 1e3, "IOFF_UA": ioff * 1e6,
               "A1_LG_RE": a1_lg.real, "A1_LG_IM": a1_lg.imag, "C3_LG": cubic_coefficient(p1db_lg),
               "NF_LG_DB": nf_lg_db, "MODE_FALL_US": mode_figures["settle_fall_us"],
@@ -584,6 +614,7 @@ def measure(argv=None):
         "h_ps_nominal_db": float(db20(max(abs(h_nominal), 1e-30))),
         "h_ps_nominal_lg_db": float(db20(max(abs(h_nominal_lg), 1e-30))),
         "c3": params["C3"],
+        "c5": params["C5"],
         "c3_lg": params["C3_LG"],
         "p1db_in_dbm": p1db,
         "model_p1db_in_dbm": model_p1db["hg"],

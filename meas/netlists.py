@@ -8,7 +8,7 @@ from pathlib import Path
 from wrdata import ArgParser, MeasError, run_cli
 
 NETLIST = "cells.spice"
-EXTRACTED = ", extracted by Magic"
+EXTRACTED = ", extracted by {}"   # Magic, or the project where the cell names its own extraction
 
 
 def count(n, noun, plural=None):
@@ -36,14 +36,19 @@ def read_toml(path, seen=()):
 
 
 def drawn_blocks(config):
-    """Names of the blocks that have a layout key, in the configuration's order."""
-    blocks = []
+    """{block: extractor} of the blocks that have a layout key, in the configuration's order.
+
+    The extractor is "Magic", or "the project" for a cell with an extracted key (its own netlist).
+    """
+    blocks = {}
     for table in read_toml(config):
         library = table.get("library", {})
         if "layout" in library:
-            blocks += library.get("cells", [])
-        blocks += [cell["name"] for cell in table.get("cell", []) if "layout" in cell]
-    blocks = list(dict.fromkeys(blocks))
+            for name in library.get("cells", []):
+                blocks.setdefault(name, "the project" if "extracted" in library else "Magic")
+        for cell in table.get("cell", []):
+            if "layout" in cell:
+                blocks[cell["name"]] = "the project" if "extracted" in cell else "Magic"
     if not blocks:
         raise MeasError(f"{config} gives no block a layout key, so nothing is drawn to check")
     return blocks
@@ -62,7 +67,7 @@ def run_folders(spec):
 
 
 def extracted_in(netlist, blocks):
-    """(blocks extracted, problems) of one run's cells.spice.
+    """(blocks extracted, problems) of one run's cells.spice; blocks as drawn_blocks gives them.
 
     ngspice keeps the first definition of a subcircuit, so the first .subckt of each block must
     follow the extraction's header line.
@@ -83,7 +88,7 @@ def extracted_in(netlist, blocks):
                 break
         if header is None:
             problems.append(f"no .subckt {block}")
-        elif header.lower() == f"* {block}{EXTRACTED}".lower():
+        elif header.lower() == f"* {block}{EXTRACTED.format(blocks[block])}".lower():
             found.append(block)
         elif header.lower() == f"* {block}".lower():
             problems.append(f"{block} is its schematic (header '{header}')")

@@ -11,6 +11,7 @@ module tb_verlna_model;
   localparam int  SEED        = 11;
   localparam int  LONG        = 65536;
   localparam int  SHORT       = 4096;
+  localparam int  SETTLE      = 512;     // samples of each tone before it is measured: the networks settle
   localparam real PI          = 3.141592653589793;
   localparam real K_BOLTZMANN = 1.380649e-23;
   localparam real T0          = 290.0;
@@ -25,7 +26,7 @@ module tb_verlna_model;
   real  y_i, y_q, idd_a;
   logic ready;
 
-  real a1_re, a1_im, a1_mag, hps_re, hps_im, hps_mag, c3, noise_power;
+  real a1_re, a1_im, a1_mag, hps_re, hps_im, hps_mag, c3, c5, noise_power;
   real a1_lg_re, a1_lg_im, a1_lg_mag, c3_lg;
   real gin_re, gin_im, gin_mag, gout_re, gout_im, gin_lg_re, gin_lg_im, gin_lg_mag;
   real tone_hz = TONE_HZ;
@@ -49,6 +50,20 @@ module tb_verlna_model;
 
   function automatic real dbm(input real power_w);
     return 10.0 * $log10(power_w / 1e-3);
+  endfunction
+
+  // Input power (W) of 1 dB of compression, c p + c5 p^2 = 0.109, and of the output's peak,
+  // 3 c p + 5 c5 p^2 = 1
+  function automatic real one_db_power(input real c, input real c5);
+    if (c5 > 0.0)
+      return (-c + $sqrt(c * c + 4.0 * c5 * 0.109)) / (2.0 * c5);
+    return 0.109 / c;
+  endfunction
+
+  function automatic real peak_power(input real c, input real c5);
+    if (c5 > 0.0)
+      return (-3.0 * c + $sqrt(9.0 * c * c + 20.0 * c5)) / (10.0 * c5);
+    return 1.0 / (3.0 * c);
   endfunction
 
   // Complex product
@@ -157,9 +172,11 @@ module tb_verlna_model;
         x_q = drive_q;
       end
       step();
-      cross_re += y_i * drive_i + y_q * drive_q;
-      cross_im += y_q * drive_i - y_i * drive_q;
-      power_in += drive_i * drive_i + drive_q * drive_q;
+      if (k >= SETTLE) begin
+        cross_re += y_i * drive_i + y_q * drive_q;
+        cross_im += y_q * drive_i - y_i * drive_q;
+        power_in += drive_i * drive_i + drive_q * drive_q;
+      end
     end
     gain_re   = cross_re / power_in;
     gain_im   = cross_im / power_in;
@@ -198,7 +215,7 @@ module tb_verlna_model;
   task automatic mode_edge(input logic level, input int span, output int count);
     real gain_hg, gain_lg, gain, old_db, new_db;
     bit  switched;
-    gain_hg   = a1_mag * (1.0 - c3 * SMALL_W);
+    gain_hg   = a1_mag * (1.0 - c3 * SMALL_W - c5 * SMALL_W * SMALL_W);
     gain_lg   = a1_lg_mag * (1.0 - c3_lg * SMALL_W);
     old_db    = db20(level ? gain_lg : gain_hg);
     new_db    = db20(level ? gain_hg : gain_lg);
@@ -224,7 +241,7 @@ module tb_verlna_model;
   real gain_re, gain_im, small_re, small_im, expected_re, expected_im;
   real power, level, amplitude, output_dbm, previous_dbm, peak_dbm;
   real error_re, error_im;
-  real offset_in_re, offset_in_im, offset_out_re, offset_out_im, offset_c3;
+  real offset_in_re, offset_in_im, offset_out_re, offset_out_im, offset_c3, offset_c5;
   real first_noise[16];
   real levels[9] = '{0.25, 0.5, 0.81, 1.0, 1.21, 2.0, 4.0, 16.0, 100.0};
   int  count, held_misses;
@@ -235,15 +252,16 @@ module tb_verlna_model;
   // The noise is taken at x = 0: the mean of |y|^2 over 2^16 samples has a 0.4 % standard deviation,
   // at most 0.017 dB of NF. The checks' names start with prefix; small_re, small_im return the gain.
   task automatic mode_checks(input string prefix, input real a_re, input real a_im, input real c,
-                             input real nf_expected, output real small_re, output real small_im);
+                             input real c5, input real nf_expected, output real small_re,
+                             output real small_im);
     real expected_re, expected_im, ratio_re, ratio_im, a_mag, power, gain_re, gain_im;
     a_mag = magnitude(a_re, a_im);
 
     // Gain and its phase
     restart();
     tone(1'b0, $sqrt(SMALL_W), LONG, small_re, small_im);
-    expected_re = a_re * (1.0 - c * SMALL_W);
-    expected_im = a_im * (1.0 - c * SMALL_W);
+    expected_re = a_re * (1.0 - c * SMALL_W - c5 * SMALL_W * SMALL_W);
+    expected_im = a_im * (1.0 - c * SMALL_W - c5 * SMALL_W * SMALL_W);
     ratio_re    = small_re * expected_re + small_im * expected_im;
     ratio_im    = small_im * expected_re - small_re * expected_im;
     check({prefix, "gain"}, db20(magnitude(small_re, small_im)),
@@ -266,9 +284,9 @@ module tb_verlna_model;
 
     // Compression at the 1 dB point
     restart();
-    tone(1'b0, $sqrt(0.109 / c), SHORT, gain_re, gain_im);
-    check({prefix, "compression at 0.109/c3"}, db20(a_mag / magnitude(gain_re, gain_im)), 1.0, 0.05,
-          "dB");
+    tone(1'b0, $sqrt(one_db_power(c, c5)), SHORT, gain_re, gain_im);
+    check({prefix, "compression at the 1 dB point"}, db20(a_mag / magnitude(gain_re, gain_im)), 1.0,
+          0.05, "dB");
   endtask
 
   initial begin
@@ -284,6 +302,7 @@ module tb_verlna_model;
     a1_mag       = magnitude(a1_re, a1_im);
     a1_lg_mag    = magnitude(a1_lg_re, a1_lg_im);
     c3           = dut.C3 * gin_mag * gin_mag;
+    c5           = dut.C5 * gin_mag ** 4;
     c3_lg        = dut.C3_LG * gin_lg_mag * gin_lg_mag;
     hps_re       = dut.HPS_RE;
     hps_im       = dut.HPS_IM;
@@ -292,15 +311,15 @@ module tb_verlna_model;
     wake_samples = $ceil(dut.WAKE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
     fall_samples = $ceil(dut.MODE_FALL_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
     rise_samples = $ceil(dut.MODE_RISE_US * 1e-6 * FS_HZ * (1.0 - 1e-12));
-    $display("tb_verlna_model: corner %s, a1 %g%+gj, c3 %g /W, NF %g dB, h_ps %g%+gj, %s %0d %s",
-             `VERLNA_CORNER, a1_re, a1_im, c3, dut.NF_DB, hps_re, hps_im, "wake", wake_samples,
+    $display("tb_verlna_model: corner %s, a1 %g%+gj, c3 %g /W, c5 %g /W2, NF %g dB, h_ps %g%+gj, %s %0d %s",
+             `VERLNA_CORNER, a1_re, a1_im, c3, c5, dut.NF_DB, hps_re, hps_im, "wake", wake_samples,
              "samples");
     $display("tb_verlna_model: lg a1 %g%+gj, c3 %g /W, NF %g dB, %s %0d and %0d samples",
              a1_lg_re, a1_lg_im, c3_lg, dut.NF_LG_DB, "mode fall and rise", fall_samples,
              rise_samples);
 
     // Refuse a dead amplifier
-    if (a1_mag == 0.0 || c3 <= 0.0 || dut.NF_DB <= 0.0 || hps_mag == 0.0 || dut.IDD_MA <= 0.0)
+    if (a1_mag == 0.0 || (c3 <= 0.0 && c5 <= 0.0) || c5 < 0.0 || dut.NF_DB <= 0.0 || hps_mag == 0.0 || dut.IDD_MA <= 0.0)
       $fatal(1, "tb_verlna_model: FAIL: %s", {"the parameters give a dead amplifier ",
              "(a1, C3, NF_DB, h_ps or IDD_MA not set)"});
     if (a1_lg_mag == 0.0 || c3_lg <= 0.0 || dut.NF_LG_DB <= 0.0 || dut.MODE_FALL_US < 0.0
@@ -358,7 +377,7 @@ module tb_verlna_model;
     check("wake after reset", count, wake_samples, 0.0, "samples");
 
     // 4 to 6. Gain, noise figure and compression at the 1 dB point in hg, then held above the peak
-    mode_checks("", a1_re, a1_im, c3, dut.NF_DB, small_re, small_im);
+    mode_checks("", a1_re, a1_im, c3, c5, dut.NF_DB, small_re, small_im);
 
     // Step through the peak
     // Restart before every level so that each sees the same noise. The held levels then differ only
@@ -368,7 +387,7 @@ module tb_verlna_model;
     held_misses  = 0;
     foreach (levels[i]) begin
       level     = levels[i];
-      amplitude = $sqrt(level / (3.0 * c3));
+      amplitude = $sqrt(level * peak_power(c3, c5));
       restart();
       tone(1'b0, amplitude, SHORT, gain_re, gain_im);
       output_dbm = dbm((gain_re ** 2 + gain_im ** 2) * amplitude ** 2);
@@ -376,7 +395,8 @@ module tb_verlna_model;
         check($sformatf("held, %g x peak input", level), output_dbm, peak_dbm, 0.01, "dBm");
       else
         check($sformatf("cubic, %g x peak input", level), output_dbm,
-              dbm((a1_mag * amplitude * (1.0 - c3 * amplitude ** 2)) ** 2), 0.01, "dBm");
+              dbm((a1_mag * amplitude * (1.0 - c3 * amplitude ** 2 - c5 * amplitude ** 4)) ** 2),
+              0.01, "dBm");
       if (output_dbm < previous_dbm - 1e-6)
         held_misses++;
       previous_dbm = output_dbm;
@@ -413,20 +433,22 @@ module tb_verlna_model;
     multiply(dut.A1_RE, dut.A1_IM, offset_in_re, offset_in_im, expected_re, expected_im);
     multiply(expected_re, expected_im, offset_out_re, offset_out_im, expected_re, expected_im);
     offset_c3 = dut.C3 * (offset_in_re ** 2 + offset_in_im ** 2);
+    offset_c5 = dut.C5 * (offset_in_re ** 2 + offset_in_im ** 2) ** 2;
     tone_hz   = OFFSET_HZ;
     restart();
     tone(1'b0, $sqrt(SMALL_W), SHORT, gain_re, gain_im);
     check("gain at +300 MHz", db20(magnitude(gain_re, gain_im)),
-          db20(magnitude(expected_re, expected_im) * (1.0 - offset_c3 * SMALL_W)), 0.05, "dB");
+          db20(magnitude(expected_re, expected_im)
+               * (1.0 - offset_c3 * SMALL_W - offset_c5 * SMALL_W * SMALL_W)), 0.05, "dB");
     restart();
-    tone(1'b0, $sqrt(0.109 / offset_c3), SHORT, small_re, small_im);
+    tone(1'b0, $sqrt(one_db_power(offset_c3, offset_c5)), SHORT, small_re, small_im);
     check("compression at +300 MHz", db20(magnitude(gain_re, gain_im) / magnitude(small_re, small_im)),
           1.0, 0.05, "dB");
     tone_hz = TONE_HZ;
 
     // 9. Low gain: gain, noise figure and compression against the lg parameters
     hg = 1'b0;
-    mode_checks("lg ", a1_lg_re, a1_lg_im, c3_lg, dut.NF_LG_DB, gain_re, gain_im);
+    mode_checks("lg ", a1_lg_re, a1_lg_im, c3_lg, 0.0, dut.NF_LG_DB, gain_re, gain_im);
 
     // 10. Mode changes: the old gain for exactly the delay of each edge, a short pulse ignored
     hg = 1'b1;

@@ -58,6 +58,7 @@ module verlna_model #(
   parameter real HPS_RE       = 0.0,
   parameter real HPS_IM       = 0.0,
   parameter real C3           = 0.0,
+  parameter real C5           = 0.0,
   parameter real C3_LG        = 0.0,
   parameter real NF_DB        = 0.0,
   parameter real NF_LG_DB     = 0.0,
@@ -120,7 +121,10 @@ module verlna_model #(
   localparam real TWO_PI      = 6.283185307179586;
 
   // Derived constants
-  localparam real PEAK           = C3 > 0.0 ? 2.0 / 3.0 / $sqrt(3.0 * C3) : 0.0;
+  // The output's peak, where 1 - 3 C3 p - 5 C5 p^2 = 0 (p = 1 / (3 C3) with no C5), at PEAK_W in
+  localparam real PEAK_W         = C5 > 0.0 ? (-3.0 * C3 + $sqrt(9.0 * C3 * C3 + 20.0 * C5)) / (10.0 * C5)
+                                 : C3 > 0.0 ? 1.0 / (3.0 * C3) : 0.0;
+  localparam real PEAK           = $sqrt(PEAK_W) * (1.0 - C3 * PEAK_W - C5 * PEAK_W * PEAK_W);
   localparam real PEAK_LG        = C3_LG > 0.0 ? 2.0 / 3.0 / $sqrt(3.0 * C3_LG) : 0.0;
   localparam real NOISE_POWER    = (10.0 ** (NF_DB / 10.0) - 1.0) * K_BOLTZMANN * T0 * FS_HZ
                                    * (A1_RE * A1_RE + A1_IM * A1_IM);
@@ -178,11 +182,11 @@ module verlna_model #(
     return (real'(scrambled >> 11) + 1.0) / 9007199254740992.0;
   endfunction
 
-  // Cubic gain, held at its peak
-  function automatic real cubic(input real power, input real c, input real peak);
-    if (c > 0.0 && 3.0 * c * power > 1.0)
+  // Gain of the cubic and the quintic, held at its peak
+  function automatic real cubic(input real power, input real c, input real c5, input real peak);
+    if (peak > 0.0 && 3.0 * c * power + 5.0 * c5 * power * power > 1.0)
       return peak / $sqrt(power);
-    return 1.0 - c * power;
+    return 1.0 - c * power - c5 * power * power;
   endfunction
 
   // Mode after an edge of hg
@@ -220,10 +224,10 @@ module verlna_model #(
   ) input_lg (.clk(clk), .run(running), .x_i(x_i), .x_q(x_q), .y_i(u_lg_i), .y_q(u_lg_q));
 
   // Cubics
-  assign f_i    = cubic(u_i * u_i + u_q * u_q, C3, PEAK) * u_i;
-  assign f_q    = cubic(u_i * u_i + u_q * u_q, C3, PEAK) * u_q;
-  assign f_lg_i = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, PEAK_LG) * u_lg_i;
-  assign f_lg_q = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, PEAK_LG) * u_lg_q;
+  assign f_i    = cubic(u_i * u_i + u_q * u_q, C3, C5, PEAK) * u_i;
+  assign f_q    = cubic(u_i * u_i + u_q * u_q, C3, C5, PEAK) * u_q;
+  assign f_lg_i = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, 0.0, PEAK_LG) * u_lg_i;
+  assign f_lg_q = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, 0.0, PEAK_LG) * u_lg_q;
 
   // Output networks, a1(f) / H_in(f), the same in both modes
   verlna_biquad #(

@@ -16,9 +16,9 @@ CASE = CASES / "verlna_params_case.svh"
 PASS_LINE = "tb_verlna_model: PASS"
 CHECKS = ["enable low |y|^2", "enable low idd_a", "wake", "enable high idd_a", "en fall ready",
           "wake again", "wake after reset", "gain", "gain phase against a1", "noise figure",
-          "compression at 0.109/c3", "held, 100 x peak input", "held output falls", "k_dd at 0.1 V",
+          "compression at the 1 dB point", "held, 100 x peak input", "held output falls", "k_dd at 0.1 V",
           "h_ps error", "gain at +300 MHz", "compression at +300 MHz", "lg gain", "lg gain phase against a1", "lg noise figure",
-          "lg compression at 0.109/c3", "hg held", "mode fall", "mode rise", "hg pulse under the fall",
+          "lg compression at the 1 dB point", "hg held", "mode fall", "mode rise", "hg pulse under the fall",
           "noise after reset", "X, Z or NaN"]
 MARK = "/* deliberate test bug */"
 
@@ -31,13 +31,17 @@ BUGS = {
     "gain_sign": ("= (1.0 + K_DD * vdd_lf)", f"= -(1.0 + K_DD * vdd_lf) {MARK}", 2,
                   "gain phase against a1"),
     "k_dd_sign": ("(1.0 + K_DD * vdd_lf)", f"(1.0 - K_DD * vdd_lf {MARK})", 2, "k_dd at 0.1 V"),
-    "fold_back": ("c > 0.0 && 3.0 * c * power > 1.0", f"1'b0 {MARK}", 1, "held, 1.21 x"),
+    "fold_back": ("peak > 0.0 && 3.0 * c * power + 5.0 * c5 * power * power > 1.0", f"1'b0 {MARK}", 1,
+                  "held, 1.21 x"),
+    "quintic_dropped": ("1.0 - c * power - c5 * power * power;", f"1.0 - c * power; {MARK}", 1,
+                        "compression at the 1 dB point"),
     "lg_gain_of_hg": ("high ? A1_IM : A1_LG_IM", f"A1_IM {MARK}", 1, "lg gain"),
     "lg_noise_of_hg": ("high ? NOISE_SIGMA : NOISE_SIGMA_LG", f"NOISE_SIGMA {MARK}", 1,
                        "lg noise figure"),
-    "lg_c3_of_hg": ("C3_LG, PEAK_LG", f"C3, PEAK_LG {MARK}", 2, "lg compression at 0.109/c3"),
-    "cubic_ahead_of_input": ("cubic(u_i * u_i + u_q * u_q, C3, PEAK)",
-                             f"cubic(x_i * x_i + x_q * x_q, C3, PEAK) {MARK}", 2,
+    "lg_c3_of_hg": ("C3_LG, 0.0, PEAK_LG", f"C3, 0.0, PEAK_LG {MARK}", 2,
+                    "lg compression at the 1 dB point"),
+    "cubic_ahead_of_input": ("cubic(u_i * u_i + u_q * u_q, C3, C5, PEAK)",
+                             f"cubic(x_i * x_i + x_q * x_q, C3, C5, PEAK) {MARK}", 2,
                              "compression at +300 MHz"),
     "output_network_skipped": (" ? v_", f" ? {MARK} f_", 2, "gain at +300 MHz"),
     "mode_edges_swapped": ("hg ? MODE_RISE_SAMPLES : MODE_FALL_SAMPLES",

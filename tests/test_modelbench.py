@@ -237,6 +237,35 @@ def test_cubic_coefficient_puts_the_model_at_p1db():
     assert mb.cubic_coefficient(-13.0) == pytest.approx(2 * c3, rel=3e-3)
 
 
+def compression_table(c3, c5):
+    """Gain (dB) of g(p) = 1 - c3 p - c5 p^2 on a 1 dB grid from -40 dBm while g > 0.2, and P1dB."""
+    pin = np.arange(-40.0, 0.5, 1.0)
+    p = 10 ** ((pin - 30) / 10)
+    pin, p = pin[1 - c3 * p - c5 * p * p > 0.2], p[1 - c3 * p - c5 * p * p > 0.2]
+    gain = 15.0 + 20 * np.log10(1 - c3 * p - c5 * p * p)
+    # 1 dB below the gain at -40 dBm, as the transistors' P1dB is taken: c5 p^2 + c3 p + k g0 - 1 = 0
+    g0 = 1 - c3 * p[0] - c5 * p[0] ** 2
+    roots = np.roots([c5, c3, (1 - mb.C3_DROP) * g0 - 1]) if c5 else [(1 - (1 - mb.C3_DROP) * g0) / c3]
+    p1 = min(r.real for r in np.atleast_1d(roots) if abs(np.imag(r)) < 1e-12 and r.real > 0)
+    return pin, gain, 10 * math.log10(p1 / 1e-3)
+
+
+@pytest.mark.parametrize("c3, c5", [(1000.0, 0.0), (300.0, 5e6), (-400.0, 7e6)])
+def test_compression_coefficients_recover_the_curve(c3, c5):
+    c3_fit, c5_fit = mb.compression_coefficients(*compression_table(c3, c5))
+    assert c3_fit == pytest.approx(c3, rel=1e-3, abs=0.5)
+    assert c5_fit == pytest.approx(c5, rel=1e-3, abs=1e3)
+
+
+def test_compression_coefficients_keep_c5_from_expanding():
+    # A gain that falls slower than the cubic at high level would need c5 < 0; the cubic is kept
+    pin, gain, p1db = compression_table(1000.0, -2e6)
+    c3, c5 = mb.compression_coefficients(pin, gain, p1db)
+    assert c5 == 0.0 and c3 == pytest.approx(mb.C3_DROP / 10 ** ((p1db - 30) / 10), rel=1e-3)
+    with pytest.raises(MeasError, match="levels"):
+        mb.compression_coefficients(pin[-2:], gain[-2:], p1db)
+
+
 # --- currents --------------------------------------------------------------------------------------------
 
 def test_off_and_on_current():
@@ -281,7 +310,7 @@ def test_p1db_error_sign_and_limit():
 
 
 PARAMS = {"A1_RE": 1.096, "A1_IM": 5.442, "K_DD": 0.119, "HPS_RE": 1e-3, "HPS_IM": -2e-3,
-          "C3": 2.0e4, "NF_DB": 2.87, "WAKE_US": 0.3, "IDD_MA": 4.9, "IOFF_UA": 0.02,
+          "C3": 2.0e4, "C5": 1.0e8, "NF_DB": 2.87, "WAKE_US": 0.3, "IDD_MA": 4.9, "IOFF_UA": 0.02,
           "A1_LG_RE": 0.35, "A1_LG_IM": 1.71, "C3_LG": 2.1e3, "NF_LG_DB": 12.9,
           "MODE_FALL_US": 0.12, "MODE_RISE_US": 0.31, "SEL_FS_HZ": 2e9,
           **{f"{prefix}_{c}_{part}": (1.0 if (c, part) == ("B1", "RE") else 0.0)
@@ -314,15 +343,19 @@ def test_write_params_and_read_sweep(tmp_path):
 
 
 def test_model_sweeps_in_both_modes_and_the_desense(tmp_path):
-    """The case parameters: |a1| 15.05 dB, |a1_lg| 3.52 dB; P1dB 10 log10(0.109 / c3 / 1 mW).
+    """The case parameters: |a1| 15.05 dB, |a1_lg| 3.52 dB; P1dB where c3 p + c5 p^2 = 0.109.
 
-    A blocker whose level at the cubic is 3 dB below the 1 dB point takes 1 - 2 x 0.109 / 2 off the
-    wanted gain, 1.0 dB, whatever its offset, once its level is raised by the input network's loss.
+    A blocker whose level at the cubic is 3 dB below the 1 dB point takes 1 - 2 c3 p - 3 c5 p^2 off
+    the wanted gain (0.93 dB with the case's c3 and c5), whatever its offset, once its level is raised
+    by the input network's loss.
     """
     (tmp_path / "params").mkdir()
     shutil.copy(CASES / "verlna_params_case.svh", tmp_path / "params" / mb.PARAMS_FILE)
     print("model_sweeps on the test case, hg and lg, and two blockers")
-    p1db = 10 * math.log10(mb.C3_DROP / 2e3 / 1e-3)
+    def one_db_w(c3, c5):
+        return (-c3 + math.sqrt(c3 * c3 + 4 * c5 * mb.C3_DROP)) / (2 * c5) if c5 else mb.C3_DROP / c3
+
+    p1db = 10 * math.log10(one_db_w(2e3, 2e7) / 1e-3)                # C3 and C5 of the case
 
     def level(offset):
         q = np.exp(-2j * np.pi * offset / 2e9)
@@ -336,13 +369,15 @@ def test_model_sweeps_in_both_modes_and_the_desense(tmp_path):
     assert (pin[0], pin[-1], pin_lg[0], pin_lg[-1]) == (-40.0, 0.0, -30.0, 15.0)
     assert gain[0] == pytest.approx(20 * math.log10(4 * math.sqrt(2)), abs=0.02)
     assert gain_lg[0] == pytest.approx(20 * math.log10(1.5), abs=0.02)
-    for (p, g), c3 in ((sweeps["hg"], 2e3), (sweeps["lg"], 2e2)):
-        point = 10 * math.log10(mb.C3_DROP / c3 / 1e-3)
+    for (p, g), c3, c5 in ((sweeps["hg"], 2e3, 2e7), (sweeps["lg"], 2e2, 0.0)):
+        point = 10 * math.log10(one_db_w(c3, c5) / 1e-3)
         assert compress.compression_point({"pin_dbm": p, "gain_db": g})[0] == pytest.approx(point, abs=0.1)
     assert (tmp_path / "icarus" / "compression_lg.csv").is_file()
     assert sorted(desense) == ["high", "low"]
+    # The wanted tone's gain beside a blocker of power p at the gate: 1 - 2 c3 p - 3 c5 p^2
+    pb = one_db_w(2e3, 2e7) / 10 ** 0.3
     for name in desense:
-        assert desense[name] == pytest.approx(-20 * math.log10(1 - mb.C3_DROP), abs=0.05)
+        assert desense[name] == pytest.approx(-20 * math.log10(1 - 4e3 * pb - 6e7 * pb * pb), abs=0.05)
 
 
 def test_model_sweeps_fail_without_lg(tmp_path):

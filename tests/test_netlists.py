@@ -150,6 +150,20 @@ def test_library_layout_key(tree, main_runner):
                          "bias_gm is its schematic (header '* bias_gm')")
 
 
+def test_own_extraction(tree, main_runner):
+    """A cell with an extracted key is the project's netlist, and Magic's header is then wrong."""
+    config, spec = tree
+    (spec.parent / config).write_text(CONFIG + 'extracted = "build/layout/lna_core.spice"\n')
+    code, lines = check(main_runner, config, spec)
+    assert code == 1 and lines[-1].endswith(
+        "lna_core has no extraction header before its .subckt (found '* lna_core, extracted by Magic')")
+    own = EXTRACTED_CORE.replace("by Magic", "by the project")
+    for run in RUNS:
+        (spec / run / "cells.spice").write_text(cells(own, run.split("/")[0]))
+    code, lines = check(main_runner, config, spec)
+    assert code == 0 and lines[-1] == "netlists: 4 run folders of 3 benches, each with lna_core extracted"
+
+
 def test_empty_tree(tree, main_runner):
     config, spec = tree
     empty = spec.parent / "empty"

@@ -1,0 +1,127 @@
+"""Parallel fingers of a flat extraction merged into one device each"""
+
+# Magic writes each finger of a transistor as a device of its own. Fingers with the same model,
+# length, finger width, gate and bulk, between the same two nets, become one device with m and mult
+# set to their count: m multiplies it in ngspice, and mult gives the kit's mismatch the merged area,
+# as for the schematic's one device of nf fingers. ad, as, pd and ps are the fingers' mean, so their
+# sums are kept (a finger drawn the other way round gives its drain figures to the source side).
+# Resistors, capacitors and wires are kept as they are, and the ports take the schematic's order.
+# Over the four drawn blocks the transistors fall from 538 to 47, and each transient's time with them.
+
+import argparse
+import re
+import sys
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+
+
+def fail(message):
+    sys.exit(f"merge_fingers: {message}")
+
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def schematic_ports(path, cell):
+    for line in logical_lines(open(path).read()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    fail(f"no .subckt {cell} in {path}")
+
+
+def parse_device(line):
+    """(name, nets, model, params) of an X line of a kit transistor, or None."""
+    words = line.split()
+    params = {}
+    plain = []
+    for w in words[1:]:
+        if "=" in w:
+            k, v = w.split("=", 1)
+            params[k.lower()] = v
+        else:
+            plain.append(w)
+    if not plain or not MOS.match(plain[-1]):
+        return None
+    if len(plain) != 5:
+        fail(f"a transistor without four nets: {line}")
+    if "m" in params or "mult" in params:
+        fail(f"a transistor already multiplied: {line}")
+    return words[0], plain[:4], plain[4], params
+
+
+def merge(lines):
+    groups = {}
+    order = []
+    kept = []
+    for line in lines:
+        device = parse_device(line) if line.startswith("X") else None
+        if device is None:
+            kept.append(line)
+            continue
+        name, (d, g, s, b), model, p = device
+        if int(float(p.get("nf", "1"))) != 1:
+            fail(f"a device of several fingers in the extraction: {line}")
+        ends = tuple(sorted((d, s)))
+        key = (model, p["l"], p["w"], g, b, ends)
+        if key not in groups:
+            groups[key] = {"name": name, "d": d, "s": s, "n": 0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            order.append(key)
+        m = groups[key]
+        flip = d != m["d"]
+        m["n"] += 1
+        m["ad"] += float(p["as" if flip else "ad"])
+        m["as"] += float(p["ad" if flip else "as"])
+        m["pd"] += float(p["ps" if flip else "pd"])
+        m["ps"] += float(p["pd" if flip else "ps"])
+    devices = []
+    for key in order:
+        model, l, w, g, b, _ = key
+        m = groups[key]
+        n = m["n"]
+        devices.append(f"{m['name']} {m['d']} {g} {m['s']} {b} {model} w={w} l={l} "
+                       f"ad={m['ad'] / n:.6g} as={m['as'] / n:.6g} pd={m['pd'] / n:.6g} "
+                       f"ps={m['ps'] / n:.6g} mult={n} m={n}")
+    return kept, devices
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("extraction", help="Magic's flat netlist (layout/extract.tcl)")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--schematic", required=True, help="the block's schematic, for the port order")
+    ap.add_argument("--out", required=True)
+    args = ap.parse_args(argv)
+
+    lines = logical_lines(open(args.extraction).read())
+    heads = [k for k, l in enumerate(lines) if l.lower().startswith(".subckt")]
+    ends = [k for k, l in enumerate(lines) if l.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        fail(f"{args.extraction} holds {len(heads)} subcircuits; one flat one was expected")
+    drawn = [w for w in lines[heads[0]].split()[2:] if "=" not in w]
+    ports = schematic_ports(args.schematic, args.cell)
+    if sorted(drawn) != sorted(ports):
+        fail(f"the drawn ports {sorted(drawn)} are not the schematic's {sorted(ports)}")
+    body = [l for l in lines[heads[0] + 1:ends[0]] if l.strip() and not l.startswith("*")]
+    kept, devices = merge(body)
+    n_in = sum(1 for l in body if l.startswith("X")) - sum(1 for l in kept if l.startswith("X"))
+    with open(args.out, "w") as f:
+        f.write(f"* {args.cell}: Magic's flat extraction of build/layout/{args.cell}.gds, fingers merged\n")
+        f.write("* generated by layout/merge_fingers.py from layout/extract.tcl's netlist; do not edit\n")
+        f.write(f".subckt {args.cell} {' '.join(ports)}\n")
+        f.write("\n".join(devices + kept) + "\n")
+        f.write(f".ends {args.cell}\n")
+    print(f"merge_fingers: {args.cell}: {n_in} transistors into {len(devices)}, {args.out}")
+
+
+if __name__ == "__main__":
+    main()
