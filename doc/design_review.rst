@@ -3,14 +3,16 @@ Design review
 
 Each finding of the plan's review (R1 to R13), of the second review of the plan (S1 to S3), of the
 review of the first landing (L1 to L5), of the review of the signed-off circuit and of the plan
-beyond the specification (T1 to T3, B1 to B6) and of the review of the low-gain mode (U1 to U5, V1 to
-V5), with its failing case, severity, fix and the test or run that covers it. The T and B rows name
-run P, ``signoff run signoff/verlna.toml -j 8`` of 2026-12-24 on the circuits of commit f86fe38 (with
-the input pad), the core extracted. The U and V rows name run Q, the same command on commit 0ed4d6f
-(the pad's second cut). Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
-circuits of commit 724ba5a, the core extracted from its layout and the other blocks schematic, unless
-the row names another run. Run M is the same command on the same circuits with the model bench
-(doc/runs/model-bench.md).
+beyond the specification (T1 to T3, B1 to B6) and of the review of the low-gain mode (U1 to U5, V1
+to V5), with its failing case, severity, fix and the test or run that covers it. The T and B rows
+name run P, ``signoff run signoff/verlna.toml -j 8`` of 2026-12-24 on the circuits of commit f86fe38
+(with the input pad), the core extracted. The U and V rows name run Q, the same command on commit
+0ed4d6f (the pad's second cut). Run R is the same command on commit e5cb586 (2026-12-25), with
+lna_core, bias_gm, vcas_bias and in_pad all extracted from their layouts, and run L is ``signoff
+run`` on each drawn block's own configuration on commit 09ac58a. Figures are from run E,
+``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the circuits of commit 724ba5a, the core
+extracted from its layout and the other blocks schematic, unless the row names another run. Run M is
+the same command on the same circuits with the model bench (doc/runs/model-bench.md).
 
 .. list-table::
    :header-rows: 1
@@ -182,16 +184,21 @@ the row names another run. Run M is the same command on the same circuits with t
        not apply to a rewritten verlna.sp.
      - serious (plan)
      - Written beside the faults in signoff/verlna.toml: a drawn block's fault moves into its layout
-       script with build = "make layout". ls_value_slip.patch rebased onto the new verlna.sp.
-     - Every [[fault]] caught (run P), the new pad_phase_slip.patch on gain_step among them.
+       script with a build key. The start-up slip is drawn in layout/bias_gm.tcl (no_startup.patch,
+       build = "make layout-bias_gm"); the pad's fault moved from circuits/in_pad.sp to the top level
+       (pad_hg_on_vdd.patch); ls_value_slip.patch stays in verlna.sp and moves the model's a1.
+     - Every [[fault]] caught (run R), on the extractions of all four drawn blocks.
    * - B4
      - Selectivity cannot be split from Sdd21 alone: a blocker 500 MHz off is desensitized 0.5 dB with
        the tank ahead of the cubic and 1.0 dB after it.
      - lesser (plan)
-     - Not built yet: H_in = v(g, s) / e before the cubic and a1 / H_in after it come with the drawn
-       bias blocks and pad.
-     - Listed in the model's limits in doc/datasheet.md; the model's blocker sweep shows no spread
-       between offsets (doc/runs/model-sweeps.md).
+     - G_in = H_in / H_in(2.44 GHz) before the cubic and G_out = (a1 / a1(2.44 GHz)) / G_in after it,
+       each a complex biquad fitted at 2 GHz over 2.44 GHz +- 500 MHz by the model bench
+       (meas/selectivity.py).
+     - Row model_desense (at most 1 dB, every corner, run R; 0.68 dB at ss_cold, after the cubic
+       alone missed it there with 1.10 dB, doc/notes/model-desense-cubic.md): the model's
+       desensitization of a -60 dBm tone by a blocker at 2.14 and 2.94 GHz against the transistors';
+       the sweeps by offset in doc/runs/model-sweeps.md.
    * - B5
      - Rwg loses its place once g and gx extract as one net inside a drawn macro.
      - lesser (plan)
@@ -255,7 +262,8 @@ the row names another run. Run M is the same command on the same circuits with t
        circuits/verlna.sp, sized from the bypass as the generator draws it. The kit's diode_pw2dn
        leaves the p-well singular at DC in ngspice, so its junction is copied there without its series
        resistance (doc/notes/pw2dn-series-resistance.md).
-     - In every run of signoff/verlna.toml (run Q); in_pad's LVS match when the pad is drawn.
+     - In every run of signoff/verlna.toml (run R); in_pad's LVS match in signoff/in_pad.toml
+       (run L), the diodes sized from the drawn wells.
    * - V3
      - The planned wake row of 1 us had no repair behind it.
      - serious (plan)

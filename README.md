@@ -11,8 +11,8 @@ for strong signals, selected by the pin hg (high gain when high), switches a res
 10 dB in ahead of the input transistors, where the amplifier compresses; its bypass switches sit in
 isolated p-wells, so that their junctions stay out of the match and the noise figure. The coils are lumped models
 of the kit's spirals (Q = 10 at 2.44 GHz, 27 C, with the spirals' own capacitance) outside the core.
-The core (the two halves and the bias mirror) is drawn in Magic, and every row is judged on its
-extraction, the locked ones in hg.
+Four blocks are drawn in Magic (the core, the constant-gm reference, the cascode-gate bias and the
+input pad), and every row is judged on their extractions, the locked ones in hg.
 
 ```
  one half (p; the n half is its mirror image)
@@ -38,12 +38,14 @@ extraction, the locked ones in hg.
    in_pad (hg, en)    a T pad of 10 dB a half, its bypass switch on in hg, its shunt arms on in lg;
                       its nodes sit at vdd/4 behind Cin and Cpo; each bypass in an isolated
                       p-well fed from vdd/4, over a deep n-well on vdl
-   drawn core (lna_core): M1a/b, M2a/b, Mb, Mr, Ms
+   drawn: lna_core (M1a/b, M2a/b, Mb, Mr, Ms), bias_gm, vcas_bias, in_pad
  rfout_p, rfout_n: 500 ohm port each to the mixer's bias, in parallel with mixer_load
 ```
 
 Files: `circuits/` (lna_core, bias_gm, vcas_bias, in_pad, coil, mixer_load, and the top level
-verlna.sp), `layout/` (lna_core.tcl, the Magic script that draws the core, and its plot script), `benches/`
+verlna.sp), `layout/` (lna_core.tcl, bias_gm.tcl, vcas_bias.tcl and in_pad.tcl, the Magic scripts that draw
+each block, extract.tcl and merge_fingers.py, which write the flat extractions that the rows simulate
+for lna_core and in_pad, and the plot script), `benches/`
 (plain ngspice decks: sp, noise, psr, startup, tran, iip3, wake, op, compress, mode, model_ac, model_mm and
 noise_devices on a common harness, and core_mirror for the core alone), `meas/` (Python measurements
 run by each bench's post, the model bench and the plot scripts), `model/` (the SystemVerilog model,
@@ -53,31 +55,40 @@ datasheet, review table, design notes, run records, plots).
 
 ## Results
 
-Every row is met at all five corners on the extracted core, the locked ones in hg and the low-gain
-mode's own in lg: `signoff run signoff/verlna.toml -j 8` (run Q, 2026-12-24, commit 0ed4d6f, signoff
-1.6c) ends SIGNOFF PASS, and `signoff run signoff/lna_core.toml` passes the drawn core's DRC, LVS and
-mirror-ratio row. The planted faults (the start-up kick, Ls typed as 9 nH in one half, a pad switch
-driven by the wrong phase of hg, a layout slip that joins the two halves' drains) are caught. The
-worst corner of each main row in run Q:
+Every row is met at all five corners on the extractions of the four drawn blocks, the locked ones
+in hg and the low-gain mode's and the model's own in lg and hg: `signoff run signoff/verlna.toml -j 8`
+(run R, 2026-12-25, commit e5cb586, signoff 1.6c) ends SIGNOFF PASS, and `signoff run` on
+signoff/lna_core.toml, bias_gm.toml, vcas_bias.toml and in_pad.toml passes each drawn block's DRC,
+LVS and own row (the mirror ratio, the reference current, the cascode-gate voltage, the pad's loss
+in lg). The planted faults are caught: in signoff/verlna.toml the start-up kick drawn with its source
+on the wrong track (layout/bias_gm.tcl), Ls typed as 9 nH in one half and the pad's hg pin tied to
+vdd (the top level); in the blocks' own configurations a layout slip in each (the halves' drains
+joined, RS bypassed, a diode's source tie on the bias input, a shunt switch's gate resistor on the
+wrong phase of hg). The worst corner of each main row in run R:
 
 | Row | Mode | Limit | tt | Worst (corner) |
 |---|---|---|---|---|
-| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | hg | >= 10 dB | 14.86 dB | 12.71 dB (ss_hot) |
-| NF at 2.44 GHz (.noise) | hg | <= 5 dB | 2.91 dB | 4.32 dB (ss_hot) |
-| Sdd11, 2.40 to 2.48 GHz | hg | <= -8 dB | -20.88 dB | -15.89 dB (ff_cold) |
-| PSR, worst of 20 mismatch samples | hg | >= 30 dB | 53.79 dB | 52.23 dB (ff_cold) |
-| model Sdd21 error | hg | <= 1 dB | 0.0008 dB | 0.0013 dB (ff_hot) |
-| wake time from EN, current within 2 % | hg | <= 1.2 us | 0.598 us | 0.961 us (ff_cold) |
-| gain step, Sdd21 in hg less Sdd21 in lg | both | 8 to 14 dB | 9.83 dB | 9.48 dB (ss_hot) |
-| Sdd11, 2.40 to 2.48 GHz | lg | <= -8 dB | -21.30 dB | -17.14 dB (ff_cold) |
-| input P1dB | lg | >= -5 dBm | 1.61 dBm | -0.39 dBm (ff_hot) |
-| PSR, worst of 20 mismatch samples | lg | >= 30 dB | 45.48 dB | 43.98 dB (ff_cold) |
-| gain settled after an hg edge | both | <= 1 us | 0.137 us | 0.177 us (ss_cold) |
-| supply current step at a mode change | both | <= 5 % | 2.21 % | 3.23 % (ff_cold) |
-| model gain error in lg | lg | <= 1 dB | 0.0012 dB | 0.0016 dB (ff_hot) |
+| Sdd21 at 2.44 GHz (100 ohm in, 1000 ohm out) | hg | >= 10 dB | 14.87 dB | 12.66 dB (ss_hot) |
+| NF at 2.44 GHz (.noise) | hg | <= 5 dB | 2.92 dB | 4.35 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | hg | <= -8 dB | -19.08 dB | -14.84 dB (ff_cold) |
+| PSR, worst of 20 mismatch samples | hg | >= 30 dB | 54.52 dB | 52.47 dB (ff_cold) |
+| model Sdd21 error | hg | <= 1 dB | 0.0020 dB | 0.0020 dB (tt) |
+| model desensitization error, blocker at 2.14 or 2.94 GHz | hg | <= 1 dB | 0.27 dB | 0.68 dB (ss_cold) |
+| wake time from EN, current within 2 % | hg | <= 1.2 us | 0.609 us | 0.954 us (ff_cold) |
+| gain step, Sdd21 in hg less Sdd21 in lg | both | 8 to 14 dB | 9.73 dB | 9.32 dB (ss_hot) |
+| Sdd11, 2.40 to 2.48 GHz | lg | <= -8 dB | -18.95 dB | -16.18 dB (ss_hot) |
+| input P1dB | lg | >= -5 dBm | 1.51 dBm | -0.51 dBm (ff_hot) |
+| PSR, worst of 20 mismatch samples | lg | >= 30 dB | 46.14 dB | 44.32 dB (ff_cold) |
+| gain settled after an hg edge | both | <= 1 us | 0.149 us | 0.195 us (ss_cold) |
+| supply current step at a mode change | both | <= 5 % | 2.40 % | 3.52 % (ff_cold) |
+| model gain error in lg | lg | <= 1 dB | 0.0005 dB | 0.0016 dB (ff_hot) |
+
+The rows that moved when the bias blocks and the pad were drawn, and why, are in
+doc/runs/drawn-blocks.md: the drawn pad's wiring moves the input match by about 1 dB at its worst
+corner, and NF at ss_hot by 0.03 dB.
 
 The worst PSR of 20 samples depends on the draw: over five sets of draws at ff_cold it lies between
-52.2 and 56.7 dB in hg (doc/runs/psr-seeds.md).
+52.2 and 56.7 dB in hg on the circuit with the core alone drawn (doc/runs/psr-seeds.md).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every figure with its source (model,
 schematic or extracted), the run that made it, the limit and the margin, the figures beyond the
@@ -90,20 +101,22 @@ synthesized part, no OpenROAD flow and no logic fault.
 
 ## Use
 
-    make sp                 # the main job, on the amplifier as built (the core's extraction): mixed-mode
+    make sp                 # the main job, on the amplifier as built (the blocks' extractions): mixed-mode
                             # Touchstone file, K and delta from 0.1 to 10 GHz and a PNG under build/sp/
                             # (typical corner by default; e.g. make sp CORNER=ss TEMP=-40 VDD=1.62)
     make sp EXTRACTED=0     # the same on the schematics
-    make layout             # build/layout/lna_core.gds from layout/lna_core.tcl
+    make layout             # build/layout/NAME.gds from layout/NAME.tcl for lna_core, bias_gm,
+                            # vcas_bias and in_pad, and beside it NAME.spice, its flat extraction with
+                            # each transistor's fingers merged (layout/extract.tcl, merge_fingers.py)
     make model              # the model bench at one corner: parameters from transistor runs, then
                             # the model in Icarus against them
     make model-sweeps       # the model's compression and blocker sweeps at tt, ss_cold, ff_hot
     make check              # the layout, the tests, then signoff on every configuration, a check that
-                            # each of its runs simulated the core's extraction, the model's Icarus
+                            # each of its runs simulated the blocks' extractions, the model's Icarus
                             # check on each corner's parameters, then the pending list
 
-On the extracted core, a bench target first draws the core when build/layout/lna_core.gds is
-missing or older than layout/lna_core.tcl. Its results go to build/BENCH/CORNER_TEMP_VDD_extracted/
+On the extractions, a bench target first draws each block whose build/layout/NAME.gds is missing
+or older than layout/NAME.tcl. Its results go to build/BENCH/CORNER_TEMP_VDD_extracted/
 (for example build/sp/tt_27_1.8_extracted/), and to the same folder without the suffix for
 EXTRACTED=0.
 
@@ -113,10 +126,10 @@ build/ from requirements.txt.
 
 This project needs, on the machine: ngspice, Magic, netgen, KLayout, Icarus Verilog (iverilog and
 vvp, -g2012), the SKY130 kit under `$PDK_ROOT`, Python 3.11 or later, and **signoff**, the project's sign-off command. signoff runs every bench at
-every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to the locked
+every corner and mismatch sample, checks the drawn blocks' DRC and LVS, holds each figure to the locked
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
 means that all that failed is on the pending list, which now holds only a 'tool:' row: signoff labels
-rows "met on the schematic" that ran on the extracted core, and meas/netlists.py checks every run
+rows "met on the schematic" that ran on the drawn blocks' extractions, and meas/netlists.py checks every run
 folder in its place). CI runs `.ci/run`, which installs what is missing and runs `make check`; both
 print each stage's time as it ends. CI must take at most 15 min on an idle 8-core machine and at
 most 30 min on the machine it runs on. Each transistor deck runs once a corner (the rows on the wake,
