@@ -1,32 +1,50 @@
-# Model sweeps in Icarus, 2026-12-24
+# Model sweeps in Icarus, 2026-12-25
 
 `make model-sweeps`: model/tb_compression.sv (in hg and in lg) and model/tb_blocker.sv (in hg) in
-Icarus Verilog 13 (iverilog -g2012), at 1 GHz sample rate with the noise on (seeds 3 and 5), on
-model/params/verlna_tt.svh, verlna_ss_cold.svh and verlna_ff_hot.svh, which are copies (`make
-model-params`) of the parameter files that run Q's model bench wrote (`signoff run
-signoff/verlna.toml -j 8` on commit 0ed4d6f, the input pad's second cut). ss_cold and ff_hot are the
-two extreme corners of process, supply and temperature. The summary and doc/model_sweeps.png are by
-meas/plot_model_sweeps.py.
+Icarus Verilog 13 (iverilog -g2012), at the model's 2 GHz sample rate with the noise on (seeds 3 and
+5), on model/params/verlna_tt.svh, verlna_ss_cold.svh and verlna_ff_hot.svh, which are copies (`make
+model-params`) of the parameter files that run R's model bench wrote (`signoff run
+signoff/verlna.toml -j 8` on commit e5cb586, every block drawn and extracted). ss_cold and ff_hot are
+the two extreme corners of process, supply and temperature. The sweeps took 6 min 42 s on one core.
+The summary and doc/model_sweeps.png are by meas/plot_model_sweeps.py.
 
 Compression: one tone 1 MHz off the carrier, available power -40 to 0 dBm in hg and -30 to +15 dBm in
 lg, in 0.5 dB steps. The bench fails if the output power ever falls as the input rises, or if the
 gain never drops 1 dB.
-Blocker: a wanted tone at 1 MHz and -60 dBm, and a blocker at -200, -100, -50, +50, +100 or +200 MHz
-from the carrier, -40 to 0 dBm in 2 dB steps, in hg. The wanted gain is found by correlation over 10 us.
+Blocker: a wanted tone at 1 MHz and -60 dBm, and a blocker at -500, -300, -100, +100, +300 or +500 MHz
+from the carrier, -40 to 0 dBm in 2 dB steps, in hg. Each point settles for 64 samples and the wanted
+gain is found by correlation over the next 4000 samples (2 us).
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model P1dB in hg (dBm) | -8.244 | -7.933 | -10.197 |
-| model P1dB in lg (dBm) | 1.606 | 1.991 | -0.391 |
-| transistors' P1dB in lg, run Q (dBm) | 1.615 | 1.990 | -0.393 |
+| model P1dB in hg (dBm) | -8.239 | -7.868 | -10.229 |
+| model P1dB in lg (dBm) | 1.518 | 1.942 | -0.495 |
+| transistors' P1dB in lg, run R (dBm) | 1.513 | 1.934 | -0.509 |
 | output power monotonic in both modes | yes | yes | yes |
-| blocker power for 1 dB off the wanted gain, hg (dBm) | -11.37 | -11.07 | -13.33 |
-| spread of that power between offsets (dB) | 0 | 0 | 0 |
+| blocker power for 1 dB off the wanted gain at -500 MHz, hg (dBm) | -11.85 | -11.47 | -13.81 |
+| at -300 MHz | -11.72 | -11.28 | -13.76 |
+| at -100 MHz | -11.32 | -10.71 | -13.46 |
+| at +100 MHz | -10.41 | -9.79 | -12.71 |
+| at +300 MHz | -9.50 | -8.86 | -11.68 |
+| at +500 MHz | -8.28 | -7.66 | -10.55 |
+| spread of that power between offsets (dB) | 7.10 | 7.26 | 6.63 |
 
-No sweep failed. The blocker takes 1 dB off the wanted gain about 3 dB below P1dB, as a cubic gives
-(the blocker's cross term is twice the tone's own). The loss is the same at every offset because the
-model is memoryless: it holds no selectivity of the input match or the load tanks, so a blocker far
-from the band is held as strong at the amplifier's core as one near it. No transistor run of a
-blocker was made to set that against.
+The spread is as meas/plot_model_sweeps.py prints it (desense_spread_*_db); it is wider than the
+span of the 1 dB points in the table, since it compares the whole desensitization curves.
+
+No sweep failed. The desensitization now depends on the offset, since the model's compression sits
+between its input and output selectivity (two biquads fitted to the transistors' .ac response over
+2.44 GHz +- 500 MHz). A blocker above the band is held off better than one below it: at tt it needs
+-8.28 dBm at +500 MHz to take 1 dB off the wanted gain and only -11.85 dBm at -500 MHz. The 3.57 dB
+between them is the input network's: tt's fitted G_in passes 1.03 dB more to M1's gate at -500 MHz
+than at 2.44 GHz and 2.54 dB less at +500 MHz (the biquad in model/params/verlna_tt.svh evaluated at
+those offsets), and the compression acts on the level at the gate. Near the band (+-100 MHz) the blocker takes
+1 dB off at -11.3 to -10.4 dBm, about 3 dB below P1dB, as a cubic gives (the blocker's cross term is
+twice the tone's own).
+
+The sweep is the model alone. The transistors' desensitization is run in run R's model bench at two
+points only, a blocker at 2.14 GHz (-300 MHz) and 2.94 GHz (+500 MHz), 3 dB below the blocker's own
+P1dB at each corner; the model is within 0.68 dB of them at every corner (row model_desense, worst at
+ss_cold). The sweep's other offsets are not set against a transistor run.
 
 ![Model sweeps](../model_sweeps.png)
