@@ -31,6 +31,7 @@ BENCHES := sp noise psr startup tran iip3 model op
 CORE    := lna_core
 # The drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds
 DRAWN   := lna_core bias_gm vcas_bias in_pad
+MERGED  := lna_core in_pad
 GDSS    := $(DRAWN:%=build/layout/%.gds)
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.
@@ -149,8 +150,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout: $(addprefix layout-,$(DRAWN))
 
 # Magic returns 0 even when the script stops on an error, so each file is removed first and checked after.
-# Beside the GDS, the block's flat extraction with its fingers merged (build/layout/NAME.spice), which
-# the configuration's rows simulate (extracted = ...).
+# Beside the GDS of each block in MERGED, its flat extraction with its fingers merged
+# (build/layout/NAME.spice), which signoff/verlna.toml's rows simulate (extracted = ...); the other
+# blocks' rows run on signoff's own extraction.
 layout-%:
 	@gds=build/layout/$*.gds
 	flat=build/layout/$*.flat.spice
@@ -158,6 +160,7 @@ layout-%:
 	echo "layout: $$gds from layout/$*.tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	if [ ! -s $$gds ]; then echo "layout: Magic wrote no $$gds" >&2; exit 1; fi
+	[ -n "$(filter $*,$(MERGED))" ] || exit 0
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*.extract.log 2>&1
 	if [ ! -s $$flat ]; then echo "layout: Magic wrote no $$flat (build/layout/$*.extract.log)" >&2; exit 1; fi
 	python3 layout/merge_fingers.py $$flat --cell $* --schematic circuits/$*.sp --out build/layout/$*.spice

@@ -70,7 +70,9 @@ def extracted_in(netlist, blocks):
     """(blocks extracted, problems) of one run's cells.spice; blocks as drawn_blocks gives them.
 
     ngspice keeps the first definition of a subcircuit, so the first .subckt of each block must
-    follow the extraction's header line.
+    follow the extraction's header line. The header is read among the comment lines just before the
+    .subckt: signoff puts the file's own title "* NAME" between them when the cell names its own
+    extraction.
     """
     if not netlist.is_file():
         return [], [f"no {NETLIST}"]
@@ -80,20 +82,24 @@ def extracted_in(netlist, blocks):
         return [], [f"cannot read {NETLIST}: {exc}"]
     found, problems = [], []
     for block in blocks:
-        header = None
+        comments = None
         for k, line in enumerate(lines):
             words = line.split()
             if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == block.lower():
-                header = lines[k - 1] if k else ""
+                comments = []
+                while k > len(comments) and lines[k - 1 - len(comments)].startswith("*"):
+                    comments.append(lines[k - 1 - len(comments)])
                 break
-        if header is None:
+        extraction = f"* {block}{EXTRACTED.format(blocks[block])}".lower()
+        if comments is None:
             problems.append(f"no .subckt {block}")
-        elif header.lower() == f"* {block}{EXTRACTED.format(blocks[block])}".lower():
+        elif extraction in (line.lower() for line in comments):
             found.append(block)
-        elif header.lower() == f"* {block}".lower():
-            problems.append(f"{block} is its schematic (header '{header}')")
+        elif f"* {block}".lower() in (line.lower() for line in comments):
+            problems.append(f"{block} is its schematic (header '* {block}')")
         else:
-            problems.append(f"{block} has no extraction header before its .subckt (found '{header}')")
+            found_line = comments[0] if comments else ""
+            problems.append(f"{block} has no extraction header before its .subckt (found '{found_line}')")
     return found, problems
 
 

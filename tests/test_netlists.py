@@ -157,7 +157,7 @@ def test_own_extraction(tree, main_runner):
     code, lines = check(main_runner, config, spec)
     assert code == 1 and lines[-1].endswith(
         "lna_core has no extraction header before its .subckt (found '* lna_core, extracted by Magic')")
-    own = EXTRACTED_CORE.replace("by Magic", "by the project")
+    own = EXTRACTED_CORE.replace("by Magic\n", "by the project\n* lna_core\n")
     for run in RUNS:
         (spec / run / "cells.spice").write_text(cells(own, run.split("/")[0]))
     code, lines = check(main_runner, config, spec)
