@@ -134,6 +134,6 @@ folder in its place). CI runs `.ci/run`, which installs what is missing and runs
 print each stage's time as it ends. CI must take at most 15 min on an idle 8-core machine and at
 most 30 min on the machine it runs on. Each transistor deck runs once a corner (the rows on the wake,
 mode and compress decks read the model bench, which runs them two decks at a time), and the tests
-run in parallel. On a clean clone with an empty HOME and 8 cores, `.ci/run` took 10 min 49 s on
-commit 4e8a9fb, 8 min 58 s of it in the rows and faults of signoff/verlna.toml.
+run in parallel. On a clean clone with an empty HOME and 8 cores, `.ci/run` took 10 min 12 s on
+commit c647f9a (every block drawn), 6 min 58 s of it in the rows and faults of signoff/verlna.toml.
 [doc/runs/ci-time.md](doc/runs/ci-time.md) holds the stage times and what each change saved.

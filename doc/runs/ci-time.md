@@ -12,7 +12,50 @@ rows.
 Both `make check` and `.ci/run` print each stage's time as it ends, and `make check` repeats them in
 its closing summary, so you can read a run's stage times from its log.
 
-## The clean-clone run
+## The clean-clone run with every block drawn
+
+A clean clone of commit c647f9a (lna_core, bias_gm, vcas_bias and in_pad drawn, the model with its
+selectivity and the two desense runs in its bench) ran `HOME=$(mktemp -d) CI=true bash .ci/run` on
+2026-12-25 on the machine that CI runs on, 8 cores, `/proc/loadavg` 0.01 1.68 2.50 at the start (the
+run before it had just ended), nothing else running. It passed in 10 min 12 s, all five
+configurations SIGNOFF PASS (27 of 27 rows and 3 of 3 faults in signoff/verlna.toml), with the
+figures of spec/values.csv that were compared (Sdd21, NF, Sdd11 and PSR at every corner and sample)
+equal to run R's. The stages as it printed them:
+
+| stage | time | on 4e8a9fb |
+|---|---|---|
+| install check | 0 min 01 s | 0 min 00 s |
+| venv (empty pip cache) | 0 min 25 s | 0 min 32 s |
+| layout (four blocks, two flat extractions merged) | 0 min 08 s | 0 min 02 s |
+| test (408 tests, 8 workers) | 1 min 20 s | 0 min 52 s (386 tests) |
+| signoff run signoff/bias_gm.toml | 0 min 09 s | |
+| signoff run signoff/in_pad.toml | 0 min 12 s | |
+| signoff run signoff/lna_core.toml | 0 min 13 s | 0 min 12 s |
+| signoff run signoff/vcas_bias.toml | 0 min 07 s | |
+| signoff run signoff/verlna.toml | 6 min 58 s (rows 391 s, faults 26 s) | 8 min 58 s (rows 510 s, faults 27 s) |
+| netlists | 0 min 01 s | 0 min 01 s |
+| model-check, five corners side by side | 0 min 38 s | 0 min 12 s |
+| pending | 0 min 00 s | 0 min 00 s |
+| make check | 9 min 46 s | 10 min 17 s |
+| .ci/run | 10 min 12 s | 10 min 49 s |
+
+The rows take less time with four drawn blocks than with one because the rows of signoff/verlna.toml
+simulate lna_core and in_pad from their flat extractions with the fingers merged (make layout,
+layout/merge_fingers.py: 538 transistors into 47 and 207 into 11), which signoff takes as each cell's
+netlist (extracted = ...). On signoff's own extractions, where every finger is a device, the same
+rows took 1341 s (run R1, commit 09ac58a, `signoff run signoff/verlna.toml -j 6` in a working tree,
+1401 s in all), over the budget by themselves; doc/notes/extraction-fingers.md has the cause. bias_gm
+and vcas_bias stay on signoff's extraction (their fingers are few, and the start-up fault in
+layout/bias_gm.tcl must reach the rows). The desense runs are two steps of the model bench and were
+not timed apart from it. The model checks take longer than on 4e8a9fb because the model now runs
+its two biquads on every sample and its bench lets each tone settle for 512 samples before it is
+measured.
+
+The clean-clone run before this one, on commit 7521667, failed in 10 min 43 s with every row met: the
+fault of signoff/vcas_bias.toml did not build and the netlist check took the merged extractions for
+schematics (doc/notes/ci-merged-extractions.md). Commit c647f9a fixes both.
+
+## The clean-clone run of the pad's second cut
 
 A clean clone of commit 4e8a9fb (the input pad's second cut, with every change below) ran
 `HOME=$(mktemp -d) CI=true bash .ci/run` on 2026-12-24 on the machine that CI runs on, 8 cores
