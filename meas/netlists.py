@@ -86,20 +86,22 @@ def extracted_in(netlist, blocks):
         for k, line in enumerate(lines):
             words = line.split()
             if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == block.lower():
-                comments = []
-                while k > len(comments) and lines[k - 1 - len(comments)].startswith("*"):
-                    comments.append(lines[k - 1 - len(comments)])
+                first = k
+                while first > 0 and lines[first - 1].startswith("*"):
+                    first -= 1
+                comments = lines[first:k]
                 break
-        extraction = f"* {block}{EXTRACTED.format(blocks[block])}".lower()
         if comments is None:
             problems.append(f"no .subckt {block}")
-        elif extraction in (line.lower() for line in comments):
+            continue
+        lowered = {line.lower() for line in comments}
+        if f"* {block}{EXTRACTED.format(blocks[block])}".lower() in lowered:
             found.append(block)
-        elif f"* {block}".lower() in (line.lower() for line in comments):
+        elif f"* {block}".lower() in lowered:
             problems.append(f"{block} is its schematic (header '* {block}')")
         else:
-            found_line = comments[0] if comments else ""
-            problems.append(f"{block} has no extraction header before its .subckt (found '{found_line}')")
+            last = comments[-1] if comments else ""
+            problems.append(f"{block} has no extraction header before its .subckt (found '{last}')")
     return found, problems
 
 
