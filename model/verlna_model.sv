@@ -142,7 +142,7 @@ module verlna_model #(
   int mode_count, mode_delay;
   real a1_re, a1_im, noise_sigma;
   real u_i, u_q, u_lg_i, u_lg_q;
-  real f_i, f_q, f_lg_i, f_lg_q;
+  real g_hg, g_lg, f_i, f_q, f_lg_i, f_lg_q;
   real v_i, v_q, v_lg_i, v_lg_q, w_i, w_q;
   real signal_i, signal_q;
   real ripple_i, ripple_q;
@@ -224,10 +224,12 @@ module verlna_model #(
   ) input_lg (.clk(clk), .run(running), .x_i(x_i), .x_q(x_q), .y_i(u_lg_i), .y_q(u_lg_q));
 
   // Cubics
-  assign f_i    = cubic(u_i * u_i + u_q * u_q, C3, C5, PEAK) * u_i;
-  assign f_q    = cubic(u_i * u_i + u_q * u_q, C3, C5, PEAK) * u_q;
-  assign f_lg_i = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, 0.0, PEAK_LG) * u_lg_i;
-  assign f_lg_q = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, 0.0, PEAK_LG) * u_lg_q;
+  assign g_hg   = cubic(u_i * u_i + u_q * u_q, C3, C5, PEAK);
+  assign g_lg   = cubic(u_lg_i * u_lg_i + u_lg_q * u_lg_q, C3_LG, 0.0, PEAK_LG);
+  assign f_i    = g_hg * u_i;
+  assign f_q    = g_hg * u_q;
+  assign f_lg_i = g_lg * u_lg_i;
+  assign f_lg_q = g_lg * u_lg_q;
 
   // Output networks, a1(f) / H_in(f), the same in both modes
   verlna_biquad #(
