@@ -6,7 +6,7 @@
 # as for the schematic's one device of nf fingers. ad, as, pd and ps are the fingers' mean, so their
 # sums are kept (a finger drawn the other way round gives its drain figures to the source side).
 # Resistors, capacitors and wires are kept as they are, and the ports take the schematic's order.
-# Over the four drawn blocks the transistors fall from 538 to 47, and each transient's time with them.
+# lna_core falls from 198 transistors to 9 and in_pad from 207 to 11, and each transient's time with them.
 
 import argparse
 import re

@@ -41,7 +41,7 @@ equal to run R's. The stages as it printed them:
 
 The rows take less time with four drawn blocks than with one because the rows of signoff/verlna.toml
 simulate lna_core and in_pad from their flat extractions with the fingers merged (make layout,
-layout/merge_fingers.py: 538 transistors into 47 and 207 into 11), which signoff takes as each cell's
+layout/merge_fingers.py: 198 transistors into 9 and 207 into 11), which signoff takes as each cell's
 netlist (extracted = ...). On signoff's own extractions, where every finger is a device, the same
 rows took 1341 s (run R1, commit 09ac58a, `signoff run signoff/verlna.toml -j 6` in a working tree,
 1401 s in all), over the budget by themselves; doc/notes/extraction-fingers.md has the cause. bias_gm
