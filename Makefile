@@ -1,7 +1,7 @@
 # verlna: benches at one corner, the drawn core, tests, and everything CI runs.
 #
-#   make sp CORNER=ss TEMP=-40      one bench at one point, core extracted -> build/sp/ss_-40_1.62_extracted/
-#   make sp EXTRACTED=0             the schematics in place of the drawn core -> build/sp/tt_27_1.8/
+#   make sp CORNER=ss TEMP=-40      one bench at one point, macro extracted -> build/sp/ss_-40_1.62_extracted/
+#   make sp EXTRACTED=0             the schematics in place of the drawn macro -> build/sp/tt_27_1.8/
 #   make noise CORNER=ff            CORNER: tt ss ff (the processes of signoff/verlna.limits.toml)
 #   make psr VDD=1.7                TEMP, VDD: default the configuration corner's; EXTRACTED: 1 (default) or 0
 #   make startup | tran | iip3 | model | op     the other benches, with the same settings
@@ -9,14 +9,15 @@
 #   make model-sweeps               compression and blocker sweeps of the model at three corners
 #   make model-params               model/params/ from the last `signoff run` of the configuration
 #   make noise-devices              noise by device and NF over 1.5 to 3.5 GHz, tt and ss_hot (schematic)
-#   make layout                     every drawn block's GDS; make layout-NAME for one (layout/NAME.tcl)
+#   make layout                     every drawn block's GDS, then the macro's; make layout-NAME for one
+#   make macro                      the macro: build/layout/verlna_macro.gds and .lef, and its extraction
 #   make layout-plot | test | check | venv | clean | distclean
 #
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
 # file: tt, ss_cold, ff_cold), at TEMP and VDD, into a temporary folder that takes the run folder's place
 # only once every row of the bench was measured. A missed row keeps its results and fails the target.
-# With EXTRACTED=1 the drawn blocks are simulated from their extractions, and Magic redraws each first
-# when its script is newer than its GDS.
+# With EXTRACTED=1 the macro is simulated from its extraction, and Magic redraws each block and the
+# macro first when its script is newer than its GDS.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -28,11 +29,15 @@ MAKEFLAGS += --no-builtin-rules
 CONFIG  := signoff/verlna.toml
 LIMITS  := signoff/verlna.limits.toml
 BENCHES := sp noise psr startup tran iip3 model op
-CORE    := lna_core
-# The drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds
+# The drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds, and the
+# macro that places them (layout/verlna_macro.tcl), which every row of CONFIG simulates
 DRAWN   := lna_core bias_gm vcas_bias in_pad
+MACRO   := verlna_macro
+# The cell whose layout key EXTRACTED=1 needs: the macro's own cell, which every row simulates
+CORE    := verlna_route
 MERGED  := lna_core in_pad
 GDSS    := $(DRAWN:%=build/layout/%.gds)
+MACRO_GDS := build/layout/$(MACRO).gds
 
 # Plain assignments: the command line sets these, a stray TEMP or VDD in the environment does not.
 CORNER    = tt
@@ -81,7 +86,7 @@ ifneq ($(filter $(BENCHES),$(MAKECMDGOALS)),)
 endif
 
 .PHONY: help venv $(BENCHES) layout layout-plot test check clean distclean model-sweeps model-params \
-        noise-devices datasheet-plots
+        noise-devices datasheet-plots macro
 
 help:
 	@sed -n '3,13p' Makefile | sed 's/^# \{0,1\}//'
@@ -97,8 +102,8 @@ $(STAMP): requirements.txt
 	touch $@
 
 # --- One bench at one point ------------------------------------------------------------------------------
-# EXTRACTED=1 draws the blocks first, each unless its GDS is newer than its script.
-$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),$(GDSS))
+# EXTRACTED=1 draws the blocks and the macro first, each unless its GDS is newer than its sources.
+$(BENCHES): $(STAMP) $(if $(RUN_SUFFIX),$(MACRO_GDS))
 	@mkdir -p $(MPLCONFIGDIR) build/$@
 	dir=build/$@/$(POINT)
 	tmp=$$(mktemp -d build/$@/.tmp-$(POINT).XXXXXX)
@@ -148,29 +153,43 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: $(addprefix layout-,$(DRAWN))
+	@$(MAKE) --no-print-directory layout-$(MACRO)
+
+macro: $(MACRO_GDS)
 
 # Magic returns 0 even when the script stops on an error, so each file is removed first and checked after.
 # Beside the GDS of each block in MERGED, its flat extraction with its fingers merged
 # (build/layout/NAME.spice), which signoff/verlna.toml's rows simulate (extracted = ...); the other
-# blocks' rows run on signoff's own extraction.
+# blocks and the macro's own cell, verlna_route, run on signoff's extraction. The macro's script
+# writes its LEF beside its GDS, and layout/cell_gds.py copies verlna_route's GDS out of it.
 layout-%:
 	@gds=build/layout/$*.gds
 	flat=build/layout/$*.flat.spice
 	rm -f $$gds $$flat build/layout/$*.spice
+	if [ $* = $(MACRO) ]; then rm -f build/layout/verlna_route.gds build/layout/$*.lef; fi
 	echo "layout: $$gds from layout/$*.tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
-	if [ ! -s $$gds ]; then echo "layout: Magic wrote no $$gds" >&2; exit 1; fi
+	if [ $* = $(MACRO) ] && [ -s $$gds ]; then
+	  $(PYTHON_EXE) layout/cell_gds.py $$gds verlna_route build/layout/verlna_route.gds
+	fi
+	for f in $$gds $(if $(filter $*,$(MACRO)),build/layout/verlna_route.gds build/layout/$*.lef); do
+	  if [ ! -s $$f ]; then echo "layout: Magic wrote no $$f" >&2; exit 1; fi
+	done
 	[ -n "$(filter $*,$(MERGED))" ] || exit 0
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*.extract.log 2>&1
 	if [ ! -s $$flat ]; then echo "layout: Magic wrote no $$flat (build/layout/$*.extract.log)" >&2; exit 1; fi
 	python3 layout/merge_fingers.py $$flat --cell $* --schematic circuits/$*.sp --out build/layout/$*.spice
 
-# Each script draws its block from the kit alone, so it is the GDS's only source.
+# Each block's script draws it from the kit alone, so it is the GDS's only source; the macro's reads
+# the blocks' GDS too.
 build/layout/%.gds: layout/%.tcl
 	@$(MAKE) --no-print-directory layout-$*
 
+$(MACRO_GDS): layout/$(MACRO).tcl $(GDSS)
+	@$(MAKE) --no-print-directory layout-$(MACRO)
+
 layout-plot: layout
-	@for b in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$b.gds doc/$${b}_layout.png; done
+	@for b in $(DRAWN) $(MACRO); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$b.gds doc/$${b}_layout.png; done
 
 # --- The model: its Icarus benches, sweeps and parameter files -----------------------------------------
 include model/Makefile.inc
@@ -227,7 +246,7 @@ datasheet-plots: $(STAMP)
 	$(PY) meas/plot_compression.py $(RUN_SPEC)/model --out doc/compression.png
 
 # --- Tests and everything CI runs ------------------------------------------------------------------------
-# The cross-check simulates the drawn core, so it needs the layout.
+# The cross-check simulates the drawn macro, so it needs the layout.
 test: $(STAMP) layout
 	@mkdir -p $(MPLCONFIGDIR)
 	$(PYTEST)

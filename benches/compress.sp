@@ -45,8 +45,8 @@ set lg_levels = ( -26 -23 -20 -13 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 )
 * the gains of the two windows agreed within 0.009 dB at every level, and only within 0.03 dB in
 * 40 ns runs.
 save v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
-save v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n)
-save v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
+save v(xdut.xmacro.pi_p) v(xdut.xmacro.pi_n) v(xdut.xmacro.po_p) v(xdut.xmacro.po_n) v(xdut.xmacro.xpad.k_p) v(xdut.xmacro.xpad.k_n)
+save v(xdut.xmacro.xpad.gbp_p) v(xdut.xmacro.xpad.gbp_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
 
 * Keep the loop's vectors in the const plot, which destroy all leaves alone.
 setplot const
@@ -77,7 +77,7 @@ foreach level_dbm $lg_levels
   tran 10p 50n 10n 24p
   set level = "$&k"
   wrdata compress_lg_{$level}.txt v(rfout_p) v(rfout_n) v(emf_p) v(emf_n)
-  wrdata pad_lg_{$level}.txt v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.xpad.k_p) v(xdut.xpad.k_n) v(xdut.xpad.gbp_p) v(xdut.xpad.gbp_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
+  wrdata pad_lg_{$level}.txt v(xdut.xmacro.pi_p) v(xdut.xmacro.pi_n) v(xdut.xmacro.po_p) v(xdut.xmacro.po_n) v(xdut.xmacro.xpad.k_p) v(xdut.xmacro.xpad.k_n) v(xdut.xmacro.xpad.gbp_p) v(xdut.xmacro.xpad.gbp_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
   destroy all
   let k = k + 1
 end

@@ -21,11 +21,11 @@ show m : id vgs vds vth vdsat
 
 * print the headroom of the bias chain
 let idd_ma = -i(vdd)*1e3
-let mn2_vds_v = v(xdut.xbias.x2) - v(xdut.xbias.rs)
-let mnc2_vds_v = v(xdut.xbias.vp) - v(xdut.xbias.x2)
-let mb_vds_v = v(xdut.xcore.xb)
-let mirror_drain_offset_v = v(xdut.xcore.x_p) - v(xdut.xcore.xb)
-let vcas_v = v(xdut.cg_p)
+let mn2_vds_v = v(xdut.xmacro.xbias.x2) - v(xdut.xmacro.xbias.rs)
+let mnc2_vds_v = v(xdut.xmacro.xbias.vp) - v(xdut.xmacro.xbias.x2)
+let mb_vds_v = v(xdut.xmacro.xcore.xb)
+let mirror_drain_offset_v = v(xdut.xmacro.xcore.x_p) - v(xdut.xmacro.xcore.xb)
+let vcas_v = v(xdut.xmacro.cg_p)
 let vdl_v = v(xdut.vdl)
 print idd_ma mn2_vds_v mnc2_vds_v mb_vds_v mirror_drain_offset_v vcas_v vdl_v
 .endc

@@ -21,10 +21,10 @@ Rln rfout_n vm 500
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(vdd) v(xdut.ib_cas)
+save i(vdd) v(vdd) v(xdut.xmacro.ib_cas)
 tran 10n 40u uic
-meas tran vcas_v find v(xdut.ib_cas) at=39u
-let pmos_vds = v(vdd) - v(xdut.ib_cas)
+meas tran vcas_v find v(xdut.xmacro.ib_cas) at=39u
+let pmos_vds = v(vdd) - v(xdut.xmacro.ib_cas)
 meas tran pmos_vds_v find pmos_vds at=39u
 wrdata startup.txt i(vdd) v(vdd)
 .endc

@@ -20,9 +20,9 @@ Rln rfout_n vm 500
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(en)
-save v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
+save v(xdut.xmacro.pi_p) v(xdut.xmacro.pi_n) v(xdut.xmacro.po_p) v(xdut.xmacro.po_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
 tran 1n 3.1u 0 1n
 wrdata wake.txt i(vdd) v(en)
-wrdata wells.txt v(xdut.pi_p) v(xdut.pi_n) v(xdut.po_p) v(xdut.po_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
+wrdata wells.txt v(xdut.xmacro.pi_p) v(xdut.xmacro.pi_n) v(xdut.xmacro.po_p) v(xdut.xmacro.po_n) v(xdut.pw_p) v(xdut.pw_n) v(xdut.vdl)
 .endc
 .end

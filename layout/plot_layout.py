@@ -19,6 +19,7 @@ LAYERS = [
     (70, 20, "met3", 0x17becf, 9),
     (89, 44, "capm", 0x8c564b, 13),
     (71, 20, "met4", 0xbcbd22, 11),
+    (72, 20, "met5", 0x9edae5, 7),
 ]
 PIN_DATATYPE = 5
 WIDTH_PX = 1600

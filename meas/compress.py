@@ -49,9 +49,9 @@ v(rfout_n), v(emf_p), v(emf_n); each at least 19.7 ns long, the time step within
 1/(16 f) = 25.6 ps).
 Files written: compress.csv and with --lg compress_lg.csv (pin_dbm, gain_db, pout_dbm, phase_deg),
 phase_deg being the angle of V_od relative to E_d, written before P1dB is sought.
-With --lg the pad's swing is read too, from pad_lg_K.txt (time, v(xdut.pi_p), v(xdut.pi_n),
-v(xdut.po_p), v(xdut.po_n), v(xdut.xpad.k_p), v(xdut.xpad.k_n), v(xdut.xpad.gbp_p),
-v(xdut.xpad.gbp_n), v(xdut.pw_p), v(xdut.pw_n), v(xdut.vdl)) at the first lg level at or above P1dB:
+With --lg the pad's swing is read too, from pad_lg_K.txt (time, v(xdut.xmacro.pi_p), v(xdut.xmacro.pi_n),
+v(xdut.xmacro.po_p), v(xdut.xmacro.po_n), v(xdut.xmacro.xpad.k_p), v(xdut.xmacro.xpad.k_n), v(xdut.xmacro.xpad.gbp_p),
+v(xdut.xmacro.xpad.gbp_n), v(xdut.pw_p), v(xdut.pw_n), v(xdut.vdl)) at the first lg level at or above P1dB:
 
     pad_min_lg_v    = the lowest voltage on the pad's junction nodes (the bypass switches' terminals
                       pi and po, the shunt switches' drains k), below 0 V a junction to the substrate
@@ -94,8 +94,8 @@ MODES = {"hg": (LEVELS["hg"], LEVEL_FILE, CSV_FILE),
 COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "phase_deg"]
 VECTORS = ["v(rfout_p)", "v(rfout_n)", "v(emf_p)", "v(emf_n)"]
 PAD_FILE = "pad_lg_{}.txt"
-PAD_VECTORS = ["v(xdut.pi_p)", "v(xdut.pi_n)", "v(xdut.po_p)", "v(xdut.po_n)", "v(xdut.xpad.k_p)",
-               "v(xdut.xpad.k_n)", "v(xdut.xpad.gbp_p)", "v(xdut.xpad.gbp_n)"] + wells.WELLS
+PAD_VECTORS = ["v(xdut.xmacro.pi_p)", "v(xdut.xmacro.pi_n)", "v(xdut.xmacro.po_p)", "v(xdut.xmacro.po_n)", "v(xdut.xmacro.xpad.k_p)",
+               "v(xdut.xmacro.xpad.k_n)", "v(xdut.xmacro.xpad.gbp_p)", "v(xdut.xmacro.xpad.gbp_n)"] + wells.WELLS
 
 
 def dbm(power):
@@ -203,8 +203,8 @@ def pad_swing(run_dir, p1db):
     _, vec = read_table(Path(run_dir) / PAD_FILE.format(k), "time", PAD_VECTORS,
                         complex_values=False)
     lowest = min(float(np.min(vec[name])) for name in PAD_VECTORS[:6])
-    vgs = max(float(np.max(vec[f"v(xdut.xpad.gbp_{h})"]
-                           - np.minimum(vec[f"v(xdut.pi_{h})"], vec[f"v(xdut.po_{h})"])))
+    vgs = max(float(np.max(vec[f"v(xdut.xmacro.xpad.gbp_{h})"]
+                           - np.minimum(vec[f"v(xdut.xmacro.pi_{h})"], vec[f"v(xdut.xmacro.po_{h})"])))
               for h in "pn")
     return float(levels[k]), lowest, vgs, wells.junction_bias(vec, PAD_FILE.format(k), "lg")
 

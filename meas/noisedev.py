@@ -19,16 +19,16 @@ INOISE, ONOISE = "inoise_spectrum", "onoise_spectrum"
 
 # groups by instance path, first match wins
 GROUPS = [
-    ("pad", r"xdut\.xpad\."),
-    ("m1", r"xdut\.xcore\.xm1[ab]\."),
-    ("m2", r"xdut\.xcore\.xm2[ab]\."),
+    ("pad", r"xdut\.xmacro\.xpad\."),
+    ("m1", r"xdut\.xmacro\.xcore\.xm1[ab]\."),
+    ("m2", r"xdut\.xmacro\.xcore\.xm2[ab]\."),
     ("lg", r"xdut\.xlg_[pn]\."),
-    ("rb", r"xdut\.xrb_[pn]\."),
+    ("rb", r"xdut\.xmacro\.xroute\.xrb_[pn]\."),
     ("rwg", r"xdut\.rwg_[pn]$"),
     ("ls", r"xdut\.xls_[pn]\."),
     ("ld", r"xdut\.xld_[pn]\."),
-    ("supply_filter", r"xdut\.x(rf|cf\d)\."),
-    ("bias", r"xdut\.(xbias|xcas)\.|xdut\.xcore\.x(mb|mrp|mrn|ms)\."),
+    ("supply_filter", r"xdut\.xmacro\.xroute\.x(rf|cf\d)\."),
+    ("bias", r"xdut\.xmacro\.(xbias|xcas)\.|xdut\.xmacro\.xcore\.x(mb|mrp|mrn|ms)\."),
     ("mixer", r"xmix\."),
 ]
 OTHER = "other"

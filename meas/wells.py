@@ -10,7 +10,7 @@ junctions can conduct, and for each the worst over a run is:
                      the deep n-well (below 0 V it conducts)
     well_dnw_rev_v = min over t of v(vdl): the reverse bias of the deep n-well to the substrate
 
-Vectors read: v(xdut.pi_p), v(xdut.pi_n), v(xdut.po_p), v(xdut.po_n), v(xdut.pw_p), v(xdut.pw_n),
+Vectors read: v(xdut.xmacro.pi_p), v(xdut.xmacro.pi_n), v(xdut.xmacro.po_p), v(xdut.xmacro.po_n), v(xdut.pw_p), v(xdut.pw_n),
 v(xdut.vdl) (V), from a compress level file or the wake run's wells.txt.
 """
 
@@ -18,7 +18,7 @@ import numpy as np
 
 from wrdata import MeasError
 
-TERMINALS = ["v(xdut.pi_p)", "v(xdut.pi_n)", "v(xdut.po_p)", "v(xdut.po_n)"]
+TERMINALS = ["v(xdut.xmacro.pi_p)", "v(xdut.xmacro.pi_n)", "v(xdut.xmacro.po_p)", "v(xdut.xmacro.po_n)"]
 WELLS = ["v(xdut.pw_p)", "v(xdut.pw_n)", "v(xdut.vdl)"]
 VECTORS = TERMINALS + WELLS
 WAKE_FILE = "wells.txt"
@@ -38,7 +38,7 @@ def junction_bias(vec, name="wells", tag=""):
     forward, reverse = [], []
     for half in "pn":
         well = np.asarray(vec[f"v(xdut.pw_{half})"], dtype=float)
-        lower = np.minimum(vec[f"v(xdut.pi_{half})"], vec[f"v(xdut.po_{half})"])
+        lower = np.minimum(vec[f"v(xdut.xmacro.pi_{half})"], vec[f"v(xdut.xmacro.po_{half})"])
         forward.append(float(np.max(well - lower)))
         reverse.append(float(np.min(vdl - well)))
     unit = f"_{tag}_v" if tag else "_v"

@@ -289,10 +289,10 @@ def write_pad(run, k, t, wt):
     wells at 0.3 V with half the inner terminal's swing, vdl at 1.7 V."""
     c = np.cos(wt)
     swing = {"p": 0.01 * k * c, "n": -0.012 * k * c}
-    vectors = [(f"v(xdut.pi_{h})", 0.3 + swing[h]) for h in "pn"]
-    vectors += [(f"v(xdut.po_{h})", 0.3 + swing[h] / 3) for h in "pn"]
-    vectors += [(f"v(xdut.xpad.k_{h})", 0.3 + swing[h] / 10) for h in "pn"]
-    vectors += [("v(xdut.xpad.gbp_p)", 0.05 * c), ("v(xdut.xpad.gbp_n)", -0.05 * c)]
+    vectors = [(f"v(xdut.xmacro.pi_{h})", 0.3 + swing[h]) for h in "pn"]
+    vectors += [(f"v(xdut.xmacro.po_{h})", 0.3 + swing[h] / 3) for h in "pn"]
+    vectors += [(f"v(xdut.xmacro.xpad.k_{h})", 0.3 + swing[h] / 10) for h in "pn"]
+    vectors += [("v(xdut.xmacro.xpad.gbp_p)", 0.05 * c), ("v(xdut.xmacro.xpad.gbp_n)", -0.05 * c)]
     vectors += [(f"v(xdut.pw_{h})", 0.3 + swing[h] / 6) for h in "pn"]
     vectors += [("v(xdut.vdl)", 1.7 + 0 * c)]
     write_wrdata(run / compress.PAD_FILE.format(k), "time", t, vectors)

@@ -19,16 +19,16 @@ RS = 100.0
 # group's pattern names. The node's noise current is 4 k T / R a resistor, so its share of the
 # output noise power is (1 / R) / sum(1 / R).
 LEAVES = {
-    "pad": [(None, "Xpad", 15e3)],
+    "pad": [("Xmacro", "Xpad", 15e3)],
     "m1": [("Xcore", "XM1a", 300.0), ("Xcore", "XM1b", 350.0)],
     "m2": [("Xcore", "XM2b", 1.5e3)],
     "lg": [(None, "XLg_p", 700.0)],
-    "rb": [(None, "XRb_n", 5e3)],
+    "rb": [("Xroute", "XRb_n", 5e3)],
     "rwg": [(None, "Rwg_p", 6e3)],
     "ls": [(None, "XLs_n", 8e3)],
     "ld": [(None, "XLd_p", 4e3)],
-    "supply_filter": [(None, "XRF", 20e3)],
-    "bias": [(None, "Xbias", 30e3), ("Xcore", "XMb", 45e3)],
+    "supply_filter": [("Xroute", "XRF", 20e3)],
+    "bias": [("Xmacro", "Xbias", 30e3), ("Xcore", "XMb", 45e3)],
     "mixer": [("top", "Xmix", 60e3)],
     "other": [("top", "Ren", 90e3), ("Xcore", "XMd1", 120e3)],
 }
@@ -36,18 +36,20 @@ LEAVES = {
 
 def write_deck(run):
     """The bench's control lines on the resistor network, driven through a noiseless 100 ohm."""
-    core, dut, top = [], [], []
+    core, route, macro, dut, top = [], [], [], [], []
     for leaves in LEAVES.values():
         for where, name, r in leaves:
             line = f"{name} a 0 {r:g}" if name.startswith("R") else f"{name} a leaf r={r:g}"
-            {"Xcore": core, None: dut, "top": top}[where].append(line)
+            {"Xcore": core, "Xroute": route, "Xmacro": macro, None: dut, "top": top}[where].append(line)
     top = [line.replace(" a ", " out ", 1) for line in top]
     deck = "\n".join([
         "* noisedev case: resistors in parallel",
         ".temp 16.85",
         ".subckt leaf a r=1k", "R1 a 0 {r}", ".ends",
         ".subckt core a", *core, ".ends",
-        ".subckt dut a", "Xcore a core", *dut, ".ends",
+        ".subckt route a", *route, ".ends",
+        ".subckt macro a", "Xcore a core", "Xroute a route", *macro, ".ends",
+        ".subckt dut a", "Xmacro a macro", *dut, ".ends",
         "Vin emf 0 dc 0 ac 1",
         "Rsp emf out 100 noisy=0",
         "Xdut out dut", *top,
@@ -107,18 +109,18 @@ def test_shares_are_distinct():
 # Synthetic plot in the naming of a schematic run: MOS devices as onoise.m.PATH with '.' parts,
 # resistors as onoise_r.PATH with '_' parts, a top-level device with no letter.
 SYNTHETIC = {
-    "onoise.m.xdut.xpad.xmbp_p.msky130_fd_pr__nfet_01v8_lvt": ("pad", 0.45),
-    "onoise.m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8": ("m1", 4.0),
-    "onoise.m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8": ("m1", 3.0),
-    "onoise.m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8": ("m2", 2.0),
+    "onoise.m.xdut.xmacro.xpad.xmbp_p.msky130_fd_pr__nfet_01v8_lvt": ("pad", 0.45),
+    "onoise.m.xdut.xmacro.xcore.xm1a.msky130_fd_pr__nfet_01v8": ("m1", 4.0),
+    "onoise.m.xdut.xmacro.xcore.xm1b.msky130_fd_pr__nfet_01v8": ("m1", 3.0),
+    "onoise.m.xdut.xmacro.xcore.xm2a.msky130_fd_pr__nfet_01v8": ("m2", 2.0),
     "onoise_r.xdut.xlg_p.rcoil": ("lg", 3.5),
-    "onoise_r.xdut.xrb_p.rbody": ("rb", 1.0),
+    "onoise_r.xdut.xmacro.xroute.xrb_p.rbody": ("rb", 1.0),
     "onoise_r.xdut.rwg_n": ("rwg", 0.9),
     "onoise_r.xdut.xls_p.rcoil": ("ls", 0.8),
     "onoise_r.xdut.xld_n.rw": ("ld", 0.7),
-    "onoise_r.xdut.xrf.rsky130_fd_pr__res_generic_po": ("supply_filter", 0.3),
-    "onoise.m.xdut.xbias.xmnc1.msky130_fd_pr__nfet_01v8_lvt": ("bias", 0.5),
-    "onoise.m.xdut.xcore.xmrp.msky130_fd_pr__nfet_01v8": ("bias", 0.4),
+    "onoise_r.xdut.xmacro.xroute.xrf.rsky130_fd_pr__res_generic_po": ("supply_filter", 0.3),
+    "onoise.m.xdut.xmacro.xbias.xmnc1.msky130_fd_pr__nfet_01v8_lvt": ("bias", 0.5),
+    "onoise.m.xdut.xmacro.xcore.xmrp.msky130_fd_pr__nfet_01v8": ("bias", 0.4),
     "onoise.m.xmix.xmp.msky130_fd_pr__nfet_01v8": ("mixer", 0.6),
     "onoise_ren": ("other", 0.2),
 }

@@ -12,8 +12,8 @@ T = np.linspace(0.0, 10e-9, 1001)
 def case(well_p=0.45, well_n=0.45, swing_p=0.2, swing_n=0.2, vdl=1.7):
     """Terminals at 0.45 V: pi swings by swing, po by half of it; wells and vdl steady."""
     c = np.cos(2 * np.pi * 2.44e9 * T)
-    vec = {"v(xdut.pi_p)": 0.45 + swing_p * c, "v(xdut.po_p)": 0.45 + swing_p / 2 * c,
-           "v(xdut.pi_n)": 0.45 - swing_n * c, "v(xdut.po_n)": 0.45 - swing_n / 2 * c,
+    vec = {"v(xdut.xmacro.pi_p)": 0.45 + swing_p * c, "v(xdut.xmacro.po_p)": 0.45 + swing_p / 2 * c,
+           "v(xdut.xmacro.pi_n)": 0.45 - swing_n * c, "v(xdut.xmacro.po_n)": 0.45 - swing_n / 2 * c,
            "v(xdut.pw_p)": well_p + 0 * c, "v(xdut.pw_n)": well_n + 0 * c,
            "v(xdut.vdl)": vdl + 0 * c}
     return vec
