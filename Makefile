@@ -1,4 +1,4 @@
-# verlna: benches at one corner, the drawn core, tests, and everything CI runs.
+# verlna: benches at one corner, the drawn macro, tests, and everything CI runs.
 #
 #   make sp CORNER=ss TEMP=-40      one bench at one point, macro extracted -> build/sp/ss_-40_1.62_extracted/
 #   make sp EXTRACTED=0             the schematics in place of the drawn macro -> build/sp/tt_27_1.8/
@@ -10,7 +10,7 @@
 #   make model-params               model/params/ from the last `signoff run` of the configuration
 #   make noise-devices              noise by device and NF over 1.5 to 3.5 GHz, tt and ss_hot (schematic)
 #   make layout                     every drawn block's GDS, then the macro's; make layout-NAME for one
-#   make macro                      the macro: build/layout/verlna_macro.gds and .lef, and its extraction
+#   make macro                      the macro: build/layout/verlna_macro.gds and .lef (and verlna_route.gds)
 #   make layout-plot | test | check | venv | clean | distclean
 #
 # A bench target runs `signoff sim` at the configuration corner of that process (the first in the limits
@@ -89,7 +89,7 @@ endif
         noise-devices datasheet-plots macro
 
 help:
-	@sed -n '3,13p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,14p' Makefile | sed 's/^# \{0,1\}//'
 
 # --- Python venv, made once from requirements.txt --------------------------------------------------------
 venv: $(STAMP)

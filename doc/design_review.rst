@@ -9,7 +9,9 @@ name run P, ``signoff run signoff/verlna.toml -j 8`` of 2026-12-24 on the circui
 (with the input pad), the core extracted. The U and V rows name run Q, the same command on commit
 0ed4d6f (the pad's second cut). Run R is the same command on commit e5cb586 (2026-12-25), with
 lna_core, bias_gm, vcas_bias and in_pad all extracted from their layouts, and run L is ``signoff
-run`` on each drawn block's own configuration on commit 09ac58a. Figures are from run E,
+run`` on each drawn block's own configuration on commit 09ac58a. Run S is the clean clone's
+``.ci/run`` on commit dd877d1 (2026-12-25), ``signoff run -j 8`` on every configuration, with the
+macro drawn whole (the four blocks and its own cell verlna_route extracted). Figures are from run E,
 ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the circuits of commit 724ba5a, the core
 extracted from its layout and the other blocks schematic, unless the row names another run. Run M is
 the same command on the same circuits with the model bench (doc/runs/model-bench.md).
@@ -186,8 +188,12 @@ the same command on the same circuits with the model bench (doc/runs/model-bench
      - Written beside the faults in signoff/verlna.toml: a drawn block's fault moves into its layout
        script with a build key. The start-up slip is drawn in layout/bias_gm.tcl (no_startup.patch,
        build = "make layout-bias_gm"); the pad's fault moved from circuits/in_pad.sp to the top level
-       (pad_hg_on_vdd.patch); ls_value_slip.patch stays in verlna.sp and moves the model's a1.
-     - Every [[fault]] caught (run R), on the extractions of all four drawn blocks.
+       (pad_hg_on_vdd.patch); ls_value_slip.patch stays in verlna.sp and moves the model's a1. With
+       the macro drawn whole both circuit faults are rebased onto the new verlna.sp (the macro and its
+       coils): Ls typed 9 nH in one half, and the macro's hg pin on vdd. The macro's own fault is a
+       patch of layout/verlna_macro.tcl (the vb decoupling's tab cut short, build = "make macro").
+     - Every [[fault]] caught (run R on the four blocks' extractions; run S on the macro drawn
+       whole, and the macro's fault by LVS in signoff/verlna_macro.toml).
    * - B4
      - Selectivity cannot be split from Sdd21 alone: a blocker 500 MHz off is desensitized 0.5 dB with
        the tank ahead of the cubic and 1.0 dB after it.
@@ -202,9 +208,11 @@ the same command on the same circuits with the model bench (doc/runs/model-bench
    * - B5
      - Rwg loses its place once g and gx extract as one net inside a drawn macro.
      - lesser (plan)
-     - Not built yet: Rwg moves into verlna.sp at the macro's Lg pin when the macro is drawn. Until
-       then it stays between gx and g in verlna.sp.
-     - noise_devices lists Rwg (run N and make noise-devices).
+     - Rwg sits in circuits/verlna.sp between each gate coil and the macro's gate pin, where it also
+       carries Cex's current (conservative): its share of the output noise rose from 3.0 to 5.4 % at
+       tt.
+     - noise_devices lists Rwg (run U, ``make noise-devices`` on commit dd877d1: 5.4 % at tt, 3.8 %
+       at ss_hot).
    * - B6
      - W2/4 = 37.5 um is not a whole number of 5 um fingers.
      - lesser (plan)
@@ -262,8 +270,9 @@ the same command on the same circuits with the model bench (doc/runs/model-bench
        circuits/verlna.sp, sized from the bypass as the generator draws it. The kit's diode_pw2dn
        leaves the p-well singular at DC in ngspice, so its junction is copied there without its series
        resistance (doc/notes/pw2dn-series-resistance.md).
-     - In every run of signoff/verlna.toml (run R); in_pad's LVS match in signoff/in_pad.toml
-       (run L), the diodes sized from the drawn wells.
+     - In every run of signoff/verlna.toml (run R, and run S with the macro drawn whole, the diodes
+       on the macro's pw and vdl pins); in_pad's LVS match in signoff/in_pad.toml (run L, run S) and
+       the macro's in signoff/verlna_macro.toml (run S), the diodes sized from the drawn wells.
    * - V3
      - The planned wake row of 1 us had no repair behind it.
      - serious (plan)

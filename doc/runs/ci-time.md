@@ -12,6 +12,40 @@ rows.
 Both `make check` and `.ci/run` print each stage's time as it ends, and `make check` repeats them in
 its closing summary, so you can read a run's stage times from its log.
 
+## The clean-clone run with the macro drawn whole
+
+A clean clone of commit dd877d1 (the macro drawn whole: layout/verlna_macro.tcl places the four
+blocks and draws verlna_route; every row of signoff/verlna.toml simulates the blocks and the route
+from their extractions; signoff/verlna_macro.toml added) ran `HOME=$(mktemp -d) CI=true bash
+.ci/run` on 2026-12-25 on the machine that CI runs on, 8 cores, with no other simulation running
+beside it (the load at its start was not recorded). It passed in 10 min 55 s, all six configurations
+SIGNOFF PASS (27 of 27 rows and 3 of 3 faults in signoff/verlna.toml). This is run S of
+doc/runs/macro-drawn.md. The stages as it printed them, beside the run on c647f9a:
+
+| stage | time | on c647f9a |
+|---|---|---|
+| install check | 0 min 00 s | 0 min 01 s |
+| venv (empty pip cache) | 0 min 27 s | 0 min 25 s |
+| layout (four blocks, two flat extractions merged, the macro, its LEF and the route's GDS) | 0 min 15 s | 0 min 08 s |
+| test (408 tests, 8 workers) | 1 min 04 s | 1 min 20 s |
+| signoff run signoff/bias_gm.toml | 0 min 10 s | 0 min 09 s |
+| signoff run signoff/in_pad.toml | 0 min 12 s | 0 min 12 s |
+| signoff run signoff/lna_core.toml | 0 min 25 s | 0 min 13 s |
+| signoff run signoff/vcas_bias.toml | 0 min 06 s | 0 min 07 s |
+| signoff run signoff/verlna.toml | 6 min 50 s (rows 382 s, faults 27 s) | 6 min 58 s (rows 391 s, faults 26 s) |
+| signoff run signoff/verlna_macro.toml (DRC 33 s, row 16 s, fault 19 s) | 0 min 53 s | |
+| netlists | 0 min 00 s | 0 min 01 s |
+| model-check, five corners side by side | 0 min 32 s | 0 min 38 s |
+| pending | 0 min 00 s | 0 min 00 s |
+| make check | 10 min 28 s | 9 min 46 s |
+| .ci/run | 10 min 55 s | 10 min 12 s |
+
+The macro adds its own configuration (53 s, most of it KLayout's DRC of the whole macro on one
+thread and the flat extraction that its supply-current row simulates) and 7 s of layout. The rows of
+signoff/verlna.toml take no longer: the route's extraction holds 23 MIMs and resistors and about 100
+capacitances, and the blocks' are the same as before. lna_core.toml's 25 s against 13 s is its fault
+run, 18 s here.
+
 ## The clean-clone run with every block drawn
 
 A clean clone of commit c647f9a (lna_core, bias_gm, vcas_bias and in_pad drawn, the model with its
