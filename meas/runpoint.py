@@ -57,9 +57,10 @@ def point_value(name, text, default, low, high, accepts):
 
 
 def netlist_suffix(cfg, config, core, extracted):
-    """'' for the schematics, '_extracted' for the drawn core, which needs a layout key."""
+    """'' for the schematics, '_extracted' for the drawn cells; the cell named (CORE in the Makefile)
+    needs a layout key."""
     if extracted not in ("0", "1"):
-        raise Refused(f"EXTRACTED={extracted} is not 0 or 1 (0: schematics, 1: the drawn core "
+        raise Refused(f"EXTRACTED={extracted} is not 0 or 1 (0: schematics, 1: the drawn cells "
                       "extracted)")
     if extracted == "0":
         return ""
@@ -68,7 +69,7 @@ def netlist_suffix(cfg, config, core, extracted):
         if cell.get("name") == core and "layout" in cell:
             layout = cell["layout"]
     if not layout:
-        raise Refused(f"EXTRACTED=1: the core {core} is not drawn yet ({config} gives it no "
+        raise Refused(f"EXTRACTED=1: the cell {core} is not drawn yet ({config} gives it no "
                       "layout key), so it has no extracted netlist; nothing was simulated. "
                       "Use EXTRACTED=0 for its schematic")
     return "_extracted"

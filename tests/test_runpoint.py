@@ -109,9 +109,9 @@ def test_accepted(corner, temp, vdd, expected, files, capsys):
     ("tt", "", "inf", "0", "VDD=inf is not a number; VDD takes volts from 1.0 to 2.2"),
     ("tt", "", "0.99", "0", "VDD=0.99 is out of range; VDD takes volts from 1.0 to 2.2"),
     ("tt", "", "2.21", "0", "VDD=2.21 is out of range; VDD takes volts from 1.0 to 2.2"),
-    ("tt", "", "", "2", "EXTRACTED=2 is not 0 or 1 (0: schematics, 1: the drawn core extracted)"),
-    ("tt", "", "", "", "EXTRACTED= is not 0 or 1 (0: schematics, 1: the drawn core extracted)"),
-    ("tt", "", "", "on", "EXTRACTED=on is not 0 or 1 (0: schematics, 1: the drawn core extracted)"),
+    ("tt", "", "", "2", "EXTRACTED=2 is not 0 or 1 (0: schematics, 1: the drawn cells extracted)"),
+    ("tt", "", "", "", "EXTRACTED= is not 0 or 1 (0: schematics, 1: the drawn cells extracted)"),
+    ("tt", "", "", "on", "EXTRACTED=on is not 0 or 1 (0: schematics, 1: the drawn cells extracted)"),
 ])
 def test_refused(corner, temp, vdd, extracted, message, files, capsys):
     limits, config = files()
@@ -124,7 +124,7 @@ def test_extracted_without_layout_is_refused(files, capsys):
     limits, config = files(CONFIG + DRAWN_OTHER)
     code, line = run(capsys, (limits, config), extracted="1")
     assert code == 1 and line == (
-        f"error EXTRACTED=1: the core lna_core is not drawn yet ({config} gives it no layout key), "
+        f"error EXTRACTED=1: the cell lna_core is not drawn yet ({config} gives it no layout key), "
         "so it has no extracted netlist; nothing was simulated. Use EXTRACTED=0 for its schematic")
 
 
