@@ -46,6 +46,11 @@ signoff/verlna.toml take no longer: the route's extraction holds 23 MIMs and res
 capacitances, and the blocks' are the same as before. lna_core.toml's 25 s against 13 s is its fault
 run, 18 s here.
 
+The clean clone of commit ba08f83 (the documents of run S and two wording changes in
+meas/runpoint.py) ran the same way, with /proc/loadavg 0.25 0.16 1.12 at its start, and passed in
+10 min 37 s (make check 10 min 12 s; signoff/verlna.toml 6 min 33 s, signoff/verlna_macro.toml
+57 s), every row's figure in spec/values.csv equal to run S's.
+
 ## The clean-clone run with every block drawn
 
 A clean clone of commit c647f9a (lna_core, bias_gm, vcas_bias and in_pad drawn, the model with its
