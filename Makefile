@@ -33,8 +33,10 @@ BENCHES := sp noise psr startup tran iip3 model op
 # macro that places them (layout/verlna_macro.tcl), which every row of CONFIG simulates
 DRAWN   := lna_core bias_gm vcas_bias in_pad
 MACRO   := verlna_macro
-# The cell whose layout key EXTRACTED=1 needs: the macro's own cell, which every row simulates
-CORE    := verlna_route
+# The macro's own cell (its MIMs, resistors and wiring), which every row of CONFIG simulates; its
+# layout key is the one that EXTRACTED=1 needs
+ROUTE   := verlna_route
+CORE    := $(ROUTE)
 MERGED  := lna_core in_pad
 GDSS    := $(DRAWN:%=build/layout/%.gds)
 MACRO_GDS := build/layout/$(MACRO).gds
@@ -166,13 +168,13 @@ layout-%:
 	@gds=build/layout/$*.gds
 	flat=build/layout/$*.flat.spice
 	rm -f $$gds $$flat build/layout/$*.spice
-	if [ $* = $(MACRO) ]; then rm -f build/layout/verlna_route.gds build/layout/$*.lef; fi
+	if [ $* = $(MACRO) ]; then rm -f build/layout/$(ROUTE).gds build/layout/$*.lef; fi
 	echo "layout: $$gds from layout/$*.tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	if [ $* = $(MACRO) ] && [ -s $$gds ]; then
-	  $(PYTHON_EXE) layout/cell_gds.py $$gds verlna_route build/layout/verlna_route.gds
+	  $(PYTHON_EXE) layout/cell_gds.py $$gds $(ROUTE) build/layout/$(ROUTE).gds
 	fi
-	for f in $$gds $(if $(filter $*,$(MACRO)),build/layout/verlna_route.gds build/layout/$*.lef); do
+	for f in $$gds $(if $(filter $*,$(MACRO)),build/layout/$(ROUTE).gds build/layout/$*.lef); do
 	  if [ ! -s $$f ]; then echo "layout: Magic wrote no $$f" >&2; exit 1; fi
 	done
 	[ -n "$(filter $*,$(MERGED))" ] || exit 0

@@ -212,6 +212,14 @@ set line(vss_r) {17.0 20.0}
 proc lx {net k} { expr {$::xa + [lindex $::line($net) $k]} }
 proc vline {net y1 y2} { rect m5 [lx $net 0] $y1 [lx $net 1] $y2 }
 proc lmid {net} { expr {([lx $net 0] + [lx $net 1]) / 2.0} }
+# Tie a block's ring, its bottom edge at y, to both vss lines: a stack from first to fifth metal
+proc ring_ties {y} {
+    foreach net {vss_l vss_r} {
+        set x [lmid $net]
+        stack m1 m4 [expr {$x - 0.6}] [expr {$y + 0.1}] [expr {$x + 0.6}] [expr {$y + 0.7}]
+        via via4 [expr {$x - 0.65}] [expr {$y - 0.25}] [expr {$x + 0.65}] [expr {$y + 1.05}]
+    }
+}
 
 # --- Input coupling: Cin in the bottom row, bottom plates on the pins -----------------------------
 set ycin 5.0
@@ -255,14 +263,8 @@ foreach half {p n} {
     hrect $half m5 0.0 [expr {$yw - 0.85}] [expr {$xw + 1.42}] [expr {$yw + 0.85}]
     hlabel $half pw_$half m5 0.0 [expr {$yw - 0.85}] 2.0 [expr {$yw + 0.85}]
 }
-# vss: the pad's ring (its local bottom edge) under both vss lines
-foreach net {vss_l vss_r} {
-    set x1 [expr {[lmid $net] - 0.6}]
-    set x2 [expr {[lmid $net] + 0.6}]
-    stack m1 m4 $x1 [pady 0.7] $x2 [pady 0.1]
-    rect m4 $x1 [expr {[pady 0.4] - 0.65}] $x2 [expr {[pady 0.4] + 0.65}]
-    via via4 [expr {[lmid $net] - 0.65}] [expr {[pady 0.4] - 0.65}] [expr {[lmid $net] + 0.65}] [expr {[pady 0.4] + 0.65}]
-}
+# vss: the pad's ring (its local bottom edge, turned to the top) under both vss lines
+ring_ties [pady 0.8]
 # vdl: the deep n-wells' track (third metal) up to the vdl line
 set x [lmid vdl]
 rect via3 [expr {$x - 0.6}] [pady 7.1] [expr {$x + 0.6}] [pady 6.7]
@@ -456,12 +458,8 @@ foreach half {p n} {
 }
 
 # vss: the core's ring under both vss lines, and spurs out to vss pins beside the s pins
-foreach net {vss_l vss_r} half {p n} {
-    set x1 [expr {[lmid $net] - 0.6}]
-    set x2 [expr {[lmid $net] + 0.6}]
-    stack m1 m4 $x1 [expr {$cy + 0.1}] $x2 [expr {$cy + 0.7}]
-    rect m4 [expr {[lmid $net] - 0.65}] [expr {$cy - 0.25}] [expr {[lmid $net] + 0.65}] [expr {$cy + 1.05}]
-    via via4 [expr {[lmid $net] - 0.65}] [expr {$cy - 0.25}] [expr {[lmid $net] + 0.65}] [expr {$cy + 1.05}]
+ring_ties $cy
+foreach half {p n} {
     hrect $half m5 0.0 [expr {$cy - 2.6}] [lx vss_l 1] [expr {$cy - 0.6}]
     hlabel $half vss m5 0.0 [expr {$cy - 2.6}] 2.0 [expr {$cy - 0.6}]
 }
@@ -483,22 +481,10 @@ foreach {net xl t1 t2} {cg_p 2.2 17.35 17.85 cg_n 78.6 18.15 18.65} {
 }
 
 # vcas_bias's ring under both vss lines
-foreach net {vss_l vss_r} {
-    set x1 [expr {[lmid $net] - 0.6}]
-    set x2 [expr {[lmid $net] + 0.6}]
-    stack m1 m4 $x1 [expr {$vy + 0.1}] $x2 [expr {$vy + 0.7}]
-    rect m4 [expr {[lmid $net] - 0.65}] [expr {$vy - 0.25}] [expr {[lmid $net] + 0.65}] [expr {$vy + 1.05}]
-    via via4 [expr {[lmid $net] - 0.65}] [expr {$vy - 0.25}] [expr {[lmid $net] + 0.65}] [expr {$vy + 1.05}]
-}
+ring_ties $vy
 
 # --- bias_gm: vss, vdd, en, ib_core (vb) and ib_cas --------------------------------------------------
-foreach net {vss_l vss_r} {
-    set x1 [expr {[lmid $net] - 0.6}]
-    set x2 [expr {[lmid $net] + 0.6}]
-    stack m1 m4 $x1 [expr {$by + 0.1}] $x2 [expr {$by + 0.7}]
-    rect m4 [expr {[lmid $net] - 0.65}] [expr {$by - 0.25}] [expr {[lmid $net] + 0.65}] [expr {$by + 1.05}]
-    via via4 [expr {[lmid $net] - 0.65}] [expr {$by - 0.25}] [expr {[lmid $net] + 0.65}] [expr {$by + 1.05}]
-}
+ring_ties $by
 # vdd on the ntap strip, en on its track
 stack m1 m5 [expr {$bx + 65.4}] [expr {$by + 26.95}] [expr {$bx + 66.5}] [expr {$by + 27.45}]
 rect m4 [expr {$bx + 65.3}] [expr {$by + 26.55}] [expr {$bx + 66.6}] [expr {$by + 27.85}]

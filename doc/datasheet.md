@@ -47,7 +47,7 @@ The coils, one of each a half, as the runs assume them (circuits/coil.sp; Q = 10
 27 C, its resistance rising with the top metal's sheet resistance and 3.5e-3 /K, the capacitances
 scaled per nH from the kit's spiral of reference):
 
-| Coil | Between | L | Winding capacitance | To the substrate, each end | Self-resonance | Spiral of reference |
+| Coil | Between | L | Winding capacitance | To the substrate, each end | Self-resonance (model, tt, run S's sp bench) | Spiral of reference |
 |---|---|---|---|---|---|---|
 | Lg | a and g | 5.4 nH | 112 fF | 122 fF | 6.48 GHz | sky130_fd_pr__ind_05_220 |
 | Ls | s and vss | 0.9 nH | 4.9 fF | 31.8 fF | 75.5 GHz | sky130_fd_pr__ind_03_90 |
