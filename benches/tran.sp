@@ -3,8 +3,8 @@
 * VDD steady; EN low, rising at 50 ns (1 ns edge, through 1 kohm); a -40 dBm (available,
 * differential) 2.44 GHz tone in antiphase from 1.25 us on the EMFs, 50 ohm a side; outputs 500 ohm
 * a side at vmix, with the mixer's gates. meas/tgain.py: gain_db = transducer gain Pout,d / Pavs,d
-* from Fourier sums over the whole cycles of the last 20 ns; wake_us from EN to the settled supply
-* current.
+* from Fourier sums over the whole cycles of the last 20 ns; wake_us from EN until the supply current
+* stays within 2 % of its mean over 1.15 to 1.25 us, which is not yet the settled current.
 .include harness.sp
 
 Vdd vdd 0 dc {vdd}

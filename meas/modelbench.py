@@ -38,7 +38,7 @@ G_in (hg and lg) and the output network G_out from it, each a complex biquad at 
     MODE_FALL_US, MODE_RISE_US = settle_fall_us, settle_rise_us of the mode run: from the edge of
               hg into lg, and back into hg, until the gain stays within 0.5 dB of its final value
     IOFF    = mean |Idd| from 10 to 45 ns of the wake run, EN low from the start
-    IDD     = mean |Idd| over the last 100 ns of the wake run's first high period
+    IDD     = mean |Idd| over the last 1 us of the wake run's first high period, 12 us long
 
 k_dd and h_ps belong to the supply path and are taken in hg only. h_ps_nominal_lg_db, the nominal
 supply path in lg, is printed beside h_ps_nominal_db for comparison. The model's supply current does

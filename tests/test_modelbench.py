@@ -269,15 +269,15 @@ def test_compression_coefficients_keep_c5_from_expanding():
 # --- currents --------------------------------------------------------------------------------------------
 
 def test_off_and_on_current():
-    t = np.linspace(0, 3.1e-6, 6201)
-    en = np.interp(t, [0, 50e-9, 51e-9, 1.55e-6, 1.551e-6, 1.601e-6, 1.602e-6, 3.1e-6],
+    t = np.linspace(0, 24.1e-6, 48201)
+    en = np.interp(t, [0, 50e-9, 51e-9, 12.05e-6, 12.051e-6, 12.101e-6, 12.102e-6, 24.1e-6],
                    [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
     idd = np.where(t < 50.5e-9, 20e-9, 4.9e-3)
-    idd = np.where((t > 1.5505e-6) & (t < 1.6015e-6), 20e-9, idd)
+    idd = np.where((t > 12.0507e-6) & (t < 12.1015e-6), 20e-9, idd)
     ioff, ion = mb.off_and_on_current(t, idd, en, 4.7e-3)
     assert ioff == pytest.approx(20e-9, rel=1e-6)
     assert ion == pytest.approx(4.9e-3, rel=1e-6)
-    late = np.interp(t, [0, 30e-9, 31e-9, 1.55e-6, 1.551e-6, 1.601e-6, 1.602e-6, 3.1e-6],
+    late = np.interp(t, [0, 30e-9, 31e-9, 12.05e-6, 12.051e-6, 12.101e-6, 12.102e-6, 24.1e-6],
                      [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
     with pytest.raises(MeasError, match="off-current"):
         mb.off_and_on_current(t, idd, late, 4.7e-3)
