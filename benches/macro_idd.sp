@@ -1,4 +1,4 @@
-* verlna macro supply current: the drawn macro with its six coils, settled after EN rises
+* verlna macro supply current: the drawn macro with its six coils, 2.0 to 2.5 us after EN rises
 .include harness.sp
 
 * supply; EN rises at 50 ns through 1 kohm; high gain

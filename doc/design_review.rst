@@ -3,18 +3,20 @@ Design review
 
 Each finding of the plan's review (R1 to R13), of the second review of the plan (S1 to S3), of the
 review of the first landing (L1 to L5), of the review of the signed-off circuit and of the plan
-beyond the specification (T1 to T3, B1 to B6) and of the review of the low-gain mode (U1 to U5, V1
-to V5), with its failing case, severity, fix and the test or run that covers it. The T and B rows
-name run P, ``signoff run signoff/verlna.toml -j 8`` of 2026-12-24 on the circuits of commit f86fe38
-(with the input pad), the core extracted. The U and V rows name run Q, the same command on commit
-0ed4d6f (the pad's second cut). Run R is the same command on commit e5cb586 (2026-12-25), with
-lna_core, bias_gm, vcas_bias and in_pad all extracted from their layouts, and run L is ``signoff
-run`` on each drawn block's own configuration on commit 09ac58a. Run S is the clean clone's
-``.ci/run`` on commit dd877d1 (2026-12-25), ``signoff run -j 8`` on every configuration, with the
-macro drawn whole (the four blocks and its own cell verlna_route extracted). Figures are from run E,
-``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the circuits of commit 724ba5a, the core
-extracted from its layout and the other blocks schematic, unless the row names another run. Run M is
-the same command on the same circuits with the model bench (doc/runs/model-bench.md).
+beyond the specification (T1 to T3, B1 to B6), of the review of the low-gain mode (U1 to U5, V1 to
+V5) and of the review of the wake run (Y1), with its failing case, severity, fix and the test or run
+that covers it. The T and B rows name run P, ``signoff run signoff/verlna.toml -j 8`` of 2026-12-24
+on the circuits of commit f86fe38 (with the input pad), the core extracted. The U and V rows name
+run Q, the same command on commit 0ed4d6f (the pad's second cut). Run R is the same command on
+commit e5cb586 (2026-12-25), with lna_core, bias_gm, vcas_bias and in_pad all extracted from their
+layouts, and run L is ``signoff run`` on each drawn block's own configuration on commit 09ac58a. Run
+S is the clean clone's ``.ci/run`` on commit dd877d1 (2026-12-25), ``signoff run -j 8`` on every
+configuration, with the macro drawn whole (the four blocks and its own cell verlna_route extracted).
+Run T is ``signoff run signoff/verlna.toml -j 8`` on commit 487f117, run S's circuits with the wake
+run corrected. Figures are from run E, ``signoff run signoff/verlna.toml -j 6`` of 2026-12-24 on the
+circuits of commit 724ba5a, the core extracted from its layout and the other blocks schematic,
+unless the row names another run. Run M is the same command on the same circuits with the model
+bench (doc/runs/model-bench.md).
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +291,8 @@ the same command on the same circuits with the model bench (doc/runs/model-bench
      - lesser (plan)
      - Both bounds hold: 15 min idle and 30 min on CI's machine, each deck run once.
      - doc/runs/ci-time.md.
+   * - Y1
+     - Settled current read 1.5 us after EN, 5 % high at ff_cold: wake 0.955 us stated, 2.88 us true.
+     - serious
+     - Each rise held 12 us, settled over its last microsecond; wake_us unmet, in signoff/pending.
+     - Row wake_us (run T); tests/test_wake.py.

@@ -60,20 +60,27 @@ datasheet, review table, design notes, run records, plots).
 
 ## Results
 
-Every row is met at all five corners on the macro drawn whole, the locked ones in hg and the
-low-gain mode's and the model's own in lg and hg. Run S, the clean clone's `.ci/run` on commit
-dd877d1 (2026-12-25, signoff 1.6c, `signoff run -j 8` on every configuration): signoff/verlna.toml,
-whose rows simulate the four drawn blocks and the macro's own cell verlna_route (its MIMs, resistors
-and wiring) from their extractions, ends SIGNOFF PASS; signoff/verlna_macro.toml passes the whole
-macro's DRC, LVS and LEF check and its row (the supply current with the coils attached, 3.42 to
-7.54 mA); signoff/lna_core.toml, bias_gm.toml, vcas_bias.toml and in_pad.toml pass each drawn block's
-DRC, LVS and own row (the mirror ratio, the reference current, the cascode-gate voltage, the pad's
-loss in lg). The planted faults are caught: in signoff/verlna.toml the start-up kick drawn with its
-source on the wrong track (layout/bias_gm.tcl), Ls typed as 9 nH in one half and the macro's hg pin
-tied to vdd (the top level); in the macro's configuration the vb decoupling's tab cut short
-(layout/verlna_macro.tcl); in the blocks' own configurations a layout slip in each (the halves'
-drains joined, RS bypassed, a diode's source tie on the bias input, a shunt switch's gate resistor on
-the wrong phase of hg). The worst corner of each main row in run S:
+Every row but one is met at all five corners on the macro drawn whole, the locked ones in hg and the
+low-gain mode's and the model's own in lg and hg. The project's own row wake_us, the time from the
+rise of EN until the supply current stays within 2 % of its settled value, misses its 1.2 us at four
+corners and stands in signoff/pending as unmet (doc/notes/wake-settled-window.md); the specification
+sets no wake time. Run S, the clean clone's `.ci/run` on commit dd877d1 (2026-12-25, signoff 1.6c,
+`signoff run -j 8` on every configuration), signed off every configuration with a wake run that read
+the settled current too early. Run T, `signoff run signoff/verlna.toml -j 8` on commit 487f117, is
+the same circuit with a wake run that holds each rise of EN for 12 us. signoff/verlna.toml, whose
+rows simulate the four drawn blocks and the macro's own cell verlna_route (its MIMs, resistors and
+wiring) from their extractions, then ends SIGNOFF OPEN with wake_us the one row open, and its other
+rows' figures, the model's aside, equal run S's as stated here. In run S, signoff/verlna_macro.toml
+passes the whole macro's DRC, LVS and LEF check and its row (the supply current with the coils
+attached, 3.42 to 7.54 mA); signoff/lna_core.toml, bias_gm.toml, vcas_bias.toml and in_pad.toml pass
+each drawn block's DRC, LVS and own row (the mirror ratio, the reference current, the cascode-gate
+voltage, the pad's loss in lg). The planted faults are caught: in signoff/verlna.toml the start-up
+kick drawn with its source on the wrong track (layout/bias_gm.tcl), Ls typed as 9 nH in one half and
+the macro's hg pin tied to vdd (the top level); in the macro's configuration the vb decoupling's tab
+cut short (layout/verlna_macro.tcl); in the blocks' own configurations a layout slip in each (the
+halves' drains joined, RS bypassed, a diode's source tie on the bias input, a shunt switch's gate
+resistor on the wrong phase of hg). The worst corner of each main row in run S, and in run T for the
+wake time and the model's rows:
 
 | Row | Mode | Limit | tt | Worst (corner) |
 |---|---|---|---|---|
@@ -81,16 +88,16 @@ the wrong phase of hg). The worst corner of each main row in run S:
 | NF at 2.44 GHz (.noise) | hg | <= 5 dB | 3.18 dB | 4.67 dB (ss_hot) |
 | Sdd11, 2.40 to 2.48 GHz | hg | <= -8 dB | -15.53 dB | -13.08 dB (ff_cold) |
 | PSR, worst of 20 mismatch samples | hg | >= 30 dB | 53.97 dB | 51.98 dB (ff_cold) |
-| model Sdd21 error | hg | <= 1 dB | 0.0008 dB | 0.0019 dB (ss_cold) |
+| model Sdd21 error | hg | <= 1 dB | 0.0008 dB | 0.0011 dB (ff_hot) |
 | model desensitization error, blocker at 2.14 or 2.94 GHz | hg | <= 1 dB | 0.28 dB | 0.63 dB (ss_cold) |
-| wake time from EN, current within 2 % | hg | <= 1.2 us | 0.640 us | 0.955 us (ff_cold) |
+| wake time from EN, current within 2 % | hg | <= 1.2 us | 1.52 us | 2.95 us (ss_cold), not met |
 | gain step, Sdd21 in hg less Sdd21 in lg | both | 8 to 14 dB | 9.73 dB | 9.29 dB (ss_hot) |
 | Sdd11, 2.40 to 2.48 GHz | lg | <= -8 dB | -15.66 dB | -13.84 dB (ss_hot) |
 | input P1dB | lg | >= -5 dBm | 1.67 dBm | -0.20 dBm (ff_hot) |
 | PSR, worst of 20 mismatch samples | lg | >= 30 dB | 44.91 dB | 42.57 dB (ff_cold) |
 | gain settled after an hg edge | both | <= 1 us | 0.151 us | 0.197 us (ss_cold) |
 | supply current step at a mode change | both | <= 5 % | 2.25 % | 3.44 % (ff_cold) |
-| model gain error in lg | lg | <= 1 dB | 0.00004 dB | 0.0027 dB (ss_hot) |
+| model gain error in lg | lg | <= 1 dB | 0.0003 dB | 0.0026 dB (ff_hot) |
 | supply current of the macro alone, coils attached | hg | 3 to 8 mA | 4.99 mA | 3.42 mA (ss_cold) |
 
 The rows that moved when the macro was drawn whole, and why, are in doc/runs/macro-drawn.md: the
@@ -141,7 +148,8 @@ This project needs, on the machine: ngspice, Magic, netgen, KLayout, Icarus Veri
 vvp, -g2012), the SKY130 kit under `$PDK_ROOT`, Python 3.11 or later, and **signoff**, the project's sign-off command. signoff runs every bench at
 every corner and mismatch sample, checks the drawn blocks' DRC and LVS, holds each figure to the locked
 limits and ends with one verdict line; only a last line of `SIGNOFF PASS` is signed off (SIGNOFF OPEN
-means that all that failed is on the pending list, which now holds only 'tool:' rows: signoff labels
+means that all that failed is on the pending list, which now holds the unmet row wake_us and two
+'tool:' rows: signoff labels
 rows "met on the schematic" that ran on the drawn blocks' extractions, and meas/netlists.py checks every run
 folder in its place; and signoff cannot take the macro as the one listed cell while the locked rows name
 its blocks, so the rows' configuration lists the macro's parts, doc/notes/macro-listed-as-parts.md). CI runs `.ci/run`, which installs what is missing and runs `make check`; both

@@ -176,6 +176,12 @@ The five corners of every figure below are tt (1.8 V, 27 C), ss_cold (1.62 V, -4
 
 The figures come from runs with signoff 1.6c and ngspice in hsa mode:
 
+- **Run T** (extracted): `signoff run signoff/verlna.toml -j 8` on commit 487f117, 2026-12-25, on
+  run S's circuits with the wake run that holds each rise of EN for 12 us. Verdict: SIGNOFF OPEN, 26
+  of 27 rows and 3 of 3 planted faults caught. The row wake_us is not met and stands in
+  signoff/pending. The other rows' figures equal run S's as this datasheet states them, except the
+  model's comparisons with the transistors, which moved by under 0.01 dB, because the model now
+  waits out a longer wake time before its tones.
 - **Run S** (extracted): the clean clone's `.ci/run` (empty HOME, 8 cores) on commit dd877d1,
   2026-12-25, which runs `signoff run -j 8` on every configuration. In signoff/verlna.toml every row
   simulates the macro drawn whole: the four blocks (lna_core, bias_gm, vcas_bias, in_pad) and the
@@ -196,7 +202,7 @@ The figures come from runs with signoff 1.6c and ngspice in hsa mode:
   2026-12-25, the noise by device and NF from 1.5 to 3.5 GHz at tt and ss_hot on the schematic,
   because the extraction renames the core's transistors.
 
-The model's figures are from run S's model bench. NF is always from ngspice's .noise analysis with
+The model's figures are from run T's model bench. NF is always from ngspice's .noise analysis with
 the source at 290 K. The margin is taken at the worst corner. The locked rows are judged in high
 gain (hg high).
 
@@ -213,13 +219,13 @@ gain (hg high).
 | start-up settling error, 2 us after a 10 us ramp | extracted | S | <= 5 % | 2.12 % | 2.12 % (tt) | 2.88 % |
 | supply power, enabled, no signal | extracted | S | <= 10.8 mW | 8.85 mW | (tt only) | 1.95 mW |
 | transient gain, enabled from its pin | extracted | S | >= 10 dB | 14.84 dB | 12.40 dB (ss_hot) | 2.40 dB |
-| \|model Sdd21 - transistor Sdd21\| | model | S | <= 1 dB | 0.0008 dB | 0.0019 dB (ss_cold) | 0.998 dB |
-| \|model - transistor\| loss of a -60 dBm tone's gain beside a blocker at 2.14 or 2.94 GHz, 3 dB below the blocker's P1dB | model | S | <= 1 dB | 0.28 dB | 0.63 dB (ss_cold) | 0.37 dB |
+| \|model Sdd21 - transistor Sdd21\| | model | T | <= 1 dB | 0.0008 dB | 0.0011 dB (ff_hot) | 0.999 dB |
+| \|model - transistor\| loss of a -60 dBm tone's gain beside a blocker at 2.14 or 2.94 GHz, 3 dB below the blocker's P1dB | model | T | <= 1 dB | 0.28 dB | 0.63 dB (ss_cold) | 0.37 dB |
 | IIP3, two tones at 2.40 and 2.44 GHz (stretch) | extracted | S | >= -10 dBm | 1.99 dBm | -1.59 dBm (ff_cold) | 8.41 dB |
 | PSR (stretch) | extracted | S | >= 40 dB | 53.97 dB | 51.98 dB (ff_cold) | 11.98 dB |
-| wake_peak_ratio, peak over settled IDD after EN rises | extracted | S | <= 1.5 | 1.011 | 1.033 (ff_cold) | 0.467 |
-| wake time from EN, current within 2 % | extracted | S | <= 1.2 us | 0.640 us | 0.955 us (ff_cold) | 0.245 us |
-| supply current of the macro alone with its coils, settled after EN | extracted macro | S | 3 to 8 mA | 4.99 mA | 3.42 (ss_cold) to 7.54 mA (ff_hot) | 0.42 mA |
+| wake_peak_ratio, peak over settled IDD after EN rises | extracted | T | <= 1.5 | 1.025 | 1.088 (ff_cold) | 0.412 |
+| wake time from EN, current within 2 % | extracted | T | <= 1.2 us | 1.518 us | 2.952 us (ss_cold) | not met, 1.752 us over |
+| supply current of the macro alone with its coils, mean over 2.0 to 2.5 us after EN | extracted macro | S | 3 to 8 mA | 4.99 mA | 3.42 (ss_cold) to 7.54 mA (ff_hot) | 0.42 mA |
 | mirror ratio, one half's current over the bias current | extracted core | L | 7 to 9 | 7.85 | 8.49 (ff_hot) | 0.51 |
 | ib_core into a diode like Mb, 35 to 40 us after a supply ramp | extracted bias_gm | L | 195 to 475 uA | 302.5 uA | 218.1 uA (ss_cold) | 23.1 uA |
 | cascode-gate voltage with 40 uA into ib | extracted vcas_bias | L | 0.95 to 1.35 V | 1.137 V | 1.006 V (ff_hot) | 0.056 V |
@@ -230,16 +236,23 @@ gain (hg high).
 | GA (available gain) at 2.44 GHz | extracted | S | | 15.07 dB | 12.67 dB (ss_hot) | |
 | gain peak, frequency of greatest Sdd21 | extracted | S | | 2.435 GHz | 2.425 (ss_hot) to 2.465 GHz (ff_cold) | |
 | input P1dB, transistors | extracted | S | | -8.03 dBm | -10.14 dBm (ff_cold) | |
-| input P1dB, model | model | S | | -8.04 dBm | -10.14 dBm (ff_cold) | |
+| input P1dB, model | model | T | | -8.03 dBm | -10.15 dBm (ff_cold) | |
 | supply current, enabled | extracted | S | | 4.92 mA | 3.52 (ss_cold) to 7.40 mA (ff_hot) | |
 | supply current, EN low | extracted | S | | 1.25 nA | 172 nA (ff_hot) | |
 | NF at 2.44 GHz (.noise) | schematic | U | | 2.81 dB | 4.10 dB (ss_hot) | |
 
-The wake time is the wake run's (EN rises, falls for 50 ns and rises again; the worse rise), the
-figure that the row wake_us holds. The function row's own transient reads 0.45 to 0.89 us, since it
-takes the settled current before its tone at 1.25 us rather than over the last 100 ns of a 1.5 us
-period. Over five sets of mismatch draws at ff_cold the worst PSR of 20 samples lies between 52.2 and
-56.7 dB, mean 54.3 dB on the circuit with the core alone drawn (doc/runs/psr-seeds.md), so a figure
+The wake time is the wake run's. EN rises and stays high for 12 us, falls for 50 ns and rises again
+for another 12 us, and the settled supply current is the mean over the last microsecond of each high
+period. The wake time is the time until the current stays within 2 % of that value, the worse of the
+two rises. It misses the row wake_us (1.2 us, where the function row's tone starts) at four corners.
+The first rise sets it, because the supply current follows the input pad's level, which charges to
+vdd/4 with a time constant of 1.5 to 2.3 us after EN rises. One microsecond after EN the current is
+7.1 % above its settled value at ff_cold and 5.3 % below it at ss_cold. After only 50 ns off it is
+within 2 % in at most 0.75 us (ss_cold). Allow the worst wake time of the table above after EN rises
+before you rely on the supply current.
+
+Over five sets of mismatch draws at ff_cold the worst PSR of 20 samples lies between 52.2 and 56.7
+dB, mean 54.3 dB on the circuit with the core alone drawn (doc/runs/psr-seeds.md), so a figure
 within some 4 dB of run S's can come from the same circuit.
 
 ### Low-gain mode (hg low)
@@ -260,15 +273,15 @@ unless named otherwise.
 | PSR, worst of 20 mismatch samples | extracted | S | >= 30 dB | 44.91 dB | 42.57 dB (ff_cold) | 12.57 dB |
 | gain settled within 0.5 dB after an hg edge, worse edge | extracted | S | <= 1 us | 0.151 us | 0.197 us (ss_cold) | 0.803 us |
 | supply current step at a mode change, 0.6 us after the edge | extracted | S | <= 5 % | 2.25 % | 3.44 % (ff_cold) | 1.56 % |
-| \|model gain - transistor Sdd21\| in lg | model | S | <= 1 dB | 0.00004 dB | 0.0027 dB (ss_hot) | 0.997 dB |
+| \|model gain - transistor Sdd21\| in lg | model | T | <= 1 dB | 0.0003 dB | 0.0026 dB (ff_hot) | 0.997 dB |
 | NF at 2.44 GHz (.noise) | extracted | S | | 12.94 dB | 14.13 dB (ss_hot) | |
 | IIP3, two tones at 2.40 and 2.44 GHz | extracted | S | | 11.67 dBm | 8.42 dBm (ff_cold) | |
 | lowest pad node at the first level above P1dB | extracted | S | | 0.169 V | 0.096 V (ss_hot) | |
 | off bypass switch's Vgs there, greatest | extracted | S | | -0.320 V | -0.261 V (ss_hot) | |
 | bypass terminal to its p-well there, forward, greatest | extracted | S | | 0.151 V | 0.168 V (ss_hot) | |
 | p-well to deep n-well there, reverse, least | extracted | S | | 1.104 V | 0.953 V (ss_hot) | |
-| bypass terminal to its p-well in the wake run, forward, greatest | extracted | S | | 0.090 V | 0.095 V (ss_hot) | |
-| p-well to deep n-well in the wake run, reverse, least | extracted | S | | 1.266 V | 1.115 V (ss_hot) | |
+| bypass terminal to its p-well in the wake run, forward, greatest | extracted | T | | 0.090 V | 0.095 V (ss_hot) | |
+| p-well to deep n-well in the wake run, reverse, least | extracted | T | | 1.263 V | 1.115 V (ss_hot) | |
 
 In run S (extracted), the lg P1dB of -0.20 to 1.89 dBm keeps the Bluetooth Low Energy maximum usable
 input level (-10 dBm, the Bluetooth Core Specification, Low Energy radio, receiver characteristics)
@@ -416,21 +429,21 @@ blocker at 2.14 and at 2.94 GHz to within 1 dB of theirs (row model_desense).
 | c3 in lg (1/W) | 74.0 | 70.4 | 82.8 | 109.5 | 113.9 |
 | NF (dB) | 3.18 | 2.68 | 4.67 | 1.80 | 3.45 |
 | NF in lg (dB) | 12.94 | 11.95 | 14.13 | 11.47 | 13.57 |
-| wake (us) | 0.640 | 0.950 | 0.915 | 0.955 | 0.441 |
+| wake (us) | 1.518 | 2.952 | 1.113 | 2.877 | 2.140 |
 | mode time, hg falling / rising (us) | 0.151 / 0.146 | 0.197 / 0.189 | 0.176 / 0.161 | 0.106 / 0.103 | 0.084 / 0.064 |
-| IDD (mA) | 5.02 | 3.38 | 4.40 | 5.92 | 7.63 |
+| IDD (mA) | 4.92 | 3.51 | 4.46 | 5.62 | 7.40 |
 | IOFF (nA) | 1.25 | 0.20 | 3.98 | 0.60 | 172.48 |
 
 A negative c3 with a positive c5 is a gain that rises a little before it falls, as the transistors'
 does at ss_cold. At ff_cold the least-squares c5 came out below zero and was held at zero, so the
 model is the cubic alone there.
 
-The parameters are from run S's model bench.
+The parameters are from run T's model bench.
 
 ### Using it
 
 The parameter file of each corner is in model/params/ (verlna_tt.svh and the others, copied from
-run S by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
+run T by `make model-params`). It defines the macros VERLNA_PARAMS and VERLNA_CORNER. Copy the
 corner's file as verlna_params.svh into a folder on your include path (`iverilog -I`), include it,
 and instantiate the model:
 
@@ -456,15 +469,15 @@ compression and blocker sweeps at tt, ss_cold and ff_hot (doc/runs/model-sweeps.
 
 ### Limits of the model
 
-The transistor figures in this list are from run S (extracted), the model's from its sweeps and from
-run S's model bench.
+The transistor figures in this list are from run S (extracted), the model's from its sweeps on run
+S's parameters and from run T's model bench.
 
 - Its selectivity is two biquads fitted over 1.94 to 2.94 GHz, 2.44 GHz +- 500 MHz, within 0.027 dB
   (input) and 0.067 dB (output) of the transistors' .ac response there (hin_fit_err_db,
   hout_fit_err_db). Outside that span the fit is held to nothing, and FS_HZ is fixed at 2 GHz, so a
   tone more than 1 GHz from the carrier aliases.
 - Its desensitization is checked against the transistors at two offsets only, a blocker at 2.14 or
-  2.94 GHz 3 dB below its own P1dB: the model takes 0.63 to 1.00 dB off a -60 dBm wanted tone's gain
+  2.94 GHz 3 dB below its own P1dB: the model takes 0.63 to 1.01 dB off a -60 dBm wanted tone's gain
   where the transistors take 0.01 to 0.89 dB, at most 0.63 dB apart (ss_cold, row model_desense).
   At ss_cold the transistors lose almost nothing beside either blocker, which the model does not
   show.
@@ -476,7 +489,8 @@ run S's model bench.
 - h_ps is the worst of 20 mismatch samples, not a typical part, and it is one complex number: supply
   ripple far from the carrier (the transistors' PSR curve above) is not modelled beyond the k_dd term.
 - The wake time is a fixed delay. The output is zero until then and the supply current steps to IDD
-  with no peak (the transistors' peak is up to 1.03 times IDD, wake_peak_ratio).
+  with no peak and no tail. The transistors' current peaks at up to 1.09 times IDD (wake_peak_ratio)
+  and then approaches IDD over the wake time given above.
 - The input match is not modelled: the source is taken as matched (Sdd11 is below -13.0 dB in band in
   hg and below -13.8 dB in lg).
 - A mode change is a switch of the whole parameter set after the mode time. The transistors' gain
