@@ -119,9 +119,10 @@ def test_slow_tail_known_answer(tmp_path, main_runner):
     code, lines, fig = main_runner(wake, [tmp_path])
     assert code == 0, lines
     a, tau = TAIL
-    m = tail_mean(a, tau, 12.0505e-6 - 1e-6 - EDGE_STARTS[0], 12.0505e-6 - EDGE_STARTS[0])
-    x = tau * math.log(a / (1.02 * (1 + m) - 1))
-    assert fig["wake_us_1"] == pytest.approx((x - 0.5e-9) * 1e6, abs=1e-3)          # 1.959
+    end = (EN_TIMES[3] + EN_TIMES[4]) / 2 - EDGE_STARTS[0]                           # 11.9995 us
+    m = tail_mean(a, tau, end - wake.FINAL_SPAN, end)
+    x_back = tau * math.log(a / (1.02 * (1 + m) - 1))
+    assert fig["wake_us_1"] == pytest.approx((x_back - 0.5e-9) * 1e6, abs=1e-3)     # 1.959
     x = np.linspace(0, 1e-6, 100001)
     peak = np.max((1 - np.exp(-x / TAU)) * (1 + a * np.exp(-x / tau))) / (1 + m)
     assert fig["wake_peak_ratio_1"] == pytest.approx(peak, abs=1e-4)                # 1.070
